@@ -1,0 +1,98 @@
+"""Command line: build the cells of a kit's table, print their sizes, time the builds."""
+
+import argparse
+import json
+import statistics
+import sys
+import time
+from pathlib import Path
+
+from . import table
+from .draw import ParameterError, write_gds
+from .kits import KitError, get_kit
+from .primitives import PRIMITIVES
+
+PARAMETERS = {"pair": ("w", "l", "units", "rings"), "ring": ("w", "l", "fingers", "rings")}
+
+
+def generate(kit, name, entry):
+    """Draw one cell from its table entry. Returns stack.Built."""
+    primitive = entry.get("primitive")
+    if primitive not in PRIMITIVES:
+        raise ParameterError(f"{name}: unknown primitive '{primitive}'")
+    known = {"primitive", "mos", *PARAMETERS[primitive]}
+    if extra := sorted(set(entry) - known):
+        raise ParameterError(f"{name}: {primitive} takes no parameter {', '.join(extra)}")
+    values = {key: entry[key] for key in PARAMETERS[primitive] if key in entry}
+    return PRIMITIVES[primitive](kit, name, entry.get("mos", "nmos"), **values)
+
+
+def placement(kit, name, built):
+    return {"cell": name, "kit": kit.name, "grid_um": kit.grid,
+            "units": [{"device": owner or "dummy", "gate_um": [round(v * kit.dbu, 4) for v in box]} for owner, box in built.units]}
+
+
+def build(kit, names, out):
+    cells = table.read(kit)
+    names = names or list(cells)
+    unknown = [name for name in names if name not in cells]
+    if unknown:
+        raise ParameterError(f"no cell {', '.join(unknown)} in the {kit.name} table")
+    made = {name: generate(kit, name, cells[name]) for name in names}
+    folder = Path(out) / "gds" / kit.name
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for name, built in made.items():
+        write_gds(built.cell, folder / f"{name}.gds")
+        (folder / f"{name}.units.json").write_text(json.dumps(placement(kit, name, built), indent=1) + "\n")
+        box = built.cell.dbbox()
+        rows.append((name, cells[name]["primitive"], cells[name].get("mos", ""), box.width(), box.height()))
+    return rows
+
+
+def print_table(kit, rows):
+    print(f"{'cell':<10} {'kit':<8} {'primitive':<10} {'type':<5} {'width um':>9} {'height um':>10} {'area um2':>9}")
+    for name, primitive, mos, width, height in rows:
+        print(f"{name:<10} {kit.name:<8} {primitive:<10} {mos:<5} {width:9.3f} {height:10.3f} {width * height:9.2f}")
+
+
+def bench(kit, runs):
+    cells = table.read(kit)
+    print(f"{'cell':<10} {'median ms':>10}   ({runs} builds each, GDS not written)")
+    total = 0.0
+    for name, entry in cells.items():
+        times = []
+        for _ in range(runs):
+            start = time.perf_counter()
+            generate(kit, name, entry)
+            times.append(time.perf_counter() - start)
+        total += statistics.median(times)
+        print(f"{name:<10} {statistics.median(times) * 1000:10.1f}")
+    print(f"{'all':<10} {total * 1000:10.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tandemcells")
+    commands = parser.add_subparsers(dest="command", required=True)
+    make = commands.add_parser("build", help="draw cells of a kit's table into OUT/gds/KIT")
+    make.add_argument("--kit", required=True)
+    make.add_argument("--out", default="build")
+    make.add_argument("cells", nargs="*")
+    timing = commands.add_parser("bench", help="median build time of every cell")
+    timing.add_argument("--kit", required=True)
+    timing.add_argument("--runs", type=int, default=5)
+    args = parser.parse_args(argv)
+    try:
+        kit = get_kit(args.kit)
+        if args.command == "build":
+            print_table(kit, build(kit, args.cells, args.out))
+        else:
+            bench(kit, args.runs)
+    except (ParameterError, KitError) as error:
+        print(f"tandemcells: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

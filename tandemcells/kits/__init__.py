@@ -1,0 +1,66 @@
+"""Process kits. Every layer number, rule value and model name lives in one module per kit."""
+
+import importlib
+
+KITS = {"sky130": "sky130"}
+
+
+class KitError(ValueError):
+    pass
+
+
+def get_kit(name):
+    if isinstance(name, Kit):
+        return name
+    if name not in KITS:
+        raise KitError(f"unknown kit '{name}', known kits: {', '.join(sorted(KITS))}")
+    return importlib.import_module(f"{__name__}.{KITS[name]}").KIT
+
+
+class Rule:
+    """A design rule value in um, with the name that the kit's manual gives it."""
+
+    def __init__(self, name, value, about=""):
+        self.name, self.value, self.about = name, value, about
+
+    def __repr__(self):
+        return f"{self.name}={self.value}"
+
+
+class Kit:
+    """Layers, rules and device facts of one kit. Lengths in um, layout unit 1 nm."""
+
+    name = ""
+    signoff_kit = ""
+    dbu = 0.001
+    grid = 0.005
+    layers = {}
+    rules = {}
+    mos = {}
+
+    def layer(self, name):
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no layer '{name}'") from None
+
+    def rule(self, name):
+        try:
+            return self.rules[name].value
+        except KeyError:
+            raise KitError(f"kit {self.name} has no rule '{name}'") from None
+
+    def rule_name(self, name):
+        return self.rules[name].name
+
+    def nm(self, microns):
+        """um to database units, on the kit's grid (rounded up, so a rule is never undercut)."""
+        step = round(self.grid / self.dbu)
+        units = microns / self.dbu
+        return int(-(-round(units * 1000) // (step * 1000)) * step)
+
+    def device(self, kind):
+        try:
+            return self.mos[kind]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no MOS type '{kind}' (nmos or pmos)") from None

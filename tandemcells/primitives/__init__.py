@@ -1,0 +1,6 @@
+"""The library's primitives, by the name that the cell table gives."""
+
+from .pair import pair
+from .ring import ring
+
+PRIMITIVES = {"pair": pair, "ring": ring}
