@@ -32,8 +32,8 @@ def placement(kit, name, built):
             "units": [{"device": owner or "dummy", "gate_um": [round(v * kit.dbu, 4) for v in box]} for owner, box in built.units]}
 
 
-def build(kit, names, out):
-    cells = table.read(kit)
+def build(kit, names, out, table_path=None):
+    cells = table.read(kit, table_path)
     names = names or list(cells)
     unknown = [name for name in names if name not in cells]
     if unknown:
@@ -77,6 +77,7 @@ def main(argv=None):
     make = commands.add_parser("build", help="draw cells of a kit's table into OUT/gds/KIT")
     make.add_argument("--kit", required=True)
     make.add_argument("--out", default="build")
+    make.add_argument("--table", help="cell table (default cells/KIT.toml)")
     make.add_argument("cells", nargs="*")
     timing = commands.add_parser("bench", help="median build time of every cell")
     timing.add_argument("--kit", required=True)
@@ -85,7 +86,7 @@ def main(argv=None):
     try:
         kit = get_kit(args.kit)
         if args.command == "build":
-            print_table(kit, build(kit, args.cells, args.out))
+            print_table(kit, build(kit, args.cells, args.out, args.table))
         else:
             bench(kit, args.runs)
     except (ParameterError, KitError) as error:

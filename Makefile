@@ -1,0 +1,52 @@
+# tandemcells: `make` builds every netlist and layout, `make check` is the test command.
+
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+KITS := sky130
+CONFIGS := prims_sky130
+BUILD := build
+PAIRS := pair_s pair_m pair_l
+
+.PHONY: all netlists layouts test checks signoff check bench pending clean
+
+all: netlists layouts
+
+netlists:
+	@for kit in $(KITS); do $(PYTHON) cells/netlists.py $$kit $(BUILD)/cells/$$kit || exit 1; done
+
+layouts:
+	@for kit in $(KITS); do $(PYTHON) -m tandemcells build --kit $$kit --out $(BUILD) || exit 1; done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# own checks on every built cell
+checks: layouts
+	@for kit in $(KITS); do for cell in $(PAIRS); do \
+	  $(PYTHON) -m tandemcells.checks.centroid $(BUILD)/gds/$$kit/$$cell.gds $(BUILD)/gds/$$kit/$$cell.units.json || exit 1; \
+	done; done
+
+# every configuration side by side; each run's output goes to build/signoff-NAME.out
+signoff: all
+	@mkdir -p $(BUILD)
+	@status=0; for config in $(CONFIGS); do \
+	  ( signoff run signoff/$$config.toml > $(BUILD)/signoff-$$config.out 2>&1; echo $$? > $(BUILD)/signoff-$$config.rc ) & \
+	done; wait; \
+	for config in $(CONFIGS); do cat $(BUILD)/signoff-$$config.out; \
+	  [ "$$(cat $(BUILD)/signoff-$$config.rc)" = 0 ] || status=1; done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; grep -v '^#' signoff/pending | grep -v '^$$'
+
+check: all
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory checks || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+bench:
+	@for kit in $(KITS); do $(PYTHON) -m tandemcells bench --kit $$kit --runs 5 || exit 1; done
+
+clean:
+	rm -rf $(BUILD)
