@@ -138,13 +138,16 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
     count = (width - 2 * enclose_end + licon_space) // (licon + licon_space)
     spread = count * licon + (count - 1) * licon_space
     start = (width - spread) // 2 // 5 * 5
+    # the li stripe reaches every strap, which on a wide finger lie past the outer contacts
+    middles = {net: (bottom + top) // 2 // 5 * 5 for net, (bottom, top) in straps.items()}
+    stripe_low = min(start - li_end, min(middles.values()) - mcon // 2)
+    stripe_high = max(start + spread + li_end, max(middles.values()) + mcon - mcon // 2)
     for column, net in columns:
         for k in range(count):
             y = start + k * (licon + licon_space)
             canvas.box("licon", column, y, column + licon, y + licon)
-        canvas.box("li", column, start - li_end, column + licon, start + spread + li_end)
-        bottom, top = straps[net]
-        middle = (bottom + top) // 2 // 5 * 5
+        canvas.box("li", column, stripe_low, column + licon, stripe_high)
+        middle = middles[net]
         canvas.box("mcon", column + (licon - mcon) // 2, middle - mcon // 2, column + (licon + mcon) // 2, middle + mcon - mcon // 2)
     for net, (bottom, top) in straps.items():
         canvas.box("met1", 0, bottom, row_width, top)
@@ -197,9 +200,9 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
         centre = gate + length // 2
         canvas.box("li", min(column, centre - licon // 2), low, max(column + licon, centre + licon - licon // 2), high)
         if finger.pad == "top":
-            canvas.box("li", column, start, column + licon, high)
+            canvas.box("li", column, stripe_low, column + licon, high)
         else:
-            canvas.box("li", column, low, column + licon, start + spread)
+            canvas.box("li", column, low, column + licon, stripe_high)
 
     box = canvas.cell.bbox()
     return Row(canvas.cell, kind, row_width, box.height(), 0, width, straps, rail if rail in straps else None, units)

@@ -1,0 +1,103 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from tandemcells import table
+from tandemcells.cli import generate
+from tandemcells.draw import ParameterError
+from tandemcells.kits import KitError, get_kit
+from tandemcells.primitives import pair, ring
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+KIT = get_kit("sky130")
+
+
+def cli(*args, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "tandemcells", *args], cwd=cwd, capture_output=True, text=True)
+
+
+def labels(built):
+    found = set()
+    for layer in built.layout.layer_indexes():
+        for shape in built.cell.shapes(layer).each(db.Shapes.STexts):
+            found.add(shape.text.string)
+    return found
+
+
+def ports(name):
+    text = (ROOT / "cells" / "sky130" / f"{name}.spice").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    return set(line.split()[2:])
+
+
+# the layout's pin labels and the schematic's ports are two readings of one table
+@pytest.mark.parametrize("name", list(table.read("sky130")))
+def test_pins_match_schematic(name):
+    built = generate(KIT, name, table.read("sky130")[name])
+    assert labels(built) == ports(name)
+
+
+def test_pair_units_balanced():
+    built = pair(KIT, "p", "nmos", 2.0, 0.5, 4)
+    owners = [owner for owner, _ in built.units]
+    assert owners.count("a") == owners.count("b") == 4
+    assert owners.count(None) == 4
+
+
+def test_narrow_finger_refused():
+    with pytest.raises(ParameterError, match=r"finger width 0.3 um is below the sky130 minimum of 0.42 um .*difftap.2"):
+        pair(KIT, "p", "nmos", 0.3, 0.5, 2)
+
+
+def test_short_gate_refused():
+    with pytest.raises(ParameterError, match="gate length 0.1 um is below"):
+        ring(KIT, "r", "pmos", 2.0, 0.1, 2)
+
+
+def test_off_grid_refused():
+    with pytest.raises(ParameterError, match="off the 5 nm grid"):
+        pair(KIT, "p", "nmos", 2.002, 0.5, 2)
+
+
+@pytest.mark.parametrize("units", [3, 1, 0])
+def test_odd_units_refused(units):
+    with pytest.raises(ParameterError, match="even number of units"):
+        pair(KIT, "p", "nmos", 2.0, 0.5, units)
+
+
+def test_unknown_kit_refused():
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        get_kit("nokit")
+
+
+def test_row_too_narrow_for_straps():
+    with pytest.raises(ParameterError, match="holds 2 met1 straps, and this row needs 4"):
+        pair(KIT, "p", "nmos", 0.8, 0.5, 2)
+
+
+# the command line: one line on stderr, exit 2, nothing written
+@pytest.mark.parametrize("args, words", [
+    (["--kit", "nokit"], "unknown kit 'nokit'"),
+    (["--kit", "sky130", "--table", str(CASES / "narrow_finger.toml")], "below the sky130 minimum"),
+    (["--kit", "sky130", "--table", str(CASES / "odd_units.toml")], "even number of units"),
+    (["--kit", "sky130", "--table", str(CASES / "one_good_one_bad.toml")], "gate length 0.1 um"),
+    (["--kit", "sky130", "--table", str(CASES / "missing.toml")], "no cell table"),
+])
+def test_build_refuses(tmp_path, args, words):
+    result = cli("build", "--out", str(tmp_path / "out"), *args)
+    assert result.returncode == 2
+    assert words in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert not (tmp_path / "out").exists() or not any((tmp_path / "out").rglob("*"))
+
+
+def test_build_writes_cells(tmp_path):
+    result = cli("build", "--kit", "sky130", "--out", str(tmp_path), "pair_s", "ring_s")
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in (tmp_path / "gds" / "sky130").iterdir()) == [
+        "pair_s.gds", "pair_s.units.json", "ring_s.gds", "ring_s.units.json"]
+    assert "pair_s" in result.stdout and "area um2" in result.stdout

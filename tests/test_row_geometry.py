@@ -1,0 +1,48 @@
+import klayout.db as db
+import pytest
+
+from tandemcells.kits import get_kit
+from tandemcells.primitives import pair, ring
+
+KIT = get_kit("sky130")
+
+# shapes past the three table sizes: the shortest gate, long gates, wide and narrow fingers
+VARIANTS = [
+    (pair, "nmos", 1.6, 0.15, {"units": 2}),
+    (pair, "pmos", 1.6, 0.15, {"units": 4}),
+    (pair, "nmos", 5.0, 1.0, {"units": 4}),
+    (pair, "pmos", 3.0, 0.35, {"units": 6}),
+    (ring, "nmos", 1.2, 0.15, {"fingers": 1, "rings": 2}),
+    (ring, "pmos", 1.2, 0.2, {"fingers": 3}),
+    (ring, "nmos", 8.0, 0.5, {"fingers": 2}),
+]
+
+
+def region(built, name):
+    index = built.layout.find_layer(*KIT.layer(name))
+    if index is None:
+        return db.Region()
+    return db.Region(built.cell.begin_shapes_rec(index)).merged()
+
+
+@pytest.mark.parametrize("primitive, kind, w, l, extra", VARIANTS)
+def test_cuts_enclosed(primitive, kind, w, l, extra):
+    built = primitive(KIT, "v", kind, w, l, **extra)
+    li, met1, met2 = region(built, "li"), region(built, "met1"), region(built, "met2")
+    assert (region(built, "licon") - li).is_empty()
+    assert (region(built, "mcon") - li).is_empty()
+    assert (region(built, "mcon") - met1).is_empty()
+    assert (region(built, "via1") - met1).is_empty()
+    assert (region(built, "via1") - met2).is_empty()
+
+
+@pytest.mark.parametrize("primitive, kind, w, l, extra", VARIANTS)
+def test_gates_match_units(primitive, kind, w, l, extra):
+    built = primitive(KIT, "v", kind, w, l, **extra)
+    gates = (region(built, "poly") & region(built, "diff")).merged()
+    assert gates.count() == len(built.units)
+    for polygon in gates.each():
+        box = polygon.bbox()
+        assert (box.width(), box.height()) == (KIT.nm(l), KIT.nm(w))
+    implant = region(built, KIT.device(kind)["implant"])
+    assert (region(built, "diff") - implant).is_empty()

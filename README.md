@@ -1,0 +1,43 @@
+# tandemcells
+
+tandemcells is a Python library that draws analog layout primitives with `klayout.db`, for the SKY130 and IHP SG13G2 process kits. A mixed-signal group that ships the same amplifier on both shuttles calls the same generator on either kit and gets a cell that is DRC and LVS clean and keeps its figures after extraction. The primitives are a common-centroid differential pair, a cascoded current mirror with dummies, resistor and MIM capacitor arrays, guard rings and a routed channel from our own channel router. They are proven on one fully differential OTA with common-mode feedback and a bias that tracks the process, laid out whole on both kits.
+
+The first cells are on sky130: the MOS row, the guard rings (`ring_s`, `ring_m`, `ring_l`) and the common-centroid pair (`pair_s`, `pair_m`, `pair_l`). Their sizes, areas and measured figures are in [docs/primitives-sky130.md](docs/primitives-sky130.md).
+
+## Use
+
+```
+make          # builds every netlist and layout of the cell tables and prints the cells with size and area
+make check    # the test command: unit tests, own checks on every cell, signoff on every configuration
+make bench    # median build time of every cell over five builds
+```
+
+`make` needs Python 3.11 or newer with the `klayout` module from PyPI (`pip install -e '.[test]'` brings it and pytest). `.ci/run` makes a virtual environment in the clone, installs the package into it and calls `make check`.
+
+A cell is described once, in the cell table `cells/<kit>.toml`. The generators draw its layout from that table, and `cells/netlists.py` types out its schematic from the same table into `cells/<kit>/<cell>.spice`, so LVS compares two independent readings of one intent. Built layouts go to `build/gds/<kit>/`, each with a `<cell>.units.json` that lists the gate of every unit and its owner.
+
+```
+python3 -m tandemcells build --kit sky130 pair_l      # one cell
+python3 -m tandemcells.checks.centroid build/gds/sky130/pair_l.gds build/gds/sky130/pair_l.units.json
+```
+
+A generator refuses a parameter that it can't draw (a finger under the kit's minimum width, an odd unit count for a common centroid, an unknown kit) with one line on standard error, and writes no file.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It runs the kit's DRC and LVS, extracts every cell with parasitics and simulates our benches over the corners of the locked specification (`signoff/*.limits.toml`). Its last line is its verdict, and only `SIGNOFF PASS` is signed off. Anything that is not met or not built yet is a row in `signoff/pending`, which `make check` prints.
+
+| configuration | kit | cells |
+|---|---|---|
+| `signoff/prims_sky130.toml` | sky130 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l |
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `tandemcells/` | the package: `kits/`, `draw.py`, `devices/`, `primitives/`, `checks/`, `cli.py` |
+| `cells/` | cell tables per kit, `netlists.py` and the generated schematics |
+| `benches/<kit>/` | ngspice decks that signoff runs |
+| `signoff/` | configurations, locked limits and the pending list |
+| `tests/` | unit tests, `cases/` for inputs we wrote, `fixtures/` for files from elsewhere, `faults/` for planted patches |
+| `docs/` | datasheets, the design-review table and the CI time budget |
