@@ -4,6 +4,7 @@ import argparse
 import json
 import statistics
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -57,17 +58,21 @@ def print_table(kit, rows):
 
 
 def bench(kit, runs):
+    """Median time to draw each cell and write its GDS and placement, over runs builds."""
     cells = table.read(kit)
-    print(f"{'cell':<10} {'median ms':>10}   ({runs} builds each, GDS not written)")
+    print(f"{'cell':<10} {'median ms':>10}   ({runs} builds each, GDS written to a scratch folder)")
     total = 0.0
-    for name, entry in cells.items():
-        times = []
-        for _ in range(runs):
-            start = time.perf_counter()
-            generate(kit, name, entry)
-            times.append(time.perf_counter() - start)
-        total += statistics.median(times)
-        print(f"{name:<10} {statistics.median(times) * 1000:10.1f}")
+    with tempfile.TemporaryDirectory() as scratch:
+        for name, entry in cells.items():
+            times = []
+            for _ in range(runs):
+                start = time.perf_counter()
+                built = generate(kit, name, entry)
+                write_gds(built.cell, Path(scratch) / f"{name}.gds")
+                (Path(scratch) / f"{name}.units.json").write_text(json.dumps(placement(kit, name, built)))
+                times.append(time.perf_counter() - start)
+            total += statistics.median(times)
+            print(f"{name:<10} {statistics.median(times) * 1000:10.1f}")
     print(f"{'all':<10} {total * 1000:10.1f}")
 
 

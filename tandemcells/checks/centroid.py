@@ -1,0 +1,195 @@
+"""Own check: the gate-area centroids of a matched cell's devices coincide within one grid step."""
+
+import itertools
+import json
+import math
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+from ..kits import KitError, get_kit
+
+USAGE = "usage: python3 -m tandemcells.checks.centroid GDS UNITS_JSON"
+KEYS = ("cell", "kit", "grid_um", "units")
+
+
+class Failure(Exception):
+    pass
+
+
+def first_line(error):
+    lines = str(error).strip().splitlines()
+    return lines[0] if lines else type(error).__name__
+
+
+def is_number(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return False
+    try:
+        return math.isfinite(float(value))
+    except OverflowError:
+        return False
+
+
+def read_placement(path):
+    """Returns the cell name, the kit and the units as (device, gate box in database units)."""
+    path = Path(path)
+    if not path.is_file():
+        raise Failure(f"no placement file {path}")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise Failure(f"{path} is not readable JSON: {first_line(error)}") from None
+    if not isinstance(data, dict):
+        raise Failure(f"{path} holds no placement object")
+    if missing := [key for key in KEYS if key not in data]:
+        raise Failure(f"{path} has no key {', '.join(missing)}")
+    if not isinstance(data["cell"], str) or not data["cell"]:
+        raise Failure(f"{path}: cell {data['cell']!r} is not a cell name")
+    if not isinstance(data["kit"], str):
+        raise Failure(f"{path}: kit {data['kit']!r} is not a kit name")
+    try:
+        kit = get_kit(data["kit"])
+    except KitError as error:
+        raise Failure(f"{path}: {error}") from None
+    if not is_number(data["grid_um"]) or abs(data["grid_um"] - kit.grid) > 1e-9:
+        raise Failure(f"{path}: grid_um {data['grid_um']!r} is not the {kit.name} grid of {kit.grid:g} um")
+    if not isinstance(data["units"], list):
+        raise Failure(f"{path}: units is not a list")
+
+    units = []
+    for index, unit in enumerate(data["units"]):
+        where = f"{path}: unit {index}"
+        if not isinstance(unit, dict) or "device" not in unit or "gate_um" not in unit:
+            raise Failure(f"{where} needs a device and a gate_um")
+        device, box = unit["device"], unit["gate_um"]
+        if not isinstance(device, str) or not device:
+            raise Failure(f"{where}: device {device!r} is not a device name")
+        if not isinstance(box, list) or len(box) != 4 or not all(is_number(value) for value in box):
+            raise Failure(f"{where}: gate_um {box!r} is not four numbers")
+        scaled = [value / kit.dbu for value in box]
+        if any(abs(value - round(value)) > 1e-6 for value in scaled):
+            raise Failure(f"{where}: gate_um {box} is off the {kit.dbu * 1000:g} nm database unit")
+        left, bottom, right, top = (round(value) for value in scaled)
+        if right <= left or top <= bottom:
+            raise Failure(f"{where}: gate_um {box} is an empty box")
+        units.append((device, (left, bottom, right, top)))
+    return data["cell"], kit, units
+
+
+def read_gates(path, cell_name, kit):
+    """Gate areas, poly AND diff of the flattened cell, as polygons in database units."""
+    path = Path(path)
+    if not path.is_file():
+        raise Failure(f"no GDS file {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except (RuntimeError, OSError) as error:
+        raise Failure(f"{path} is not a readable GDS: {first_line(error)}") from None
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise Failure(f"{path} has no cell {cell_name}")
+    if abs(layout.dbu - kit.dbu) > 1e-12:
+        raise Failure(f"{path} is drawn in {layout.dbu:g} um units, {kit.name} in {kit.dbu:g} um")
+
+    def region(name):
+        index = layout.find_layer(*kit.layer(name))
+        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+    return list((region("poly") & region("diff")).merged().each())
+
+
+def check(gds_path, units_path):
+    """Returns (ok, one-line message, largest centroid distance in um or None)."""
+    try:
+        cell_name, kit, units = read_placement(units_path)
+        gates = read_gates(gds_path, cell_name, kit)
+        return judge(cell_name, kit, units, gates)
+    except Failure as failure:
+        return False, f"centroid: FAIL {failure}", None
+
+
+def judge(cell_name, kit, units, gates):
+    um = kit.dbu
+
+    def at(box):
+        return f"({(box[0] + box[2]) * um / 2:g}, {(box[1] + box[3]) * um / 2:g}) um"
+
+    # every gate to exactly one unit
+    by_box = {}
+    for index, (device, box) in enumerate(units):
+        if box in by_box:
+            raise Failure(f"{cell_name}: units {by_box[box]} and {index} share the gate box at {at(box)}")
+        by_box[box] = index
+    matched, strays = {}, []
+    for polygon in gates:
+        bounds = polygon.bbox()
+        box = (bounds.left, bounds.bottom, bounds.right, bounds.top)
+        if polygon.is_box() and box in by_box:
+            matched[by_box[box]] = polygon
+        else:
+            strays.append(box)
+    if unmatched := [index for index in range(len(units)) if index not in matched]:
+        device, box = units[unmatched[0]]
+        raise Failure(f"{cell_name}: {len(unmatched)} unit(s) of the placement have no gate in the GDS, "
+                      f"first unit {unmatched[0]} ({device}) at {at(box)}")
+    if strays:
+        raise Failure(f"{cell_name}: {len(strays)} gate(s) in the GDS match no unit of the placement, "
+                      f"first at {at(strays[0])}")
+
+    # per device sums, from the drawn polygons
+    count, area, moment_x, moment_y = {}, {}, {}, {}
+    for index, polygon in matched.items():
+        device = units[index][0]
+        if device == "dummy":
+            continue
+        bounds = polygon.bbox()
+        size = polygon.area()
+        count[device] = count.get(device, 0) + 1
+        area[device] = area.get(device, 0) + size
+        moment_x[device] = moment_x.get(device, 0) + size * (bounds.left + bounds.right)
+        moment_y[device] = moment_y.get(device, 0) + size * (bounds.bottom + bounds.top)
+    devices = sorted(count)
+    if len(devices) < 2:
+        raise Failure(f"{cell_name}: {len(devices)} device(s) besides dummies, a centroid check needs two or more")
+    if len(set(count.values())) > 1:
+        listed = ", ".join(f"{device} {count[device]}" for device in devices)
+        raise Failure(f"{cell_name}: devices have unequal unit counts ({listed})")
+    if len(set(area.values())) > 1:
+        listed = ", ".join(f"{device} {area[device] * um * um:g}" for device in devices)
+        raise Failure(f"{cell_name}: devices have unequal gate areas in um2 ({listed})")
+
+    # centroids as exact fractions, so a distance of one grid step is not lost to rounding
+    centre = {device: (Fraction(moment_x[device], 2 * area[device]), Fraction(moment_y[device], 2 * area[device]))
+              for device in devices}
+    far, farthest = None, Fraction(-1)
+    for first, second in itertools.combinations(devices, 2):
+        squared = (centre[first][0] - centre[second][0]) ** 2 + (centre[first][1] - centre[second][1]) ** 2
+        if squared > farthest:
+            far, farthest = (first, second), squared
+    distance = math.sqrt(farthest) * um
+    step = round(kit.grid / kit.dbu)
+    limit = f"{kit.grid * 1000:g} nm grid step"
+    pair = f"{far[0]} and {far[1]}"
+    if farthest >= step * step:
+        return False, (f"centroid: FAIL {cell_name}: centroids of {pair} lie {distance * 1000:.3f} nm apart, "
+                       f"not under the {limit}"), distance
+    return True, (f"centroid: pass {cell_name}: centroids of {', '.join(devices)} lie {distance * 1000:.3f} nm apart, "
+                  f"under the {limit} ({count[devices[0]]} units each)"), distance
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print(USAGE, file=sys.stderr)
+        return 2
+    ok, message, _ = check(*argv)
+    print(message, file=sys.stdout if ok else sys.stderr)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

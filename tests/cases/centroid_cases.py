@@ -1,0 +1,103 @@
+"""Small placements for the centroid check, each written as a GDS and its units JSON into a folder."""
+
+import json
+from pathlib import Path
+
+import klayout.db as db
+
+from tandemcells.kits import get_kit
+
+KIT = get_kit("sky130")
+LENGTH, WIDTH = 0.5, 2.0
+PITCH, ROW_PITCH = 1.0, 3.0
+
+
+def gate(x, y=0.0):
+    return [round(x, 4), round(y, 4), round(x + LENGTH, 4), round(y + WIDTH, 4)]
+
+
+def row(owners, y=0.0):
+    """owners as letters, d for a dummy."""
+    return [("dummy" if owner == "d" else owner, gate(index * PITCH, y)) for index, owner in enumerate(owners)]
+
+
+def write(folder, name, units, drawn=None):
+    """units as (device, gate box in um); drawn, the gate boxes put in the GDS, are the units' own unless given.
+
+    The gates sit in a child cell, so the check has to read through the hierarchy.
+    """
+    folder = Path(folder)
+    layout = db.Layout()
+    layout.dbu = KIT.dbu
+    top = layout.create_cell(name)
+    gates = layout.create_cell(f"{name}_gates")
+    poly = layout.layer(*KIT.layer("poly"))
+    diff = layout.layer(*KIT.layer("diff"))
+    for box in [box for _, box in units] if drawn is None else drawn:
+        left, bottom, right, upper = (round(value / KIT.dbu) for value in box)
+        gates.shapes(diff).insert(db.Box(left - 200, bottom, right + 200, upper))
+        gates.shapes(poly).insert(db.Box(left, bottom - 150, right, upper + 150))
+    top.insert(db.CellInstArray(gates.cell_index(), db.Trans()))
+
+    gds = folder / f"{name}.gds"
+    layout.write(str(gds))
+    placement = {"cell": name, "kit": KIT.name, "grid_um": KIT.grid,
+                 "units": [{"device": device, "gate_um": box} for device, box in units]}
+    units_json = folder / f"{name}.units.json"
+    units_json.write_text(json.dumps(placement, indent=1) + "\n")
+    return gds, units_json
+
+
+def abba(folder):
+    return write(folder, "abba", row("dabbad"))
+
+
+def ab_over_ba(folder):
+    return write(folder, "ab_over_ba", row("ab") + row("ba", ROW_PITCH))
+
+
+def moved(folder, shift, swap=False):
+    """ABBA with the right A unit moved shift um to the right, so A's centroid moves shift / 2."""
+    first, second = ("b", "a") if swap else ("a", "b")
+    units = row([first, second, second])
+    units.append((first, gate(3 * PITCH + shift)))
+    return write(folder, f"moved_{'ba' if swap else 'ab'}", units)
+
+
+def unequal(folder):
+    return write(folder, "unequal", row("ababa"))
+
+
+def undrawn(folder):
+    units = row("dabbad")
+    return write(folder, "undrawn", units, drawn=[box for _, box in units[:-1]])
+
+
+def stray(folder):
+    units = row("abba")
+    return write(folder, "stray", units, drawn=[box for _, box in units] + [gate(5 * PITCH)])
+
+
+def hand(folder):
+    """One A gate and one B gate, 0.5 um x 2 um each, B 1.2 um right of A and 0.035 um higher."""
+    return write(folder, "hand", [("a", [0.0, 0.0, 0.5, 2.0]), ("b", [1.2, 0.035, 1.7, 2.035])])
+
+
+def garbled(folder, fault):
+    """abba with its units JSON spoilt: syntax, missing_key, text_box or unknown_kit."""
+    gds, units_json = write(folder, f"garbled_{fault}", row("abba"))
+    text = units_json.read_text()
+    placement = json.loads(text)
+    if fault == "syntax":
+        units_json.write_text(text[: len(text) // 2])
+        return gds, units_json
+    if fault == "missing_key":
+        del placement["units"]
+    elif fault == "text_box":
+        placement["units"][1]["gate_um"] = ["left", 0, 1.5, 2]
+    elif fault == "unknown_kit":
+        placement["kit"] = "sky999"
+    else:
+        raise ValueError(f"no fault {fault}")
+    units_json.write_text(json.dumps(placement))
+    return gds, units_json
