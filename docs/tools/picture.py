@@ -15,4 +15,4 @@ if os.path.exists(props):
     view.load_layer_props(props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1400, 1000)
+view.save_image(png, 1200, 900)
