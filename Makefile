@@ -6,7 +6,7 @@ CONFIGS := prims_sky130
 BUILD := build
 PAIRS := pair_s pair_m pair_l
 
-.PHONY: all netlists layouts test checks signoff check bench pending clean
+.PHONY: all netlists layouts built test checks signoff check bench pending clean
 
 all: netlists layouts
 
@@ -16,17 +16,21 @@ netlists:
 layouts:
 	@for kit in $(KITS); do $(PYTHON) -m tandemcells build --kit $$kit --out $(BUILD) || exit 1; done
 
+# the same build without the table, for the targets below
+built:
+	@$(MAKE) --no-print-directory netlists layouts > /dev/null
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # own checks on every built cell
-checks: layouts
+checks: built
 	@for kit in $(KITS); do for cell in $(PAIRS); do \
 	  $(PYTHON) -m tandemcells.checks.centroid $(BUILD)/gds/$$kit/$$cell.gds $(BUILD)/gds/$$kit/$$cell.units.json || exit 1; \
 	done; done
 
 # every configuration side by side; each run's output goes to build/signoff-NAME.out
-signoff: all
+signoff: built
 	@mkdir -p $(BUILD)
 	@status=0; for config in $(CONFIGS); do \
 	  ( signoff run signoff/$$config.toml > $(BUILD)/signoff-$$config.out 2>&1; echo $$? > $(BUILD)/signoff-$$config.rc ) & \
@@ -37,13 +41,15 @@ signoff: all
 pending:
 	@echo "== signoff/pending"; grep -v '^#' signoff/pending | grep -v '^$$'
 
+# each stage runs even when one before it failed; the last line counts them
 check: all
-	@status=0; \
-	$(MAKE) --no-print-directory test || status=1; \
-	$(MAKE) --no-print-directory checks || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
+	@passed=0; failed=0; \
+	for stage in test checks signoff; do \
+	  if $(MAKE) --no-print-directory $$stage; then passed=$$((passed + 1)); else failed=$$((failed + 1)); echo "check: stage $$stage failed"; fi; \
+	done; \
 	$(MAKE) --no-print-directory pending; \
-	exit $$status
+	echo "check: $$passed passed, $$failed failed"; \
+	[ $$failed -eq 0 ]
 
 bench:
 	@for kit in $(KITS); do $(PYTHON) -m tandemcells bench --kit $$kit --runs 5 || exit 1; done
