@@ -17,4 +17,4 @@ The design review of the plan found twelve failing cases, DR-1 to DR-12. This ta
 | DR-11 | Removing a floorplan ring around a row of pairs is caught by nothing. | open | The `rings` check (`brief:check:rings`) and `brief:fault:guard_ring_removed`, which removes the only ring around a row of mirror devices. |
 | DR-12 | ngspice drops the temperature coefficient of the sky130 res_xhigh_po body. | open | The crossing study (`brief:study:crossings`) and the OTA budget, with the coefficient applied by hand. |
 
-Run S1 is named in [ci-budget.md](ci-budget.md).
+Runs S1 and C1 are named in [ci-budget.md](ci-budget.md).
