@@ -15,6 +15,7 @@ VARIANTS = [
     (ring, "nmos", 1.2, 0.15, {"fingers": 1, "rings": 2}),
     (ring, "pmos", 1.2, 0.2, {"fingers": 3}),
     (ring, "nmos", 8.0, 0.5, {"fingers": 2}),
+    (pair, "nmos", 2.005, 0.155, {"units": 2}),
 ]
 
 
@@ -46,3 +47,14 @@ def test_gates_match_units(primitive, kind, w, l, extra):
         assert (box.width(), box.height()) == (KIT.nm(l), KIT.nm(w))
     implant = region(built, KIT.device(kind)["implant"])
     assert (region(built, "diff") - implant).is_empty()
+
+
+@pytest.mark.parametrize("primitive, kind, w, l, extra", VARIANTS)
+def test_on_grid(primitive, kind, w, l, extra):
+    built = primitive(KIT, "v", kind, w, l, **extra)
+    flat = built.cell.dup()
+    flat.flatten(True)
+    for layer in built.layout.layer_indexes():
+        for shape in flat.shapes(layer).each(db.Shapes.SPolygons | db.Shapes.SBoxes | db.Shapes.SPaths):
+            for point in shape.polygon.each_point_hull():
+                assert point.x % KIT.step == 0 and point.y % KIT.step == 0, (built.layout.get_info(layer), point)

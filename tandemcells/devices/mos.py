@@ -70,7 +70,7 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
     li_end = nm(kit.rule("li.enclose_licon_end"))
     pad_li = li_end + nm(0.02)  # a little over li.5, so the pad clears the li area rule
     shared = max(licon + 2 * gate_space, nm(kit.rule("poly.space")) + max(pad_w, length) - length)
-    shared += shared % 10  # even, so the contact column sits on the grid
+    shared = kit.up(shared, 2)
     end = max(enclose_end + licon + gate_space, nm(kit.rule("diff.extend_gate")))
     diff_space = nm(kit.rule("diff.space"))
 
@@ -82,7 +82,7 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
         clear_li += math.isqrt(li_space ** 2 - side_gap ** 2) + 1
     pad_off = max(nm(kit.rule("polylicon.space_diff")),
                   nm(kit.rule("implant.enclose_diff")) + nm(kit.rule("polylicon.space_psdm")), clear_li)
-    pad_off = nm(pad_off / 1000)
+    pad_off = kit.up(pad_off)
 
     # x of every gate and contact column
     gates, columns, islands, sides = [], [], [], []
@@ -115,15 +115,15 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
         nets.insert(0, rail)
     mcon = nm(kit.rule("mcon.size"))
     strap_h = max(mcon + 2 * nm(kit.rule("met1.enclose_mcon_end")), nm(kit.rule("via1.size")) + 2 * nm(kit.rule("met1.enclose_via1")))
-    strap_h += strap_h % 10
+    strap_h = kit.up(strap_h, 2)
     strap_space = nm(kit.rule("met1.space"))
     need = len(nets) * strap_h + (len(nets) - 1) * strap_space
     if need > width:
         raise ParameterError(f"finger width {w:g} um holds {max(1, (width + strap_space) // (strap_h + strap_space))} "
                              f"met1 straps, and this row needs {len(nets)} ({', '.join(nets)})")
     straps = {}
-    step = (width - strap_h) // (len(nets) - 1) // 5 * 5 if len(nets) > 1 else 0
-    first = 0 if len(nets) > 1 else (width - strap_h) // 2 // 5 * 5
+    step = kit.down((width - strap_h) // (len(nets) - 1)) if len(nets) > 1 else 0
+    first = 0 if len(nets) > 1 else kit.down((width - strap_h) // 2)
     for index, net in enumerate(nets):
         bottom = first + index * step
         straps[net] = (bottom, bottom + strap_h)
@@ -137,9 +137,9 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
     licon_space = nm(kit.rule("licon.space"))
     count = (width - 2 * enclose_end + licon_space) // (licon + licon_space)
     spread = count * licon + (count - 1) * licon_space
-    start = (width - spread) // 2 // 5 * 5
+    start = kit.down((width - spread) // 2)
     # the li stripe reaches every strap, which on a wide finger lie past the outer contacts
-    middles = {net: (bottom + top) // 2 // 5 * 5 for net, (bottom, top) in straps.items()}
+    middles = {net: kit.down((bottom + top) // 2) for net, (bottom, top) in straps.items()}
     stripe_low = min(start - li_end, min(middles.values()) - mcon // 2)
     stripe_high = max(start + spread + li_end, max(middles.values()) + mcon - mcon // 2)
     for column, net in columns:
@@ -154,7 +154,7 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
 
     # gates, their contacts and straps
     pad_y = {"top": width + pad_off + licon // 2, "bottom": -pad_off - licon // 2}
-    pad_y = {side: y // 5 * 5 for side, y in pad_y.items()}
+    pad_y = {side: kit.down(y) for side, y in pad_y.items()}
     endcap = nm(kit.rule("poly.endcap"))
     npc_enclose = nm(kit.rule("npc.enclose_polylicon"))
     gate_nets = {}
@@ -162,7 +162,7 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
     for finger, gate in zip(fingers, gates):
         if finger.pad not in pad_y:
             raise ParameterError(f"gate contact side '{finger.pad}' is neither top nor bottom")
-        centre = gate + length // 2
+        centre = gate + kit.down(length // 2)
         y = pad_y[finger.pad]
         if finger.pad == "top":
             canvas.box("poly", gate, -endcap, gate + length, y + pad_h // 2)
@@ -179,7 +179,7 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
             raise ParameterError(f"gates {gate_nets[finger.pad]} and {finger.gate} both have their contacts on the {finger.pad} side")
         canvas.centred("mcon", centre, y, mcon, mcon)
     for side, y in pad_y.items():
-        pads = [gate + length // 2 for finger, gate in zip(fingers, gates) if finger.pad == side]
+        pads = [gate + kit.down(length // 2) for finger, gate in zip(fingers, gates) if finger.pad == side]
         if pads:
             reach = licon // 2 + npc_enclose
             canvas.box("npc", min(pads) - reach, y - reach, max(pads) + reach, y + reach)
@@ -197,7 +197,7 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
         column = columns[sides[index] + 1 if index == len(fingers) - 1 else sides[index]][0]
         y = pad_y[finger.pad]
         low, high = y - licon // 2 - pad_li, y + licon - licon // 2 + pad_li
-        centre = gate + length // 2
+        centre = gate + kit.down(length // 2)
         canvas.box("li", min(column, centre - licon // 2), low, max(column + licon, centre + licon - licon // 2), high)
         if finger.pad == "top":
             canvas.box("li", column, stripe_low, column + licon, high)

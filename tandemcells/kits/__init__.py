@@ -59,6 +59,20 @@ class Kit:
         units = microns / self.dbu
         return int(-(-round(units * 1000) // (step * 1000)) * step)
 
+    @property
+    def step(self):
+        """The grid in database units."""
+        return round(self.grid / self.dbu)
+
+    def up(self, units, steps=1):
+        """Database units rounded up to a multiple of steps grid steps."""
+        size = self.step * steps
+        return -(-units // size) * size
+
+    def down(self, units, steps=1):
+        size = self.step * steps
+        return units // size * size
+
     def device(self, kind):
         try:
             return self.mos[kind]

@@ -1,47 +1,8 @@
-"""Guard rings of substrate or well ties, and the ring test cells."""
+"""The ring test cells: one device inside a single or a double guard ring."""
 
 from ..devices.mos import Finger
 from ..draw import ParameterError
 from . import stack
-
-
-def tie_ring(canvas, around, tie, clearance):
-    """A closed ring of ties (ptap or ntap) whose inner edge lies clearance outside the box around.
-
-    Draws tap, implant, contacts, li and a met1 frame over the whole ring. Returns the tap's outer box.
-    """
-    kit, nm = canvas.kit, canvas.kit.nm
-    licon, mcon = nm(kit.rule("licon.size")), nm(kit.rule("mcon.size"))
-    tap_w = licon + 2 * nm(kit.rule("tap.enclose_licon"))
-    inner = (around[0] - clearance, around[1] - clearance, around[2] + clearance, around[3] + clearance)
-    outer = (inner[0] - tap_w, inner[1] - tap_w, inner[2] + tap_w, inner[3] + tap_w)
-    canvas.frame("tap", outer, inner)
-    canvas.frame("li", outer, inner)
-    canvas.frame("met1", outer, inner)
-    enclose = nm(kit.rule("implant.enclose_diff"))
-    implant = {"ptap": "psdm", "ntap": "nsdm"}[tie]
-    canvas.frame(implant, grow(outer, enclose), grow(inner, -enclose))
-
-    # contacts along the straight parts, tap contacts with mcons stacked on them
-    pitch = max(licon + nm(kit.rule("licon.space")), mcon + nm(kit.rule("mcon.space")))
-    pitch += -pitch % 10
-    gap = nm(kit.rule("licon.space"))
-    for horizontal, fixed in ((True, outer[1] + tap_w // 2), (True, inner[3] + tap_w // 2),
-                              (False, outer[0] + tap_w // 2), (False, inner[2] + tap_w // 2)):
-        low, high = (outer[0], outer[2]) if horizontal else (outer[1], outer[3])
-        low, high = low + tap_w + gap, high - tap_w - gap
-        count = (high - low - licon) // pitch + 1
-        first = low + (high - low - licon - (count - 1) * pitch) // 2 // 5 * 5
-        for k in range(count):
-            along = first + k * pitch + licon // 2
-            x, y = (along, fixed) if horizontal else (fixed, along)
-            canvas.centred("licon", x, y, licon, licon)
-            canvas.centred("mcon", x, y, mcon, mcon)
-    return outer
-
-
-def grow(box, by):
-    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
 
 
 def ring(kit, name, kind, w, l, fingers, rings=1, layout=None):

@@ -6,6 +6,7 @@ import klayout.db as db
 
 from ..devices.mos import draw_row
 from ..draw import Canvas, ParameterError, new_layout
+from .guard import grow, tie_ring
 
 
 @dataclasses.dataclass
@@ -36,7 +37,6 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None):
     around = (bounds.left, bounds.bottom, bounds.right, bounds.top)
 
     # guard rings and wells
-    from .ring import grow, tie_ring
     clearance = nm(0.3)
     device = kit.device(kind)
     tie = "ntap" if device["well"] else "ptap"
@@ -58,9 +58,9 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None):
     inside = grow(inner, -(nm(kit.rule("licon.size")) + 2 * nm(kit.rule("tap.enclose_licon"))))
     for row, dy in placed:
         if row.rail and rings:
-            bottom, top = row.rail and row.straps[row.rail]
-            canvas.box("met1", inside[0] - 10, dy + bottom, 0, dy + top)
-            canvas.box("met1", row.width, dy + bottom, inside[2] + 10, dy + top)
+            bottom, top = row.straps[row.rail]
+            canvas.box("met1", inside[0] - kit.step, dy + bottom, 0, dy + top)
+            canvas.box("met1", row.width, dy + bottom, inside[2] + kit.step, dy + top)
 
     # origin at the lower left corner
     full = canvas.cell.bbox()
@@ -73,7 +73,7 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None):
     pitch = nm(kit.routing["branch_pitch"])
     via = nm(kit.rule("via1.size"))
     trunk_w = via + 2 * nm(kit.rule("met2.enclose_via1"))
-    trunk_w += trunk_w % 10
+    trunk_w = kit.up(trunk_w, 2)
     row_width = placed[0][0].width
     centre = dx + row_width // 2
     first = round((centre - (len(trunk_nets) - 1) * pitch / 2) / pitch) * pitch
@@ -82,8 +82,8 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None):
     for k, net in enumerate(trunk_nets):
         x = first + k * pitch
         if x - reach < dx or x + reach > dx + row_width:
-            raise ParameterError(f"{name}: the rows are {row_width / 1000:g} um wide and can't take {len(trunk_nets)} "
-                                 f"pins at a {pitch / 1000:g} um pitch")
+            raise ParameterError(f"{name}: the rows are {row_width * kit.dbu:g} um wide and can't take {len(trunk_nets)} "
+                                 f"pins at a {kit.routing['branch_pitch']:g} um pitch")
         hits = 0
         for row, dy in placed:
             if net in row.straps:
@@ -100,7 +100,7 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None):
 
     # supply pins on the ring metal
     tap_w = nm(kit.rule("licon.size")) + 2 * nm(kit.rule("tap.enclose_licon"))
-    for box, net in ((rail_ring, rail), (well_tie, "vdd")):
+    for box, net in ((rail_ring, rail), (well_tie, kit.device("pmos")["bulk"])):
         if box is None:
             continue
         left, bottom = box[0] + dx, box[1] + dy0
