@@ -6,7 +6,7 @@ CONFIGS := prims_sky130
 BUILD := build
 PAIRS := pair_s pair_m pair_l
 
-.PHONY: all netlists layouts built test checks signoff check bench pending clean
+.PHONY: all netlists layouts built test checks signoff check bench pending picture clean
 
 all: netlists layouts
 
@@ -53,6 +53,10 @@ check: all
 
 bench:
 	@for kit in $(KITS); do $(PYTHON) -m tandemcells bench --kit $$kit --runs 5 || exit 1; done
+
+# the datasheet's picture of pair_l
+picture: layouts
+	klayout -zz -r docs/tools/picture.py -rd gds=$(BUILD)/gds/sky130/pair_l.gds -rd png=docs/pair_l-sky130.png
 
 clean:
 	rm -rf $(BUILD)

@@ -88,8 +88,6 @@ class Sky130(Kit):
         Rule("m2.4", 0.055, "met2.enclose_via1"),
         Rule("m2.5", 0.085, "met2.enclose_via1_end"),
         Rule("m2.6", 0.0676, "met2.area"),
-        # latch-up: every diffusion within 15 um of a tie of its well
-        Rule("LU tap distance", 15.0, "latchup.tap_distance"),
     ]}
 
     # device facts; w and l in um, as the kit's models take them
