@@ -4,21 +4,21 @@ CI must end within 60 minutes on a 2-core machine. Today it takes under half a m
 
 | what | time | run |
 |---|---|---|
-| `.ci/run` on a fresh clone, 8 cores | 24.0 s wall | C1 |
-| `.ci/run` on a fresh clone, held to 2 cores with `taskset -c 0,1` | 29.8 s wall | C2 |
+| `.ci/run` on a fresh clone, 8 cores | 23.9 s wall | C1 |
+| `.ci/run` on a fresh clone, held to 2 cores with `taskset -c 0,1` | 30.1 s wall | C2 |
 | `signoff run signoff/prims_sky130.toml`, drc, lvs, pex and spec of six cells | about 5 s | S1 |
-| `make bench`, all six sky130 cells drawn and written | 45.8 ms (sum of the medians of five builds) | B1 |
+| `make bench`, all six sky130 cells drawn and written | 51.1 ms (sum of the medians of five builds) | B1 |
 
 The six cells build in well under the 5 s asked for. Per cell, `make bench` in run B1 gave these medians:
 
 | cell | median (ms) |
 |---|---|
-| ring_s | 5.2 |
-| ring_m | 4.9 |
-| ring_l | 8.5 |
-| pair_s | 7.7 |
-| pair_m | 8.4 |
-| pair_l | 11.0 |
+| ring_s | 5.6 |
+| ring_m | 5.4 |
+| ring_l | 9.5 |
+| pair_s | 8.5 |
+| pair_m | 9.8 |
+| pair_l | 12.4 |
 
 `make bench` is a benchmark and no test holds it to a time.
 
@@ -26,7 +26,7 @@ The six cells build in well under the 5 s asked for. Per cell, `make bench` in r
 
 | run | what was run | commit |
 |---|---|---|
-| C1 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores | 6a19519 |
-| C2 | the same under `taskset -c 0,1` | 6a19519 |
-| S1 | the `signoff run` inside C1 | 6a19519 |
-| B1 | `make bench` in the work tree | 6a19519 |
+| C1 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores | b16e9d1 |
+| C2 | the same under `taskset -c 0,1` | b16e9d1 |
+| S1 | the `signoff run` inside C1 | b16e9d1 |
+| B1 | `make bench` in the work tree | b16e9d1 |

@@ -53,5 +53,5 @@ The `centroid` check finds the gate-area centroids of the two devices 0.000 nm a
 
 | run | what was run | commit |
 |---|---|---|
-| S1 | `signoff run signoff/prims_sky130.toml`, as called by `.ci/run` in run C1 | 6a19519 |
-| C1 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | 6a19519 |
+| S1 | `signoff run signoff/prims_sky130.toml`, as called by `.ci/run` in run C1 | b16e9d1 |
+| C1 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | b16e9d1 |
