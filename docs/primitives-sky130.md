@@ -25,7 +25,7 @@ The pair interdigitates its units in two rows, ABBA over BAAB (AB over BA for tw
 | `pair_m` | PMOS | 4 a side | n-tap in n-well | da db ga gb s vdd | 8.50 x 8.24 | 70.04 | 30.48 |
 | `pair_l` | NMOS | 8 a side | p-tap | da db ga gb s vss | 11.53 x 7.99 | 92.12 | 27.64 |
 
-Sizes are from the build table of `make` and areas and wiring capacitance from run S1 (`CELL.area_um2`, `CELL.wiring_fF`).
+Sizes are from the build table that run C1 printed, and areas and wiring capacitance from run S1 (`CELL.area_um2`, `CELL.wiring_fF`).
 
 ## Pair figures
 
