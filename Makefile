@@ -4,7 +4,6 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 KITS := sky130
 CONFIGS := prims_sky130
 BUILD := build
-PAIRS := pair_s pair_m pair_l
 
 .PHONY: all netlists layouts built test checks signoff check bench pending picture clean
 
@@ -23,9 +22,11 @@ built:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# own checks on every built cell
+# own checks on every built cell of their kind
 checks: built
-	@for kit in $(KITS); do for cell in $(PAIRS); do \
+	@for kit in $(KITS); do \
+	  pairs=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive pair) || exit 1; \
+	  for cell in $$pairs; do \
 	  $(PYTHON) -m tandemcells.checks.centroid $(BUILD)/gds/$$kit/$$cell.gds $(BUILD)/gds/$$kit/$$cell.units.json || exit 1; \
 	done; done
 

@@ -33,6 +33,11 @@ def placement(kit, name, built):
             "units": [{"device": owner or "dummy", "gate_um": [round(v * kit.dbu, 4) for v in box]} for owner, box in built.units]}
 
 
+def write(kit, name, built, folder):
+    write_gds(built.cell, folder / f"{name}.gds")
+    (folder / f"{name}.units.json").write_text(json.dumps(placement(kit, name, built), indent=1) + "\n")
+
+
 def build(kit, names, out, table_path=None):
     cells = table.read(kit, table_path)
     names = names or list(cells)
@@ -44,8 +49,7 @@ def build(kit, names, out, table_path=None):
     folder.mkdir(parents=True, exist_ok=True)
     rows = []
     for name, built in made.items():
-        write_gds(built.cell, folder / f"{name}.gds")
-        (folder / f"{name}.units.json").write_text(json.dumps(placement(kit, name, built), indent=1) + "\n")
+        write(kit, name, built, folder)
         box = built.cell.dbbox()
         rows.append((name, cells[name]["primitive"], cells[name].get("mos", ""), box.width(), box.height()))
     return rows
@@ -67,9 +71,7 @@ def bench(kit, runs):
             times = []
             for _ in range(runs):
                 start = time.perf_counter()
-                built = generate(kit, name, entry)
-                write_gds(built.cell, Path(scratch) / f"{name}.gds")
-                (Path(scratch) / f"{name}.units.json").write_text(json.dumps(placement(kit, name, built)))
+                write(kit, name, generate(kit, name, entry), Path(scratch))
                 times.append(time.perf_counter() - start)
             total += statistics.median(times)
             print(f"{name:<10} {statistics.median(times) * 1000:10.1f}")
@@ -84,6 +86,9 @@ def main(argv=None):
     make.add_argument("--out", default="build")
     make.add_argument("--table", help="cell table (default cells/KIT.toml)")
     make.add_argument("cells", nargs="*")
+    listing = commands.add_parser("list", help="names of the cells in a kit's table")
+    listing.add_argument("--kit", required=True)
+    listing.add_argument("--primitive", help="only cells of this primitive")
     timing = commands.add_parser("bench", help="median build time of every cell")
     timing.add_argument("--kit", required=True)
     timing.add_argument("--runs", type=int, default=5)
@@ -92,6 +97,11 @@ def main(argv=None):
         kit = get_kit(args.kit)
         if args.command == "build":
             print_table(kit, build(kit, args.cells, args.out, args.table))
+        elif args.command == "list":
+            names = [name for name, entry in table.read(kit).items() if args.primitive in (None, entry.get("primitive"))]
+            if not names:
+                raise ParameterError(f"the {kit.name} table has no cell of primitive '{args.primitive}'")
+            print(" ".join(names))
         else:
             bench(kit, args.runs)
     except (ParameterError, KitError) as error:

@@ -8,8 +8,7 @@ import pytest
 from cases import centroid_cases as cases
 from tandemcells import table
 from tandemcells.checks.centroid import check
-from tandemcells.cli import generate, placement
-from tandemcells.draw import write_gds
+from tandemcells.cli import generate, write
 from tandemcells.kits import get_kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -109,10 +108,7 @@ def test_command_line(tmp_path, shift, code):
 @pytest.mark.parametrize("name", ["pair_s", "pair_m", "pair_l"])
 def test_built_pairs_pass(tmp_path, name):
     kit = get_kit("sky130")
-    built = generate(kit, name, table.read("sky130")[name])
-    write_gds(built.cell, tmp_path / f"{name}.gds")
-    units_json = tmp_path / f"{name}.units.json"
-    units_json.write_text(json.dumps(placement(kit, name, built)))
-    ok, message, distance = check(tmp_path / f"{name}.gds", units_json)
+    write(kit, name, generate(kit, name, table.read("sky130")[name]), tmp_path)
+    ok, message, distance = check(tmp_path / f"{name}.gds", tmp_path / f"{name}.units.json")
     assert ok, message
     assert distance < kit.grid

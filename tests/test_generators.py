@@ -101,3 +101,13 @@ def test_build_writes_cells(tmp_path):
     assert sorted(path.name for path in (tmp_path / "gds" / "sky130").iterdir()) == [
         "pair_s.gds", "pair_s.units.json", "ring_s.gds", "ring_s.units.json"]
     assert "pair_s" in result.stdout and "area um2" in result.stdout
+
+
+def test_list_pairs():
+    result = cli("list", "--kit", "sky130", "--primitive", "pair")
+    assert result.returncode == 0 and result.stdout.split() == ["pair_s", "pair_m", "pair_l"]
+
+
+def test_list_unknown_primitive_fails():
+    result = cli("list", "--kit", "sky130", "--primitive", "spiral")
+    assert result.returncode == 2 and "no cell of primitive 'spiral'" in result.stderr

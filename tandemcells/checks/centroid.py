@@ -171,7 +171,7 @@ def judge(cell_name, kit, units, gates):
         if squared > farthest:
             far, farthest = (first, second), squared
     distance = math.sqrt(farthest) * um
-    step = round(kit.grid / kit.dbu)
+    step = kit.step
     limit = f"{kit.grid * 1000:g} nm grid step"
     pair = f"{far[0]} and {far[1]}"
     if farthest >= step * step:

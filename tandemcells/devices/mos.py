@@ -30,11 +30,7 @@ class Unit:
 @dataclasses.dataclass
 class Row:
     cell: object
-    kind: str
     width: int
-    height: int
-    diff_bottom: int
-    diff_top: int
     straps: dict  # net -> (bottom, top) of its met1 strap, row coordinates
     rail: str | None
     units: list
@@ -157,12 +153,12 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
     pad_y = {side: kit.down(y) for side, y in pad_y.items()}
     endcap = nm(kit.rule("poly.endcap"))
     npc_enclose = nm(kit.rule("npc.enclose_polylicon"))
+    centres = [gate + kit.down(length // 2) for gate in gates]
     gate_nets = {}
     units = []
-    for finger, gate in zip(fingers, gates):
+    for finger, gate, centre in zip(fingers, gates, centres):
         if finger.pad not in pad_y:
             raise ParameterError(f"gate contact side '{finger.pad}' is neither top nor bottom")
-        centre = gate + kit.down(length // 2)
         y = pad_y[finger.pad]
         if finger.pad == "top":
             canvas.box("poly", gate, -endcap, gate + length, y + pad_h // 2)
@@ -179,7 +175,7 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
             raise ParameterError(f"gates {gate_nets[finger.pad]} and {finger.gate} both have their contacts on the {finger.pad} side")
         canvas.centred("mcon", centre, y, mcon, mcon)
     for side, y in pad_y.items():
-        pads = [gate + kit.down(length // 2) for finger, gate in zip(fingers, gates) if finger.pad == side]
+        pads = [centre for finger, centre in zip(fingers, centres) if finger.pad == side]
         if pads:
             reach = licon // 2 + npc_enclose
             canvas.box("npc", min(pads) - reach, y - reach, max(pads) + reach, y + reach)
@@ -189,7 +185,7 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
         straps[net] = (y - strap_h // 2, y + strap_h - strap_h // 2)
 
     # dummies: gate pad to the outer contact column in li
-    for index, (finger, gate) in enumerate(zip(fingers, gates)):
+    for index, (finger, centre) in enumerate(zip(fingers, centres)):
         if finger.owner is None and (finger.left != rail or finger.right != rail or finger.gate != rail):
             raise ParameterError(f"a dummy must have every terminal on the rail {rail}, not {finger.gate} {finger.left} {finger.right}")
         if finger.owner is not None:
@@ -197,12 +193,10 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
         column = columns[sides[index] + 1 if index == len(fingers) - 1 else sides[index]][0]
         y = pad_y[finger.pad]
         low, high = y - licon // 2 - pad_li, y + licon - licon // 2 + pad_li
-        centre = gate + kit.down(length // 2)
         canvas.box("li", min(column, centre - licon // 2), low, max(column + licon, centre + licon - licon // 2), high)
         if finger.pad == "top":
             canvas.box("li", column, stripe_low, column + licon, high)
         else:
             canvas.box("li", column, low, column + licon, stripe_high)
 
-    box = canvas.cell.bbox()
-    return Row(canvas.cell, kind, row_width, box.height(), 0, width, straps, rail if rail in straps else None, units)
+    return Row(canvas.cell, row_width, straps, rail if rail in straps else None, units)

@@ -54,10 +54,8 @@ class Kit:
         return self.rules[name].name
 
     def nm(self, microns):
-        """um to database units, on the kit's grid (rounded up, so a rule is never undercut)."""
-        step = round(self.grid / self.dbu)
-        units = microns / self.dbu
-        return int(-(-round(units * 1000) // (step * 1000)) * step)
+        """um to database units, rounded up onto the kit's grid so a rule is never undercut."""
+        return self.up(round(microns / self.dbu))
 
     @property
     def step(self):
