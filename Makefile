@@ -1,25 +1,50 @@
 # tandemcells: `make` builds every netlist and layout, `make check` is the test command.
 
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
 KITS := sky130
 CONFIGS := prims_sky130
 BUILD := build
 
-.PHONY: all netlists layouts built test checks signoff check bench pending picture clean
+# an empty, unset or read-only HOME gets a folder of its own, for pip and the tools
+ifeq ($(shell [ -n "$$HOME" ] && [ -d "$$HOME" ] && [ -w "$$HOME" ] && echo ok),)
+export HOME := $(CURDIR)/$(BUILD)/home
+$(shell mkdir -p "$(HOME)")
+endif
+
+.PHONY: all venv netlists layouts built test checks signoff check bench pending picture clean
 
 all: netlists layouts
 
-netlists:
+# the virtual environment with the package and its test tools, made on first use
+venv: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	@python=""; \
+	for candidate in python3.11 python3.12 python3.13 python3 /usr/bin/python3; do \
+	  if command -v $$candidate >/dev/null 2>&1 && $$candidate -c 'import sys; sys.exit(sys.version_info < (3, 11))' 2>/dev/null; then \
+	    python=$$candidate; break; fi; \
+	done; \
+	[ -n "$$python" ] || { echo "make: no Python 3.11 or newer on PATH"; exit 1; }; \
+	if ! $$python -c 'import venv, ensurepip' 2>/dev/null; then \
+	  apt-get update -qq && apt-get install -y -qq python3-venv || exit 1; fi; \
+	echo "make: virtual environment $(VENV) from $$python"; \
+	rm -rf $(VENV) && $$python -m venv $(VENV) && \
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]' || { rm -rf $(VENV); exit 1; }
+	@touch $@
+
+netlists: $(INSTALLED)
 	@for kit in $(KITS); do $(PYTHON) cells/netlists.py $$kit $(BUILD)/cells/$$kit || exit 1; done
 
-layouts:
+layouts: $(INSTALLED)
 	@for kit in $(KITS); do $(PYTHON) -m tandemcells build --kit $$kit --out $(BUILD) || exit 1; done
 
 # the same build without the table, for the targets below
 built:
 	@$(MAKE) --no-print-directory netlists layouts > /dev/null
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 # own checks on every built cell of their kind
@@ -52,12 +77,12 @@ check: all
 	echo "check: $$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]
 
-bench:
+bench: $(INSTALLED)
 	@for kit in $(KITS); do $(PYTHON) -m tandemcells bench --kit $$kit --runs 5 || exit 1; done
 
 # the datasheet's picture of pair_l
 picture: layouts
-	klayout -zz -r docs/tools/picture.py -rd gds=$(BUILD)/gds/sky130/pair_l.gds -rd png=docs/pair_l-sky130.png
+	klayout -zz -r doc/tools/picture.py -rd gds=$(BUILD)/gds/sky130/pair_l.gds -rd png=doc/pair_l-sky130.png
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-"""Renders a built cell to PNG with the kit's layer colours: klayout -zz -r docs/tools/picture.py -rd gds=... -rd png=..."""
+"""Renders a built cell to PNG with the kit's layer colours: klayout -zz -r doc/tools/picture.py -rd gds=... -rd png=..."""
 
 import os
 

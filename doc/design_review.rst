@@ -1,0 +1,93 @@
+Design review
+=============
+
+These are the failing cases that the design review of the plan found, DR-1 to DR-15, each with what it breaks, how the design avoids it and what shows that. A case whose part is not built yet points at that part's row in ``signoff/pending`` or at its issue, and stays there until the part lands.
+
+Severity is high where a binding row of the specification or the sign-off itself fails, medium where a figure or a check is wrong while every row still passes, and low otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - shown by, or where it will be
+   * - DR-1
+     - The OTA ties a mirror source to ``vss``, but every pin is a met2 stub facing a channel and no supply enters a channel, so the source floats and LVS fails.
+     - high
+     - The cell table marks the pins that may tie to a rail. The generator draws such a pin as a strap onto the row rail, and the assembler stops with a message on a supply tie to a pin without a strap.
+     - Bulk ties and dummies reach the ring through met1 rail straps in every MOS cell, and LVS matches all six sky130 cells in run S1. Strap pins: issue 3, ``brief:cell:mirror_sky130``.
+   * - DR-2
+     - With the bias diode inside a cascoded mirror and the cascode gates fed through those cascodes, a ``.op`` or a supply ramp at ss, -40 C and 1.08 V can settle with every current at zero.
+     - high
+     - The reference is a plain resistor into a plain diode, and each cascode bias comes from an uncascoded copy of it. The supply ramp of the ``ac`` bench shows a bias that never starts as a large CM error.
+     - ``brief:block:ota_sky130``, ``brief:block:ota_sg13g2`` and issue 13 (supply ramp of the bias cell).
+   * - DR-3
+     - At ss, -40 C and 1.08 V on sg13g2 the outputs sit at 0.54 V, and a CMFB sense pair there leaves its tail almost no voltage, so ``cm_error`` fails.
+     - high
+     - The ``vcm`` level and the input common mode are datasheet values per kit, each a fixed fraction of ``vdd`` chosen for headroom.
+     - ``brief:block:ota_sg13g2`` and its datasheet.
+   * - DR-4
+     - Under mismatch the open-loop ``ac`` bench turns a 2 mV offset into volts, both outputs rail and the mismatch rows of ``cm_error`` fail.
+     - high
+     - The ``ac`` bench holds the differential balance with an ideal servo whose corner lies far below 1 Hz and reads its figures above it. The servo's input difference is the offset of ``mc.offset_mv``.
+     - ``ota_sky130:spec`` and ``ota_sg13g2:spec`` (the ``ac`` bench is not written yet).
+   * - DR-5
+     - A polarity fault that swaps ``outp`` and ``outn`` at the sense inputs leaves the sensed common mode unchanged, and a true sign flip can still pass because ``.op`` finds the balanced point of the unstable loop. The planted fault is then not caught.
+     - high
+     - The patch exchanges the sensed common mode and ``vcm`` at the error amplifier, and the CM error and supply current are read at the end of a supply-ramp transient, where a loop of the wrong sign runs to a rail.
+     - ``brief:fault:cmfb_polarity``.
+   * - DR-6
+     - A bias diode that is a unit of the mirror array always has its neighbours' length, so the ``tracking`` check compares equal things and the diode-length fault can't even be planted.
+     - high
+     - The diode is an uncascoded instance of its own in the unit shape. The check compares it with the OTA's devices of its type, and the fault patch changes that instance alone.
+     - Issue 3 (the unit option of the mirror), ``brief:check:tracking`` and ``brief:fault:bias_diode_length``.
+   * - DR-7
+     - Without ``faults`` rows in the pending list, a fault whose aimed row still fails without it fails CI on every landing.
+     - high
+     - The locked pending list has a ``faults`` row for every configuration, narrowed to the fault that waits.
+     - ``signoff/pending`` keeps the rows of ``prims_sg13g2``, ``ota_sky130`` and ``ota_sg13g2``. ``prims_sky130`` plants no fault, and its ``faults`` check is N/A in run S1.
+   * - DR-8
+     - Sized at typical, 173 uA at tt becomes about 244 uA at ff_rlow, 125 C and 1.98 V on sky130, one CMFB branch short of the 250 uA row, while the UGB falls to 0.63 of typical at ss_rhigh, 125 C and the low supply.
+     - high
+     - The block is sized at both ends, near 130 uA and 35 MHz typical, and its datasheet gives current and UGB at both points.
+     - ``brief:block:ota_sky130``, ``brief:block:ota_sg13g2``.
+   * - DR-9
+     - Cascode gates from a stack of two diodes do not fit. Two pfet_01v8 gate voltages need about 2.1 V at tt, and an NMOS cascode at half the supply is in triode at ss, -40 C and 1.62 V.
+     - high
+     - Each cascode gate sits about one saturation voltage above the device under it, from a low-voltage cascode of units of the same shape. The mirror has its cascode gate as a pin of its own.
+     - Issue 3 (the cascode gate pin of ``mirror``), then the OTA.
+   * - DR-10
+     - Magic's resistance extraction can fail on cells with no transistor, which would leave ``pex`` open for good.
+     - high
+     - The resistor, capacitor and channel cells keep ``parasitics = "c"``, and a hand figure bounds their wiring resistance.
+     - The MOS cells use ``"rc"`` and ``pex`` passes on all six sky130 cells in run S1. The others: ``brief:cell:res_*``, ``brief:cell:cap_*``, ``brief:cell:channel_*``.
+   * - DR-11
+     - Removing a floorplan ring around a row of pairs is caught by nothing, since each pair keeps its own ring and the kit's LU.b is met by rings within 20 um.
+     - high
+     - The fault drops the only ring around a row of mirror devices, and the ``rings`` check alone claims it.
+     - ``brief:check:rings``, ``brief:fault:guard_ring_removed``.
+   * - DR-12
+     - ngspice applies nothing of the temperature coefficient that the sky130 res_xhigh_po body carries on a voltage-dependent expression, so the simulated resistance is flat with temperature.
+     - medium
+     - The binding rows run a second time on a netlist copy whose res_xhigh_po bodies carry the coefficient (DR-15).
+     - ``review:xhigh_po_tempco``.
+   * - DR-13
+     - No row measures the common-mode loop. A CM loop crossing at 60 MHz with poles at 35 MHz and 120 MHz has about 4 deg of margin while the differential path shows 74 deg and every row passes.
+     - medium
+     - A ``cmloop`` bench breaks the CM loop for AC at one point on the extracted netlist, and the locked row ``cm_loop_pm`` holds 45 deg at every corner, temperature and supply. The error amplifier's pole is placed for that margin.
+     - ``review:cm_loop_pm``.
+   * - DR-14
+     - Every bench holds the differential output at zero, so a weak-inversion CMFB sense pair passes at balance but saturates at 200 mV a side, and the common mode must then move about 115 mV to give the same correction.
+     - medium
+     - The output range is stated per kit, the ``swing`` bench holds the outputs at both ends with the servo, and the locked rows ``gain_swing`` and ``cm_error_swing`` apply there. The sense circuit is degenerated or well into strong inversion.
+     - ``review:output_range``.
+   * - DR-15
+     - With the coefficient applied, the 1.4 times current at ff_rlow, 125 C and 1.98 V on sky130 becomes about 1.75 times. A block at 150 uA typical simulates at 210 uA and passes, yet draws about 260 uA, over the 250 uA row.
+     - high
+     - The ``ac_tc`` bench reruns the ``ac`` bench on a copy of the extracted netlist with the coefficient at the run's temperature and resistor corner, and the locked ``*_tc`` rows and spread goals hold it to the same limits. The block is sized near 130 uA typical.
+     - ``review:xhigh_po_tempco``, ``brief:block:ota_sky130``.
+
+Runs S1 and C1 are named in the CI time budget (``doc/ci-budget.md``).

@@ -12,7 +12,7 @@ The pair interdigitates its units in two rows, ABBA over BAAB (AB over BA for tw
 
 ![pair_l on sky130](pair_l-sky130.png)
 
-`pair_l` above, drawn from the built GDS by `docs/tools/picture.py` in `klayout -zz`: two rows of eight units between dummies, the p-tap ring, and the five met2 trunks `da ga s gb db` from left to right.
+`pair_l` above, drawn from the built GDS by `doc/tools/picture.py` in `klayout -zz`: two rows of eight units between dummies, the p-tap ring, and the five met2 trunks `da ga s gb db` from left to right.
 
 ## Cells
 
