@@ -73,7 +73,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - ngspice applies nothing of the temperature coefficient that the sky130 res_xhigh_po body carries on a voltage-dependent expression, so the simulated resistance is flat with temperature.
      - medium
      - The binding rows run a second time on a netlist copy whose res_xhigh_po bodies carry the coefficient (DR-15).
-     - ``review:xhigh_po_tempco``.
+     - Run P1 showed the flat body: 73.52, 73.52 and 73.49 kohm at -40, 27 and 125 C. The rerun with the coefficient is ``review:xhigh_po_tempco``.
    * - DR-13
      - No row measures the common-mode loop. A CM loop crossing at 60 MHz with poles at 35 MHz and 120 MHz has about 4 deg of margin while the differential path shows 74 deg and every row passes.
      - medium
@@ -90,4 +90,4 @@ Severity is high where a binding row of the specification or the sign-off itself
      - The ``ac_tc`` bench reruns the ``ac`` bench on a copy of the extracted netlist with the coefficient at the run's temperature and resistor corner, and the locked ``*_tc`` rows and spread goals hold it to the same limits. The block is sized near 130 uA typical.
      - ``review:xhigh_po_tempco``, ``brief:block:ota_sky130``.
 
-Runs S1 and C1 are named in the CI time budget (``doc/ci-budget.md``).
+Runs S1 and C1 are named in the CI time budget (``doc/ci-budget.md``). Run P1 was a probe deck outside the repository: one ``sky130_fd_pr__res_xhigh_po_0p35`` of l = 10 um at 1 V, the tt section of the kit's combined ngspice library, ngspice 45, an operating point at each temperature.
