@@ -28,27 +28,61 @@ def need(name, entry, key, kind):
     return entry[key]
 
 
+def ties(name, entry, pins, bulk):
+    """The pins that stay ports, and the net of each pin after its rail tie."""
+    tied = entry.get("ties", {})
+    straps = entry.get("straps", [])
+    if not isinstance(tied, dict) or not isinstance(straps, list):
+        raise TableError(f"{name}: ties must be a table and straps a list")
+    for pin, rail in tied.items():
+        if pin not in straps:
+            raise TableError(f"{name}: pin {pin} is tied to {rail} but the table marks no strap on it")
+        if rail != bulk:
+            raise TableError(f"{name}: pin {pin} can be tied only to the {bulk} rail, not {rail}")
+    return [pin for pin in pins if pin not in tied], {pin: tied.get(pin, pin) for pin in pins}
+
+
 def pair(kit, name, entry):
     kind, units = entry["mos"], need(name, entry, "units", int)
     bulk = kit.device(kind)["bulk"]
-    lines = [f".subckt {name} da db ga gb s {bulk}"]
+    ports, net = ties(name, entry, ["da", "db", "ga", "gb", "s"], bulk)
+    lines = [f".subckt {name} {' '.join(ports)} {bulk}"]
     for side in "ab":
         for index in range(1, units + 1):
-            lines.append(kit.spice_mos(f"{side}{index}", f"d{side}", f"g{side}", "s", bulk, kind, entry["w"], entry["l"]))
+            lines.append(kit.spice_mos(f"{side}{index}", net[f"d{side}"], net[f"g{side}"], net["s"], bulk, kind, entry["w"], entry["l"]))
     return lines
 
 
 def ring(kit, name, entry):
     kind, fingers, rings = entry["mos"], need(name, entry, "fingers", int), entry.get("rings", 1)
     bulk = kit.device(kind)["bulk"]
-    ports = ["d", "g", "s", bulk] + (["vdd"] if rings == 2 else [])
+    ports, net = ties(name, entry, ["d", "g", "s"], bulk)
+    ports += [bulk] + (["vdd"] if rings == 2 else [])
     lines = [f".subckt {name} {' '.join(ports)}"]
     for index in range(1, fingers + 1):
-        lines.append(kit.spice_mos(f"m{index}", "d", "g", "s", bulk, kind, entry["w"], entry["l"]))
+        lines.append(kit.spice_mos(f"m{index}", net["d"], net["g"], net["s"], bulk, kind, entry["w"], entry["l"]))
     return lines
 
 
-WRITERS = {"pair": pair, "ring": ring}
+def mirror(kit, name, entry):
+    """Mirror units xr and xo under their cascodes; the mirror gates are the input, as in a low-voltage cascode."""
+    kind, ratio, units = entry["mos"], need(name, entry, "ratio", int), need(name, entry, "units", int)
+    diode = entry.get("diode", False)
+    bulk = kit.device(kind)["bulk"]
+    ports, net = ties(name, entry, ["in", "out", "vc", "s"] + (["bd"] if diode else []), bulk)
+    w, l = entry["w"], entry["l"]
+    lines = [f".subckt {name} {' '.join(ports)} {bulk}"]
+    for owner, count, drain, output in (("r", units, "xr", "in"), ("o", ratio * units, "xo", "out")):
+        for index in range(1, count + 1):
+            lines.append(kit.spice_mos(f"{owner}{index}", drain, net["in"], net["s"], bulk, kind, w, l))
+        for index in range(1, count + 1):
+            lines.append(kit.spice_mos(f"{owner}c{index}", net[output], net["vc"], drain, bulk, kind, w, l))
+    if diode:
+        lines.append(kit.spice_mos("d1", net["bd"], net["bd"], net["s"], bulk, kind, w, l))
+    return lines
+
+
+WRITERS = {"pair": pair, "ring": ring, "mirror": mirror}
 
 
 def netlist(kit, name, entry):

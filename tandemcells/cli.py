@@ -13,7 +13,9 @@ from .draw import ParameterError, write_gds
 from .kits import KitError, get_kit
 from .primitives import PRIMITIVES
 
-PARAMETERS = {"pair": ("w", "l", "units", "rings"), "ring": ("w", "l", "fingers", "rings")}
+PARAMETERS = {"pair": ("w", "l", "units", "rings", "ties", "straps"),
+              "ring": ("w", "l", "fingers", "rings", "ties", "straps"),
+              "mirror": ("w", "l", "ratio", "units", "diode", "rings", "ties", "straps")}
 
 
 def generate(kit, name, entry):
@@ -29,7 +31,7 @@ def generate(kit, name, entry):
 
 
 def placement(kit, name, built):
-    return {"cell": name, "kit": kit.name, "grid_um": kit.grid,
+    return {"cell": name, "kit": kit.name, "grid_um": kit.grid, "groups": built.groups, "single": built.single,
             "units": [{"device": owner or "dummy", "gate_um": [round(v * kit.dbu, 4) for v in box]} for owner, box in built.units]}
 
 

@@ -45,7 +45,7 @@ def test_both_device_orders_fail_alike(tmp_path):
 def test_unequal_units_fail(tmp_path):
     ok, message, _ = check(*cases.unequal(tmp_path))
     assert not ok
-    assert "unequal unit counts (a 3, b 2)" in message
+    assert "unit counts (a 3, b 2) off their drawn ratio 1:1" in message
 
 
 def test_missing_gds_fails(tmp_path):
@@ -105,8 +105,54 @@ def test_command_line(tmp_path, shift, code):
     assert len((run.stdout + run.stderr).strip().splitlines()) == 1
 
 
-@pytest.mark.parametrize("name", ["pair_s", "pair_m", "pair_l"])
-def test_built_pairs_pass(tmp_path, name):
+def test_mirror_ratio_passes(tmp_path):
+    ok, message, distance = check(*cases.mirror(tmp_path))
+    assert ok, message
+    assert distance == 0
+
+
+def test_mirror_wrong_ratio_fails(tmp_path):
+    ok, message, _ = check(*cases.mirror(tmp_path, ratio=3))
+    assert not ok
+    assert "off their drawn ratio" in message
+
+
+def test_mirror_without_groups_fails(tmp_path):
+    # no groups: every device matched with equal weights, which a 1:2 mirror is not
+    gds, units_json = cases.mirror(tmp_path)
+    placement = json.loads(units_json.read_text())
+    del placement["groups"]
+    units_json.write_text(json.dumps(placement))
+    ok, message, _ = check(gds, units_json)
+    assert not ok
+
+
+def test_lone_device_must_be_listed(tmp_path):
+    ok, message, _ = check(*cases.mirror(tmp_path, diode=True))
+    assert not ok
+    assert "device x is in no group and not listed as single" in message
+    ok, message, _ = check(*cases.mirror(tmp_path, diode=True, single=["x"]))
+    assert ok, message
+
+
+@pytest.mark.parametrize("order", ["ab_first", "ef_first"])
+def test_worst_group_reported_in_both_orders(tmp_path, order):
+    # e's centroid sits one grid step right of f's, whichever group is listed first
+    ok, message, distance = check(*cases.two_groups(tmp_path, order))
+    assert not ok
+    assert "centroids of e and f" in message
+    assert distance == pytest.approx(GRID, abs=1e-9)
+
+
+@pytest.mark.parametrize("fault", ["zero_weight", "text_weight", "twice", "lone", "unknown", "not_list"])
+def test_garbled_groups_fail(tmp_path, fault):
+    ok, message, _ = check(*cases.bad_groups(tmp_path, fault))
+    assert not ok
+    assert "\n" not in message
+
+
+@pytest.mark.parametrize("name", ["pair_s", "pair_m", "pair_l", "mirror_s", "mirror_m", "mirror_l"])
+def test_built_cells_pass(tmp_path, name):
     kit = get_kit("sky130")
     write(kit, name, generate(kit, name, table.read("sky130")[name]), tmp_path)
     ok, message, distance = check(tmp_path / f"{name}.gds", tmp_path / f"{name}.units.json")

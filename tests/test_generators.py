@@ -86,6 +86,7 @@ def test_row_too_narrow_for_straps():
     (["--kit", "sky130", "--table", str(CASES / "odd_units.toml")], "even number of units"),
     (["--kit", "sky130", "--table", str(CASES / "one_good_one_bad.toml")], "gate length 0.1 um"),
     (["--kit", "sky130", "--table", str(CASES / "missing.toml")], "no cell table"),
+    (["--kit", "sky130", "--table", str(CASES / "tie_without_strap.toml")], "pin da has no strap"),
 ])
 def test_build_refuses(tmp_path, args, words):
     result = cli("build", "--out", str(tmp_path / "out"), *args)

@@ -44,3 +44,29 @@ def test_unknown_kit_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "cells" / "netlists.py"), "nokit", str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 2 and "unknown kit 'nokit'" in result.stderr
     assert not any(tmp_path.iterdir())
+
+
+def test_mirror_netlist():
+    entry = {"primitive": "mirror", "mos": "nmos", "w": 2.5, "l": 1.0, "ratio": 4, "units": 2, "diode": True,
+             "straps": ["s"], "ties": {"s": "vss"}}
+    lines = netlists.netlist(KIT, "m", entry).splitlines()
+    assert lines[1] == ".subckt m in out vc bd vss"
+    devices = [line.split() for line in lines if line.startswith("X")]
+    count = {prefix: sum(device[0].rstrip("0123456789") == prefix for device in devices) for prefix in ("Xr", "Xo", "Xrc", "Xoc", "Xd")}
+    assert count == {"Xr": 2, "Xo": 8, "Xrc": 2, "Xoc": 8, "Xd": 1}
+    # low-voltage cascode: mirror gates on the input, cascodes between the mirror drains and the pins
+    assert all(device[2] == "in" and device[3] == "vss" for device in devices if device[0].rstrip("0123456789") in ("Xr", "Xo"))
+    assert all(device[1:4] == ["out", "vc", "xo"] for device in devices if device[0].startswith("Xoc"))
+    assert ["Xd1", "bd", "bd", "vss", "vss"] == devices[-1][:5]
+    assert {tuple(device[-2:]) for device in devices} == {("w=2.5", "l=1")}
+    assert not any(" m=" in line for line in lines)
+
+
+@pytest.mark.parametrize("entry, words", [
+    ({"primitive": "mirror", "mos": "nmos", "w": 2.5, "l": 1.0, "ratio": 1, "units": 2, "ties": {"s": "vss"}}, "marks no strap"),
+    ({"primitive": "mirror", "mos": "nmos", "w": 2.5, "l": 1.0, "ratio": 1, "units": 2, "straps": ["s"], "ties": {"s": "vdd"}}, "only to the vss rail"),
+    ({"primitive": "mirror", "mos": "nmos", "w": 2.5, "l": 1.0, "units": 2}, "no ratio"),
+])
+def test_mirror_garbled_entry_fails(entry, words):
+    with pytest.raises(netlists.TableError, match=words):
+        netlists.netlist(KIT, "x", entry)

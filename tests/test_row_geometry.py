@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from tandemcells.kits import get_kit
-from tandemcells.primitives import pair, ring
+from tandemcells.primitives import mirror, pair, ring
 
 KIT = get_kit("sky130")
 
@@ -16,6 +16,9 @@ VARIANTS = [
     (ring, "pmos", 1.2, 0.2, {"fingers": 3}),
     (ring, "nmos", 8.0, 0.5, {"fingers": 2}),
     (pair, "nmos", 2.005, 0.155, {"units": 2}),
+    (mirror, "nmos", 2.05, 0.15, {"ratio": 3, "units": 2, "diode": True}),
+    (mirror, "pmos", 2.5, 2.0, {"ratio": 1, "units": 2, "straps": ["s"], "ties": {"s": "vdd"}}),
+    (mirror, "nmos", 4.0, 0.5, {"ratio": 2, "units": 4, "straps": ["s"], "ties": {"s": "vss"}, "diode": True}),
 ]
 
 

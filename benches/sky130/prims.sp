@@ -8,6 +8,9 @@ prims: matching of the sky130 layout primitives
 .param vgp={0.1*vdd} vdp={0.1*vdd}
 * tail current per unit
 .param iunit=10u
+* mirrors: 10 uA per reference unit, output at half the supply,
+* cascode gate 0.4 V past the mirror gate (above it for nmos, below for pmos)
+.param vshift=0.4
 
 vsup sup 0 {vdd}
 
@@ -32,6 +35,25 @@ vdal dal 0 {vdn}
 vdbl dbl 0 {vdn}
 itl sl 0 {16*iunit}
 
+* mirror_s, nmos 1:1, 2 reference units
+xms ins outs vcs 0 mirror_s
+iins sup ins {2*iunit}
+vouts outs 0 {vdd/2}
+bvcs vcs 0 v=v(ins)+vshift
+
+* mirror_m, pmos 1:2, source pin tied to the supply here
+xmm inm outm vcm sup sup mirror_m
+iinm inm 0 {2*iunit}
+voutm outm 0 {vdd/2}
+bvcm vcm 0 v=v(inm)-vshift
+
+* mirror_l, nmos 1:4, with its bias diode fed one unit current
+xml inl outl vcl bdl 0 mirror_l
+iinl sup inl {2*iunit}
+ibdl sup bdl {iunit}
+voutl outl 0 {vdd/2}
+bvcl vcl 0 v=v(inl)+vshift
+
 .control
 op
 
@@ -48,5 +70,13 @@ let ia = abs(i(vdal))
 let ib = abs(i(vdbl))
 let imb = 100*abs(ia-ib)/((ia+ib)/2)
 echo pair_imbalance_pct = $&imb
+
+* mirrors, output against the drawn ratio times the input, in percent
+let err = 100*abs(abs(i(vouts))/20u - 1)
+echo mirror_error_pct = $&err
+let err = 100*abs(abs(i(voutm))/40u - 1)
+echo mirror_error_pct = $&err
+let err = 100*abs(abs(i(voutl))/80u - 1)
+echo mirror_error_pct = $&err
 .endc
 .end

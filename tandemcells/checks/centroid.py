@@ -76,7 +76,36 @@ def read_placement(path):
         if right <= left or top <= bottom:
             raise Failure(f"{where}: gate_um {box} is an empty box")
         units.append((device, (left, bottom, right, top)))
-    return data["cell"], kit, units
+    return data["cell"], kit, units, read_groups(path, data, units)
+
+
+def read_groups(path, data, units):
+    """The matched groups as {device: drawn weight}, and the devices that stand alone.
+
+    A placement without groups matches all its devices with equal weights."""
+    devices = sorted({device for device, _ in units if device != "dummy"})
+    if "groups" not in data:
+        return [{device: 1 for device in devices}], []
+    groups, single = data["groups"], data.get("single", [])
+    if not isinstance(groups, list) or not groups:
+        raise Failure(f"{path}: groups is not a list of matched groups")
+    if not isinstance(single, list) or not all(isinstance(device, str) for device in single):
+        raise Failure(f"{path}: single is not a list of device names")
+    seen = set(single)
+    for index, group in enumerate(groups):
+        if not isinstance(group, dict) or len(group) < 2:
+            raise Failure(f"{path}: group {index} is not two or more devices with their weights")
+        for device, weight in group.items():
+            if isinstance(weight, bool) or not isinstance(weight, int) or weight < 1:
+                raise Failure(f"{path}: group {index}: weight {weight!r} of {device} is not a whole number of 1 or more")
+            if device in seen:
+                raise Failure(f"{path}: device {device} stands in two groups")
+            seen.add(device)
+    if missing := [device for device in devices if device not in seen]:
+        raise Failure(f"{path}: device {', '.join(missing)} is in no group and not listed as single")
+    if absent := sorted(seen - set(devices)):
+        raise Failure(f"{path}: device {', '.join(absent)} of the groups has no unit")
+    return groups, single
 
 
 def read_gates(path, cell_name, kit):
@@ -105,14 +134,15 @@ def read_gates(path, cell_name, kit):
 def check(gds_path, units_path):
     """Returns (ok, one-line message, largest centroid distance in um or None)."""
     try:
-        cell_name, kit, units = read_placement(units_path)
+        cell_name, kit, units, (groups, _) = read_placement(units_path)
         gates = read_gates(gds_path, cell_name, kit)
-        return judge(cell_name, kit, units, gates)
+        return judge(cell_name, kit, units, gates, groups)
     except Failure as failure:
         return False, f"centroid: FAIL {failure}", None
 
 
-def judge(cell_name, kit, units, gates):
+def judge(cell_name, kit, units, gates, groups=None):
+    """Every group's centroids must coincide; the message and distance are those of the worst group."""
     um = kit.dbu
 
     def at(box):
@@ -152,15 +182,30 @@ def judge(cell_name, kit, units, gates):
         area[device] = area.get(device, 0) + size
         moment_x[device] = moment_x.get(device, 0) + size * (bounds.left + bounds.right)
         moment_y[device] = moment_y.get(device, 0) + size * (bounds.bottom + bounds.top)
-    devices = sorted(count)
+    if groups is None:
+        groups = [{device: 1 for device in sorted(count)}]
+
+    worst = None
+    for group in groups:
+        result = judge_group(cell_name, kit, group, count, area, moment_x, moment_y)
+        if worst is None or result[2] > worst[2]:
+            worst = result
+    return worst
+
+
+def judge_group(cell_name, kit, group, count, area, moment_x, moment_y):
+    um = kit.dbu
+    devices = sorted(group)
     if len(devices) < 2:
         raise Failure(f"{cell_name}: {len(devices)} device(s) besides dummies, a centroid check needs two or more")
-    if len(set(count.values())) > 1:
+    weight = {device: Fraction(group[device]) for device in devices}
+    if len({Fraction(count[device]) / weight[device] for device in devices}) > 1:
         listed = ", ".join(f"{device} {count[device]}" for device in devices)
-        raise Failure(f"{cell_name}: devices have unequal unit counts ({listed})")
-    if len(set(area.values())) > 1:
+        drawn = ":".join(str(group[device]) for device in devices)
+        raise Failure(f"{cell_name}: devices have unit counts ({listed}) off their drawn ratio {drawn}")
+    if len({Fraction(area[device]) / weight[device] for device in devices}) > 1:
         listed = ", ".join(f"{device} {area[device] * um * um:g}" for device in devices)
-        raise Failure(f"{cell_name}: devices have unequal gate areas in um2 ({listed})")
+        raise Failure(f"{cell_name}: devices have gate areas in um2 ({listed}) off their drawn ratio")
 
     # centroids as exact fractions, so a distance of one grid step is not lost to rounding
     centre = {device: (Fraction(moment_x[device], 2 * area[device]), Fraction(moment_y[device], 2 * area[device]))
@@ -177,8 +222,9 @@ def judge(cell_name, kit, units, gates):
     if farthest >= step * step:
         return False, (f"centroid: FAIL {cell_name}: centroids of {pair} lie {distance * 1000:.3f} nm apart, "
                        f"not under the {limit}"), distance
+    units = ", ".join(str(count[device]) for device in devices)
     return True, (f"centroid: pass {cell_name}: centroids of {', '.join(devices)} lie {distance * 1000:.3f} nm apart, "
-                  f"under the {limit} ({count[devices[0]]} units each)"), distance
+                  f"under the {limit} ({units} units)"), distance
 
 
 def main(argv=None):

@@ -31,7 +31,7 @@ class Unit:
 class Row:
     cell: object
     width: int
-    straps: dict  # net -> (bottom, top) of its met1 strap, row coordinates
+    straps: dict  # net -> [(bottom, top)] of its met1 straps, row coordinates; the diffusion strap first
     rail: str | None
     units: list
 
@@ -147,6 +147,7 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
         canvas.box("mcon", column + (licon - mcon) // 2, middle - mcon // 2, column + (licon + mcon) // 2, middle + mcon - mcon // 2)
     for net, (bottom, top) in straps.items():
         canvas.box("met1", 0, bottom, row_width, top)
+    straps = {net: [span] for net, span in straps.items()}
 
     # gates, their contacts and straps
     pad_y = {"top": width + pad_off + licon // 2, "bottom": -pad_off - licon // 2}
@@ -182,7 +183,7 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
     for side, net in gate_nets.items():
         y = pad_y[side]
         canvas.box("met1", 0, y - strap_h // 2, row_width, y + strap_h - strap_h // 2)
-        straps[net] = (y - strap_h // 2, y + strap_h - strap_h // 2)
+        straps.setdefault(net, []).append((y - strap_h // 2, y + strap_h - strap_h // 2))
 
     # dummies: gate pad to the outer contact column in li
     for index, (finger, centre) in enumerate(zip(fingers, centres)):

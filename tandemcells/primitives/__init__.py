@@ -1,6 +1,7 @@
 """The library's primitives, by the name that the cell table gives."""
 
+from .mirror import mirror
 from .pair import pair
 from .ring import ring
 
-PRIMITIVES = {"pair": pair, "ring": ring}
+PRIMITIVES = {"pair": pair, "ring": ring, "mirror": mirror}

@@ -10,7 +10,7 @@ def pattern(units):
     return ["a" if index % 4 in (0, 3) else "b" for index in range(units)]
 
 
-def pair(kit, name, kind, w, l, units, rings=1, layout=None):
+def pair(kit, name, kind, w, l, units, rings=1, ties=None, straps=(), layout=None):
     """units devices of each side, half of them in each row."""
     if units < 2 or units % 2:
         raise ParameterError(f"a common-centroid pair needs an even number of units a side, not {units}")
@@ -26,4 +26,6 @@ def pair(kit, name, kind, w, l, units, rings=1, layout=None):
             row.append(Finger(owner, f"g{owner}", left, right, "top" if owner == "a" else "bottom"))
         row.append(Finger(None, rail, rail, rail))
         rows.append(row)
-    return stack.build(kit, name, kind, w, l, rows, ["da", "ga", "s", "gb", "db"], rings, layout)
+    built = stack.build(kit, name, kind, w, l, rows, ["da", "ga", "s", "gb", "db"], rings, layout, ties=ties, straps=straps)
+    built.groups = [{"a": 1, "b": 1}]
+    return built

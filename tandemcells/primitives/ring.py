@@ -5,7 +5,7 @@ from ..draw import ParameterError
 from . import stack
 
 
-def ring(kit, name, kind, w, l, fingers, rings=1, layout=None):
+def ring(kit, name, kind, w, l, fingers, rings=1, ties=None, straps=(), layout=None):
     """One device of fingers inside a single ring (its own tie type) or a double ring.
 
     The double ring puts an n-tap ring in an n-well ring around the p-tap ring of an NMOS.
@@ -21,4 +21,4 @@ def ring(kit, name, kind, w, l, fingers, rings=1, layout=None):
     for index in range(fingers):
         row.append(Finger("m", "g", "s", "d") if index % 2 == 0 else Finger("m", "g", "d", "s"))
     row.append(Finger(None, rail, rail, rail))
-    return stack.build(kit, name, kind, w, l, [row], ["d", "g", "s"], rings, layout)
+    return stack.build(kit, name, kind, w, l, [row], ["d", "g", "s"], rings, layout, ties=ties, straps=straps)

@@ -4,7 +4,7 @@ import dataclasses
 
 import klayout.db as db
 
-from ..devices.mos import draw_row
+from ..devices.mos import Finger, draw_row
 from ..draw import Canvas, ParameterError, new_layout
 from .guard import grow, tie_ring
 
@@ -15,24 +15,62 @@ class Built:
     cell: object
     units: list  # (owner, gate box in nm), top-cell coordinates
     pins: list
+    groups: list = dataclasses.field(default_factory=list)  # matched devices, {owner: drawn weight}
+    single: list = dataclasses.field(default_factory=list)  # devices matched to none
 
 
-def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None):
+def tie_pins(kit, name, kind, rows, trunk_nets, ties, straps):
+    """Rows and pins with each tied pin renamed to its rail, so its met1 strap becomes a rail strap.
+
+    Only a pin that the cell table marks as a strap may be tied, and only to the bulk rail of the row.
+    """
+    rail = kit.device(kind)["bulk"]
+    if not isinstance(ties, dict) or not all(isinstance(k, str) and isinstance(v, str) for k, v in ties.items()):
+        raise ParameterError(f"{name}: ties = {ties!r} is not a table of pin = rail")
+    if isinstance(straps, str) or not all(isinstance(pin, str) for pin in straps):
+        raise ParameterError(f"{name}: straps = {straps!r} is not a list of pin names")
+    if unknown := [pin for pin in straps if pin not in trunk_nets]:
+        raise ParameterError(f"{name}: the table marks a strap on {', '.join(unknown)}, which is no pin of the cell")
+    for pin, target in ties.items():
+        if pin not in trunk_nets:
+            raise ParameterError(f"{name}: can't tie {pin} to {target}, the cell has no pin {pin}")
+        if pin not in straps:
+            marked = ", ".join(straps) if straps else "none"
+            raise ParameterError(f"{name}: pin {pin} has no strap, so it can't be tied to {target} "
+                                 f"(pins with a strap: {marked})")
+        if target != rail:
+            raise ParameterError(f"{name}: pin {pin} can be strapped only onto the {rail} rail of its rows, not {target}")
+    def renamed(finger):
+        net = ties.get
+        return Finger(finger.owner, net(finger.gate, finger.gate), net(finger.left, finger.left),
+                      net(finger.right, finger.right), finger.pad)
+
+    rows = [[renamed(finger) for finger in fingers] for fingers in rows]
+    return rows, [net for net in trunk_nets if net not in ties]
+
+
+def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None, hidden=(), ties=None, straps=()):
+    """Rows bottom to top, centred on each other. trunk_nets are the met2 trunks from left to right;
+    those in hidden join their straps without a pin, the others cross the cell and are pins."""
     nm = kit.nm
     layout = layout or new_layout(kit)
-    canvas = Canvas(kit, name, layout)
     rail = kit.device(kind)["bulk"]
+    rows, trunk_nets = tie_pins(kit, name, kind, rows, trunk_nets, ties or {}, straps)
+    canvas = Canvas(kit, name, layout)
     row_space = nm(0.3)
 
     # rows, bottom to top
+    drawn = [draw_row(kit, layout, f"{name}_row{index}", kind, w, l, fingers, rail) for index, fingers in enumerate(rows)]
+    widest = max(row.width for row in drawn)
     placed, y = [], 0
-    for index, fingers in enumerate(rows):
-        row = draw_row(kit, layout, f"{name}_row{index}", kind, w, l, fingers, rail)
+    for row in drawn:
         box = row.cell.bbox()
         if placed:
-            y = placed[-1][1] + placed[-1][0].cell.bbox().top + row_space - box.bottom
-        canvas.cell.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(0, y)))
-        placed.append((row, y))
+            below, x_below, y_below = placed[-1]
+            y = y_below + below.cell.bbox().top + row_space - box.bottom
+        x = kit.down((widest - row.width) // 2)
+        canvas.cell.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(x, y)))
+        placed.append((row, x, y))
     bounds = canvas.cell.bbox()
     around = (bounds.left, bounds.bottom, bounds.right, bounds.top)
 
@@ -56,11 +94,11 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None):
 
     # rail straps out to the ring
     inside = grow(inner, -(nm(kit.rule("licon.size")) + 2 * nm(kit.rule("tap.enclose_licon"))))
-    for row, dy in placed:
+    for row, x, y in placed:
         if row.rail and rings:
-            bottom, top = row.straps[row.rail]
-            canvas.box("met1", inside[0] - kit.step, dy + bottom, 0, dy + top)
-            canvas.box("met1", row.width, dy + bottom, inside[2] + kit.step, dy + top)
+            bottom, top = row.straps[row.rail][0]
+            canvas.box("met1", inside[0] - kit.step, y + bottom, x, y + top)
+            canvas.box("met1", x + row.width, y + bottom, inside[2] + kit.step, y + top)
 
     # origin at the lower left corner
     full = canvas.cell.bbox()
@@ -74,28 +112,34 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None):
     via = nm(kit.rule("via1.size"))
     trunk_w = via + 2 * nm(kit.rule("met2.enclose_via1"))
     trunk_w = kit.up(trunk_w, 2)
-    row_width = placed[0][0].width
-    centre = dx + row_width // 2
+    centre = dx + widest // 2
     first = round((centre - (len(trunk_nets) - 1) * pitch / 2) / pitch) * pitch
     reach = nm(kit.rule("met1.enclose_via1_end")) + via // 2
     pins = []
     for k, net in enumerate(trunk_nets):
-        x = first + k * pitch
-        if x - reach < dx or x + reach > dx + row_width:
-            raise ParameterError(f"{name}: the rows are {row_width * kit.dbu:g} um wide and can't take {len(trunk_nets)} "
-                                 f"pins at a {kit.routing['branch_pitch']:g} um pitch")
-        hits = 0
-        for row, dy in placed:
-            if net in row.straps:
-                bottom, top = row.straps[net]
-                canvas.centred("via1", x, dy0 + dy + (bottom + top) // 2, via, via)
-                hits += 1
+        at = first + k * pitch
+        hits = []
+        for row, x, y in placed:
+            if net not in row.straps:
+                continue
+            if at - reach < dx + x or at + reach > dx + x + row.width:
+                raise ParameterError(f"{name}: a row is {row.width * kit.dbu:g} um wide and can't take {len(trunk_nets)} "
+                                     f"trunks at a {kit.routing['branch_pitch']:g} um pitch")
+            for bottom, top in row.straps[net]:
+                middle = dy0 + y + (bottom + top) // 2
+                canvas.centred("via1", at, middle, via, via)
+                hits.append(middle)
         if not hits:
             raise ParameterError(f"{name}: no strap carries the net {net}")
-        canvas.box("met2", x - trunk_w // 2, 0, x + trunk_w - trunk_w // 2, height)
+        left, right = at - trunk_w // 2, at + trunk_w - trunk_w // 2
+        if net in hidden:
+            end = via // 2 + nm(kit.rule("met2.enclose_via1_end"))
+            canvas.box("met2", left, kit.down(min(hits) - end), right, kit.up(max(hits) + end))
+            continue
+        canvas.box("met2", left, 0, right, height)
         stub = nm(0.5)
         for low in (0, height - stub):
-            canvas.label("met2", net, x, low + stub // 2, (x - trunk_w // 2, low, x + trunk_w - trunk_w // 2, low + stub))
+            canvas.label("met2", net, at, low + stub // 2, (left, low, right, low + stub))
         pins.append(net)
 
     # supply pins on the ring metal
@@ -107,15 +151,16 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None):
         canvas.label("met1", net, left + tap_w // 2, bottom + tap_w // 2, (left, bottom, left + tap_w, bottom + tap_w))
         pins.append(net)
     if not rings:
-        row, dy = placed[0]
+        row, x, y = placed[0]
         if row.rail:
-            bottom, top = row.straps[row.rail]
-            canvas.label("met1", rail, dx + (top - bottom) // 2, dy0 + dy + (bottom + top) // 2, (dx, dy0 + dy + bottom, dx + top - bottom, dy0 + dy + top))
+            bottom, top = row.straps[row.rail][0]
+            left = dx + x
+            canvas.label("met1", rail, left + (top - bottom) // 2, dy0 + y + (bottom + top) // 2, (left, dy0 + y + bottom, left + top - bottom, dy0 + y + top))
             pins.append(rail)
 
     units = []
-    for row, dy in placed:
+    for row, x, y in placed:
         for unit in row.units:
             left, bottom, right, top = unit.gate
-            units.append((unit.owner, (left + dx, bottom + dy + dy0, right + dx, top + dy + dy0)))
+            units.append((unit.owner, (left + x + dx, bottom + y + dy0, right + x + dx, top + y + dy0)))
     return Built(layout, canvas.cell, units, pins)

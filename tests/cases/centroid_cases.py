@@ -21,7 +21,7 @@ def row(owners, y=0.0):
     return [("dummy" if owner == "d" else owner, gate(index * PITCH, y)) for index, owner in enumerate(owners)]
 
 
-def write(folder, name, units, drawn=None):
+def write(folder, name, units, drawn=None, groups=None, single=None):
     """units as (device, gate box in um); drawn, the gate boxes put in the GDS, are the units' own unless given.
 
     The gates sit in a child cell, so the check has to read through the hierarchy.
@@ -43,6 +43,10 @@ def write(folder, name, units, drawn=None):
     layout.write(str(gds))
     placement = {"cell": name, "kit": KIT.name, "grid_um": KIT.grid,
                  "units": [{"device": device, "gate_um": box} for device, box in units]}
+    if groups is not None:
+        placement["groups"] = groups
+    if single is not None:
+        placement["single"] = single
     units_json = folder / f"{name}.units.json"
     units_json.write_text(json.dumps(placement, indent=1) + "\n")
     return gds, units_json
@@ -96,8 +100,39 @@ def garbled(folder, fault):
     elif fault == "text_box":
         placement["units"][1]["gate_um"] = ["left", 0, 1.5, 2]
     elif fault == "unknown_kit":
-        placement["kit"] = "sky999"
+        placement["kit"] = "nokit"
     else:
         raise ValueError(f"no fault {fault}")
     units_json.write_text(json.dumps(placement))
     return gds, units_json
+
+
+def mirror(folder, ratio=2, groups=None, single=None, diode=False):
+    """A 1:2 mirror row OORROO under its cascode row, as the mirror generator draws it, with the groups given.
+
+    With diode, a unit x stands at the right end of the lower row, outside the dummies."""
+    lower = row("doorrood" + ("x" if diode else ""))
+    upper = [("oc" if owner == "o" else "rc" if owner == "r" else owner, box) for owner, box in row("doorrood", ROW_PITCH)]
+    if groups is None:
+        groups = [{"r": 1, "o": ratio}, {"rc": 1, "oc": ratio}]
+    return write(folder, f"mirror_{ratio}", lower + upper, groups=groups, single=single)
+
+
+def two_groups(folder, order):
+    """Pair a/b balanced in the lower row, e/f in the upper row with e's right unit moved by two grid steps."""
+    units = row("abba") + row("eff", ROW_PITCH) + [("e", gate(3 * PITCH + 2 * KIT.grid, ROW_PITCH))]
+    groups = [{"a": 1, "b": 1}, {"e": 1, "f": 1}]
+    return write(folder, f"two_groups_{order}", units, groups=groups if order == "ab_first" else groups[::-1])
+
+
+def bad_groups(folder, fault):
+    """mirror() with its groups spoilt: zero_weight, text_weight, twice, lone or unknown."""
+    groups = {
+        "zero_weight": [{"r": 1, "o": 0}, {"rc": 1, "oc": 2}],
+        "text_weight": [{"r": 1, "o": "2"}, {"rc": 1, "oc": 2}],
+        "twice": [{"r": 1, "o": 2}, {"rc": 1, "oc": 2, "o": 2}],
+        "lone": [{"r": 1, "o": 2}, {"rc": 1}],
+        "unknown": [{"r": 1, "o": 2}, {"rc": 1, "oc": 2}, {"q": 1, "z": 1}],
+        "not_list": {"r": 1, "o": 2},
+    }[fault]
+    return mirror(folder, groups=groups)
