@@ -50,10 +50,13 @@ test: $(INSTALLED)
 # own checks on every built cell of their kind
 checks: built
 	@for kit in $(KITS); do \
-	  pairs=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive pair) || exit 1; \
-	  for cell in $$pairs; do \
-	  $(PYTHON) -m tandemcells.checks.centroid $(BUILD)/gds/$$kit/$$cell.gds $(BUILD)/gds/$$kit/$$cell.units.json || exit 1; \
-	done; done
+	  matched=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive pair mirror) || exit 1; \
+	  for cell in $$matched; do \
+	    $(PYTHON) -m tandemcells.checks.centroid $(BUILD)/gds/$$kit/$$cell.gds $(BUILD)/gds/$$kit/$$cell.units.json || exit 1; \
+	  done; \
+	  mos=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive ring pair mirror) || exit 1; \
+	  $(PYTHON) -m tandemcells.checks.rings $$kit $$(for cell in $$mos; do echo $(BUILD)/gds/$$kit/$$cell.gds; done) || exit 1; \
+	done
 
 # every configuration side by side; each run's output goes to build/signoff-NAME.out
 signoff: built

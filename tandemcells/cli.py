@@ -90,7 +90,7 @@ def main(argv=None):
     make.add_argument("cells", nargs="*")
     listing = commands.add_parser("list", help="names of the cells in a kit's table")
     listing.add_argument("--kit", required=True)
-    listing.add_argument("--primitive", help="only cells of this primitive")
+    listing.add_argument("--primitive", nargs="+", help="only cells of these primitives")
     timing = commands.add_parser("bench", help="median build time of every cell")
     timing.add_argument("--kit", required=True)
     timing.add_argument("--runs", type=int, default=5)
@@ -100,9 +100,9 @@ def main(argv=None):
         if args.command == "build":
             print_table(kit, build(kit, args.cells, args.out, args.table))
         elif args.command == "list":
-            names = [name for name, entry in table.read(kit).items() if args.primitive in (None, entry.get("primitive"))]
+            names = [name for name, entry in table.read(kit).items() if args.primitive is None or entry.get("primitive") in args.primitive]
             if not names:
-                raise ParameterError(f"the {kit.name} table has no cell of primitive '{args.primitive}'")
+                raise ParameterError(f"the {kit.name} table has no cell of primitive {' or '.join(args.primitive)}")
             print(" ".join(names))
         else:
             bench(kit, args.runs)

@@ -111,4 +111,10 @@ def test_list_pairs():
 
 def test_list_unknown_primitive_fails():
     result = cli("list", "--kit", "sky130", "--primitive", "spiral")
-    assert result.returncode == 2 and "no cell of primitive 'spiral'" in result.stderr
+    assert result.returncode == 2 and "no cell of primitive spiral" in result.stderr
+
+
+def test_list_several_primitives():
+    result = cli("list", "--kit", "sky130", "--primitive", "pair", "mirror")
+    assert result.returncode == 0
+    assert result.stdout.split() == ["pair_s", "pair_m", "pair_l", "mirror_s", "mirror_m", "mirror_l"]

@@ -88,6 +88,8 @@ class Sky130(Kit):
         Rule("m2.4", 0.055, "met2.enclose_via1"),
         Rule("m2.5", 0.085, "met2.enclose_via1_end"),
         Rule("m2.6", 0.0676, "met2.area"),
+        Rule("LU.2", 15.0, "latchup.ndiff_to_ptap"),
+        Rule("LU.3", 15.0, "latchup.pdiff_to_ntap"),
     ]}
 
     # device facts; w and l in um, as the kit's models take them
