@@ -18,7 +18,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - The OTA ties a mirror source to ``vss``, but every pin is a met2 stub facing a channel and no supply enters a channel, so the source floats and LVS fails.
      - high
      - The cell table marks the pins that may tie to a rail. The generator draws such a pin as a strap onto the row rail, and the assembler stops with a message on a supply tie to a pin without a strap.
-     - Bulk ties and dummies reach the ring through met1 rail straps in every MOS cell, and LVS matches all six sky130 cells in run S1. Strap pins: issue 3, ``brief:cell:mirror_sky130``.
+     - ``straps`` and ``ties`` in the cell table. ``ring_s``, ``mirror_s`` and ``mirror_l`` tie their source to ``vss`` and pass LVS in run S2. ``tests/test_mirror.py`` refuses a tie on a pin without a strap and onto the other rail, and ``tests/test_generators.py`` refuses it from the command line. The assembler's own message comes with the block (``brief:block:ota_sky130``).
    * - DR-2
      - With the bias diode inside a cascoded mirror and the cascode gates fed through those cascodes, a ``.op`` or a supply ramp at ss, -40 C and 1.08 V can settle with every current at zero.
      - high
@@ -43,7 +43,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - A bias diode that is a unit of the mirror array always has its neighbours' length, so the ``tracking`` check compares equal things and the diode-length fault can't even be planted.
      - high
      - The diode is an uncascoded instance of its own in the unit shape. The check compares it with the OTA's devices of its type, and the fault patch changes that instance alone.
-     - Issue 3 (the unit option of the mirror), ``brief:check:tracking`` and ``brief:fault:bias_diode_length``.
+     - The unit option ``diode`` of ``mirror``: ``mirror_l`` has the diode as its own instance in the mirror row, and ``test_diode_is_one_unit_of_the_array_shape`` holds its length and width to the array's. LVS matches it in run S2. The check and the fault are ``brief:check:tracking`` and ``brief:fault:bias_diode_length``.
    * - DR-7
      - Without ``faults`` rows in the pending list, a fault whose aimed row still fails without it fails CI on every landing.
      - high
@@ -58,7 +58,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - Cascode gates from a stack of two diodes do not fit. Two pfet_01v8 gate voltages need about 2.1 V at tt, and an NMOS cascode at half the supply is in triode at ss, -40 C and 1.62 V.
      - high
      - Each cascode gate sits about one saturation voltage above the device under it, from a low-voltage cascode of units of the same shape. The mirror has its cascode gate as a pin of its own.
-     - Issue 3 (the cascode gate pin of ``mirror``), then the OTA.
+     - The cascode gate ``vc`` is a pin of every mirror (``test_cascode_gate_is_its_own_pin``), and the ``prims`` bench sets it 0.4 V past the mirror gate, which meets ``mirror_error`` at every corner in run S2. The OTA's own bias of it is ``brief:block:ota_sky130`` and ``brief:block:ota_sg13g2``.
    * - DR-10
      - Magic's resistance extraction can fail on cells with no transistor, which would leave ``pex`` open for good.
      - high
@@ -68,7 +68,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - Removing a floorplan ring around a row of pairs is caught by nothing, since each pair keeps its own ring and the kit's LU.b is met by rings within 20 um.
      - high
      - The fault drops the only ring around a row of mirror devices, and the ``rings`` check alone claims it.
-     - ``brief:check:rings``, ``brief:fault:guard_ring_removed``.
+     - The ``rings`` check runs on every MOS cell in CI (run C3), and ``tests/test_rings.py`` fails a ring with a one-step gap and a ring of the wrong ties. The fault itself is ``brief:fault:guard_ring_removed``.
    * - DR-12
      - ngspice applies nothing of the temperature coefficient that the sky130 res_xhigh_po body carries on a voltage-dependent expression, so the simulated resistance is flat with temperature.
      - medium
@@ -90,4 +90,4 @@ Severity is high where a binding row of the specification or the sign-off itself
      - The ``ac_tc`` bench reruns the ``ac`` bench on a copy of the extracted netlist with the coefficient at the run's temperature and resistor corner, and the locked ``*_tc`` rows and spread goals hold it to the same limits. The block is sized near 130 uA typical.
      - ``review:xhigh_po_tempco``, ``brief:block:ota_sky130``.
 
-Runs S1 and C1 are named in the CI time budget (``doc/ci-budget.md``). Run P1 was a probe deck outside the repository: one ``sky130_fd_pr__res_xhigh_po_0p35`` of l = 10 um at 1 V, the tt section of the kit's combined ngspice library, ngspice 45, an operating point at each temperature.
+Runs S1, S2, C1 and C3 are named in the CI time budget (``doc/ci-budget.md``). Run P1 was a probe deck outside the repository: one ``sky130_fd_pr__res_xhigh_po_0p35`` of l = 10 um at 1 V, the tt section of the kit's combined ngspice library, ngspice 45, an operating point at each temperature.

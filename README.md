@@ -2,7 +2,7 @@
 
 tandemcells is a Python library that draws analog layout primitives with `klayout.db`, for the SKY130 and IHP SG13G2 process kits. A mixed-signal group that ships the same amplifier on both shuttles calls the same generator on either kit and gets a cell that is DRC and LVS clean and keeps its figures after extraction. The primitives are a common-centroid differential pair, a cascoded current mirror with dummies, resistor and MIM capacitor arrays, guard rings and a routed channel from our own channel router. They are proven on one fully differential OTA with common-mode feedback and a bias that tracks the process, laid out whole on both kits.
 
-The first cells are on sky130: the MOS row, the guard rings (`ring_s`, `ring_m`, `ring_l`) and the common-centroid pair (`pair_s`, `pair_m`, `pair_l`). Their sizes, areas and measured figures are in [doc/primitives-sky130.md](doc/primitives-sky130.md).
+The first cells are on sky130: the MOS row, the guard rings (`ring_s`, `ring_m`, `ring_l`), the common-centroid pair (`pair_s`, `pair_m`, `pair_l`) and the cascoded mirror (`mirror_s`, `mirror_m`, `mirror_l`). Their sizes, areas and measured figures are in [doc/primitives-sky130.md](doc/primitives-sky130.md).
 
 ## Use
 
@@ -14,11 +14,12 @@ make bench    # median build time of every cell over five builds
 
 Both commands need only Python 3.11 or newer and the tools of the machine image (`signoff`, Magic, Netgen, ngspice, KLayout). On its first run `make` creates a virtual environment in `.venv` and installs the package into it with the `klayout` module from PyPI and pytest (`make venv` does only that step). `.ci/run` removes `.venv`, makes it again with `make venv` and calls `make check`.
 
-A cell is described once, in the cell table `cells/<kit>.toml`. The generators draw its layout from that table, and `cells/netlists.py` types out its schematic from the same table into `cells/<kit>/<cell>.spice`, so LVS compares two independent readings of one intent. Built layouts go to `build/gds/<kit>/`, each with a `<cell>.units.json` that lists the gate of every unit and its owner.
+A cell is described once, in the cell table `cells/<kit>.toml`. The generators draw its layout from that table, and `cells/netlists.py` types out its schematic from the same table into `cells/<kit>/<cell>.spice`, so LVS compares two independent readings of one intent. Built layouts go to `build/gds/<kit>/`, each with a `<cell>.units.json` that lists the gate of every unit and its owner, and which devices are matched at what drawn ratio.
 
 ```
 python3 -m tandemcells build --kit sky130 pair_l      # one cell
 python3 -m tandemcells.checks.centroid build/gds/sky130/pair_l.gds build/gds/sky130/pair_l.units.json
+python3 -m tandemcells.checks.rings sky130 build/gds/sky130/mirror_l.gds
 ```
 
 A generator refuses a parameter that it can't draw (a finger under the kit's minimum width, an odd unit count for a common centroid, an unknown kit) with one line on standard error, and writes no file.
@@ -29,7 +30,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 | configuration | kit | cells |
 |---|---|---|
-| `signoff/prims_sky130.toml` | sky130 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l |
+| `signoff/prims_sky130.toml` | sky130 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l |
 
 ## Layout of the repository
 

@@ -6,6 +6,7 @@ CI must end within 60 minutes on a 2-core machine. Today it takes under half a m
 |---|---|---|
 | `.ci/run` on a fresh clone, 8 cores | 23.9 s wall | C1 |
 | `.ci/run` on a fresh clone, held to 2 cores with `taskset -c 0,1` | 30.1 s wall | C2 |
+| `.ci/run` on a fresh clone with the mirrors and the rings check, 8 cores | 37.1 s wall | C3 |
 | `signoff run signoff/prims_sky130.toml`, drc, lvs, pex and spec of six cells | about 5 s | S1 |
 | `make bench`, all six sky130 cells drawn and written | 51.1 ms (sum of the medians of five builds) | B1 |
 
@@ -30,3 +31,5 @@ The six cells build in well under the 5 s asked for. Per cell, `make bench` in r
 | C2 | the same under `taskset -c 0,1` | b16e9d1 |
 | S1 | the `signoff run` inside C1 | b16e9d1 |
 | B1 | `make bench` in the work tree | b16e9d1 |
+| C3 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores | 0b4aa3f |
+| S2 | the `signoff run` inside C3 | 0b4aa3f |

@@ -1,6 +1,6 @@
 # Primitives on sky130
 
-These are the first cells of the library on sky130: three guard-ring cells and three common-centroid pairs, all built from one MOS row generator with `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` fingers of W = 2 um and L = 0.5 um. Every cell is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The runs named below are listed at the end.
+These are the MOS cells of the library on sky130: three guard-ring cells, three common-centroid pairs and three cascoded mirrors, all built from one MOS row generator with `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` fingers. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um. Every cell is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The runs named below are listed at the end.
 
 ## How a cell is drawn
 
@@ -10,6 +10,8 @@ A cell stacks its rows inside a closed ring of ties (p-tap for NMOS, n-tap in th
 
 The pair interdigitates its units in two rows, ABBA over BAAB (AB over BA for two units a side), so both devices share one centroid and each has the same number of units at a row end.
 
+A pin that the cell table lists under `straps` may be tied to the cell's rail (`ties`). The generator then draws it onto the rail strap of its rows, which runs out to the ring, and it is no longer a met2 pin. A tie on a pin with no strap, or onto the other rail, is refused with one line and no file is written. `ring_s` and the two NMOS mirrors have their source tied to `vss` this way.
+
 ![pair_l on sky130](pair_l-sky130.png)
 
 `pair_l` above, drawn from the built GDS by `doc/tools/picture.py` in `klayout -zz`: two rows of eight units between dummies, the p-tap ring, and the five met2 trunks `da ga s gb db` from left to right.
@@ -18,14 +20,19 @@ The pair interdigitates its units in two rows, ABBA over BAAB (AB over BA for tw
 
 | cell | device | fingers | ring | pins | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|---|---|---|---|
-| `ring_s` | NMOS | 2 | p-tap | d g s vss | 6.61 x 4.305 | 28.46 | 5.24 |
+| `ring_s` | NMOS | 2, source tied to vss | p-tap | d g vss | 5.49 x 4.305 | 23.63 | 3.27 |
 | `ring_m` | PMOS | 2 | n-tap in n-well | d g s vdd | 6.86 x 4.555 | 31.25 | 10.36 |
 | `ring_l` | NMOS | 4 | p-tap inside an n-tap ring in an n-well ring | d g s vss vdd | 10.42 x 6.475 | 67.47 | 16.04 |
 | `pair_s` | NMOS | 2 a side | p-tap | da db ga gb s vss | 6.61 x 7.99 | 52.81 | 16.09 |
 | `pair_m` | PMOS | 4 a side | n-tap in n-well | da db ga gb s vdd | 8.50 x 8.24 | 70.04 | 30.48 |
 | `pair_l` | NMOS | 8 a side | p-tap | da db ga gb s vss | 11.53 x 7.99 | 92.12 | 27.64 |
+| `mirror_s` | NMOS | 1:1, 2 + 2 units | p-tap | in out vc vss | 12.37 x 8.24 | 101.93 | 21.15 |
+| `mirror_m` | PMOS | 1:2, 2 + 4 units | n-tap in n-well | in out vc s vdd | 15.26 x 8.49 | 129.56 | 47.30 |
+| `mirror_l` | NMOS | 1:4, 2 + 8 units, bias diode | p-tap | in out vc bd vss | 21.25 x 8.615 | 183.07 | 44.70 |
 
-Sizes are from the build table that run C1 printed, and areas and wiring capacitance from run S1 (`CELL.area_um2`, `CELL.wiring_fF`).
+Sizes are from the build table that run C3 printed, and areas and wiring capacitance from run S2 (`CELL.area_um2`, `CELL.wiring_fF`). `ring_s` gained its source tie after run S1, which made it narrower, and the other ring and pair rows are unchanged between S1 and S2.
+
+The `rings` check finds every MOS active area of all nine cells inside a closed ring of its own ties (p-tap for NMOS, n-tap in the same n-well for PMOS), and the largest distance from an active area to its tie is 1.618 um in the ring cells, 2.770 to 2.805 um in the pairs and 3.305 um in the mirrors, against the 15 um of LU.2 and LU.3 (run C3). Its distance is compared with a hand calculation on a 3.7 um case in `tests/test_rings.py`.
 
 ## Pair figures
 
@@ -43,11 +50,31 @@ The offset of `pair_l` under mismatch (`prims_mc` bench, a sweep of the gate dif
 
 The `centroid` check finds the gate-area centroids of the two devices 0.000 nm apart in all three pairs (run C1). The check's distance is compared with a hand calculation on a two-unit case in `tests/test_centroid.py`.
 
+## Mirrors
+
+A mirror is a low-voltage cascode. The reference units (r) and the output units (o) stand in one row, and each unit has a cascode of the same shape directly above it in a second row, so the cascode row repeats the order of the mirror row. The mirror gates are tied to the input `in`, which is the drain of the reference cascodes, and the cascode gate `vc` is a pin of its own. The block biases `vc` about one saturation voltage past the mirror gate, never from a stack of two gate voltages. The drains between the mirror and the cascodes (`xr`, `xo`) join the rows by short met2 trunks without a pin.
+
+The order of the units is symmetric about the middle of the row, and units of one device share each drain, so the diffusion of the mirror row is not broken inside the array. That gives OORROO for 1:2, OOOORROOOO for 1:4 and ORRO for 1:1, where the two reference units share the middle drain. A cascode of r and one of o have no terminal in common, so the cascode row breaks its diffusion wherever the two meet. A dummy stands at each end of both rows.
+
+`mirror_l` carries the unit option that the OTA's bias diode will use: one more unit of the array's shape in the mirror row, between two dummies, diode-connected and uncascoded, with drain and gate on the pin `bd` and its own instance in the schematic. The centroid check lists it as a single device and matches r with o and rc with oc.
+
+The `prims` bench feeds 10 uA per reference unit into `in` and holds `out` at half the supply. The cascode gate follows the input at `vc = v(in) + 0.4 V` for NMOS and `v(in) - 0.4 V` for PMOS, the source pin of `mirror_m` is tied to the supply, and the bias diode of `mirror_l` takes 10 uA. The error is the output current against the drawn ratio times the input, in percent of the latter.
+
+| cell | error at tt (%) | at ss_hot (%) | at ff_cold (%) | limit (%) |
+|---|---|---|---|---|
+| `mirror_s` | 0.060 | 0.057 | 0.064 | 2 |
+| `mirror_m` | 0.218 | 0.050 | 0.343 | 2 |
+| `mirror_l` | 0.339 | 0.266 | 0.411 | 2 |
+
+All values are from run S2. The output of `mirror_l` under mismatch (`prims_mc` bench, the same bias) has a relative standard deviation of 1.72 % over 20 samples at tt (stretch row `mirror_sigma`, run S2). The centroids of r and o coincide to 0.000 nm in all three mirrors (run C3).
+
 ## Limits of the generator
 
 - A row carries one met1 strap per source or drain net over its diffusion, plus the rail strap where it has dummies. A pair with dummies needs four straps, so its finger width must be at least 1.58 um; a ring cell needs three (1.15 um). A narrower finger is refused with a message that says how many straps fit.
 - The dummies stand on their own diffusion, so the outer units of a row sit at a diffusion edge. Both devices of a pair have the same number of such units.
 - The gate contacts of device a are above the row and those of device b below it, so the gate poly of the two devices runs to opposite sides.
+- A mirror row holds one met1 strap for each of the rail, the source (unless tied), the two mirror drains and the bias diode, and the cascode row one each for the rail, `in`, `out` and the two mirror drains. At five straps the finger must be 2.01 um wide or more, which is why the mirrors use W = 2.5 um.
+- A mirror whose units admit no symmetric order that shares every drain is refused, for example a 1:1 mirror of one unit each.
 
 ## Runs
 
@@ -55,3 +82,5 @@ The `centroid` check finds the gate-area centroids of the two devices 0.000 nm a
 |---|---|---|
 | S1 | `signoff run signoff/prims_sky130.toml`, as called by `.ci/run` in run C1 | b16e9d1 |
 | C1 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | b16e9d1 |
+| S2 | `signoff run signoff/prims_sky130.toml`, as called by `.ci/run` in run C3 | 0b4aa3f |
+| C3 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | 0b4aa3f |
