@@ -16,13 +16,15 @@ class Canvas:
         self.cell = self.layout.create_cell(name)
 
     def index(self, layer):
-        number, datatype = self.kit.layer(layer)
-        return self.layout.layer(number, datatype)
+        """The layout's layer index, or None where the kit has no such layer and nothing is drawn on it."""
+        pair = self.kit.layer(layer)
+        return None if pair is None else self.layout.layer(*pair)
 
     def box(self, layer, left, bottom, right, top):
         if right <= left or top <= bottom:
             raise ValueError(f"empty box on {layer}: {left} {bottom} {right} {top}")
-        self.cell.shapes(self.index(layer)).insert(db.Box(left, bottom, right, top))
+        if (index := self.index(layer)) is not None:
+            self.cell.shapes(index).insert(db.Box(left, bottom, right, top))
         return (left, bottom, right, top)
 
     def centred(self, layer, x, y, width, height):
@@ -38,8 +40,8 @@ class Canvas:
 
     def frame(self, layer, outer, inner):
         """outer less inner, as one polygon with a hole."""
-        region = db.Region(db.Box(*outer)) - db.Region(db.Box(*inner))
-        self.cell.shapes(self.index(layer)).insert(region)
+        if (index := self.index(layer)) is not None:
+            self.cell.shapes(index).insert(db.Region(db.Box(*outer)) - db.Region(db.Box(*inner)))
 
     def label(self, metal, text, x, y, pin_box=None):
         """A net label on a metal, with a pin shape where given."""

@@ -32,12 +32,12 @@ def region(built, name):
 @pytest.mark.parametrize("primitive, kind, w, l, extra", VARIANTS)
 def test_cuts_enclosed(primitive, kind, w, l, extra):
     built = primitive(KIT, "v", kind, w, l, **extra)
-    li, met1, met2 = region(built, "li"), region(built, "met1"), region(built, "met2")
-    assert (region(built, "licon") - li).is_empty()
-    assert (region(built, "mcon") - li).is_empty()
-    assert (region(built, "mcon") - met1).is_empty()
-    assert (region(built, "via1") - met1).is_empty()
-    assert (region(built, "via1") - met2).is_empty()
+    li, met1, met2 = region(built, "local"), region(built, "strap"), region(built, "trunk")
+    assert (region(built, "contact") - li).is_empty()
+    assert (region(built, "local_cut") - li).is_empty()
+    assert (region(built, "local_cut") - met1).is_empty()
+    assert (region(built, "strap_cut") - met1).is_empty()
+    assert (region(built, "strap_cut") - met2).is_empty()
 
 
 @pytest.mark.parametrize("primitive, kind, w, l, extra", VARIANTS)

@@ -153,7 +153,7 @@ def judge(name, kit, regions):
     def places(found):
         return sorted(found.each(), key=lambda polygon: (polygon.bbox().center().x, polygon.bbox().center().y))
 
-    nwell, diff, tap, poly, nsdm, psdm = (regions[layer].merged() for layer in ("nwell", "diff", "tap", "poly", "nsdm", "psdm"))
+    nwell, diff, tap, poly, nsdm, psdm = (regions[layer].merged() for layer in ("nwell", "diff", "tap", "poly", "nimplant", "pimplant"))
     gates = poly & diff
     if gates.is_empty():
         raise Failure(f"{name}: nothing to judge, no MOS gate (poly over diff)")

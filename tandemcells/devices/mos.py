@@ -58,27 +58,26 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
     canvas = Canvas(kit, name, layout)
     width, length = nm(w), nm(l)
 
-    licon = nm(kit.rule("licon.size"))
-    gate_space = max(nm(kit.rule("licon.space_gate")), nm(0.075))
-    enclose_end = nm(kit.rule("diff.enclose_licon_end"))
-    pad_w = licon + 2 * nm(kit.rule("poly.enclose_licon"))
-    pad_h = licon + 2 * nm(kit.rule("poly.enclose_licon_end"))
-    li_end = nm(kit.rule("li.enclose_licon_end"))
-    pad_li = li_end + nm(0.02)  # a little over li.5, so the pad clears the li area rule
-    shared = max(licon + 2 * gate_space, nm(kit.rule("poly.space")) + max(pad_w, length) - length)
+    licon = nm(kit.rule("contact.size"))
+    mcon = nm(kit.rule("local_cut.size"))
+    gate_space = max(nm(kit.rule("contact.space_gate")), nm(0.075))
+    enclose_end = nm(kit.rule("diff.enclose_contact_end"))
+    pad_w = licon + 2 * nm(kit.rule("poly.enclose_contact"))
+    pad_h = licon + 2 * nm(kit.rule("poly.enclose_contact_end"))
+    li_end = nm(kit.rule("local.enclose_contact_end"))
+    cut_end = nm(kit.rule("local.enclose_local_cut_end"))
+    li_space = nm(kit.rule("local.space"))
+
+    # local metal over a contact column, wide enough for its contacts and for the cut above them
+    col_w = kit.up(max(licon + 2 * nm(kit.rule("local.enclose_contact")), mcon + 2 * nm(kit.rule("local.enclose_local_cut"))), 2)
+    # A gate pad's local metal reaches a little past the end enclosure, and far enough to meet the area rule.
+    area_h = math.ceil(kit.rule("local.area") / kit.dbu ** 2 / col_w)
+    pad_li = max(li_end + nm(0.02), (mcon + 2 * cut_end - licon + 1) // 2, (area_h - licon + 1) // 2)
+    pad_li = kit.up(pad_li)
+    shared = max(licon + 2 * gate_space, nm(kit.rule("poly.space")) + max(pad_w, length) - length, col_w + li_space - length)
     shared = kit.up(shared, 2)
     end = max(enclose_end + licon + gate_space, nm(kit.rule("diff.extend_gate")))
     diff_space = nm(kit.rule("diff.space"))
-
-    # gate contact height above the diffusion
-    side_gap = length // 2 - licon // 2 + gate_space
-    li_space = nm(kit.rule("li.space"))
-    clear_li = (li_end - enclose_end) + pad_li
-    if side_gap < li_space:
-        clear_li += math.isqrt(li_space ** 2 - side_gap ** 2) + 1
-    pad_off = max(nm(kit.rule("polylicon.space_diff")),
-                  nm(kit.rule("implant.enclose_diff")) + nm(kit.rule("polylicon.space_psdm")), clear_li)
-    pad_off = kit.up(pad_off)
 
     # x of every gate and contact column
     gates, columns, islands, sides = [], [], [], []
@@ -109,14 +108,13 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
     if rail in nets:
         nets.remove(rail)
         nets.insert(0, rail)
-    mcon = nm(kit.rule("mcon.size"))
-    strap_h = max(mcon + 2 * nm(kit.rule("met1.enclose_mcon_end")), nm(kit.rule("via1.size")) + 2 * nm(kit.rule("met1.enclose_via1")))
+    strap_h = max(mcon + 2 * nm(kit.rule("strap.enclose_local_cut_end")), nm(kit.rule("strap_cut.size")) + 2 * nm(kit.rule("strap.enclose_strap_cut")))
     strap_h = kit.up(strap_h, 2)
-    strap_space = nm(kit.rule("met1.space"))
+    strap_space = nm(kit.rule("strap.space"))
     need = len(nets) * strap_h + (len(nets) - 1) * strap_space
     if need > width:
         raise ParameterError(f"finger width {w:g} um holds {max(1, (width + strap_space) // (strap_h + strap_space))} "
-                             f"met1 straps, and this row needs {len(nets)} ({', '.join(nets)})")
+                             f"straps, and this row needs {len(nets)} ({', '.join(nets)})")
     straps = {}
     step = kit.down((width - strap_h) // (len(nets) - 1)) if len(nets) > 1 else 0
     first = 0 if len(nets) > 1 else kit.down((width - strap_h) // 2)
@@ -130,30 +128,39 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
     for left, right in islands:
         canvas.box("diff", left, 0, right, width)
     canvas.box(device["implant"], -enclose_implant, -enclose_implant, row_width + enclose_implant, width + enclose_implant)
-    licon_space = nm(kit.rule("licon.space"))
+    licon_space = nm(kit.rule("contact.space"))
     count = (width - 2 * enclose_end + licon_space) // (licon + licon_space)
     spread = count * licon + (count - 1) * licon_space
     start = kit.down((width - spread) // 2)
-    # the li stripe reaches every strap, which on a wide finger lie past the outer contacts
+    # the local stripe reaches every strap, which on a wide finger lie past the outer contacts
     middles = {net: kit.down((bottom + top) // 2) for net, (bottom, top) in straps.items()}
-    stripe_low = min(start - li_end, min(middles.values()) - mcon // 2)
-    stripe_high = max(start + spread + li_end, max(middles.values()) + mcon - mcon // 2)
+    stripe_low = min(start - li_end, min(middles.values()) - mcon // 2 - cut_end)
+    stripe_high = max(start + spread + li_end, max(middles.values()) + mcon - mcon // 2 + cut_end)
+    margin = (col_w - licon) // 2
     for column, net in columns:
         for k in range(count):
             y = start + k * (licon + licon_space)
-            canvas.box("licon", column, y, column + licon, y + licon)
-        canvas.box("li", column, stripe_low, column + licon, stripe_high)
+            canvas.box("contact", column, y, column + licon, y + licon)
+        canvas.box("local", column - margin, stripe_low, column - margin + col_w, stripe_high)
         middle = middles[net]
-        canvas.box("mcon", column + (licon - mcon) // 2, middle - mcon // 2, column + (licon + mcon) // 2, middle + mcon - mcon // 2)
+        canvas.box("local_cut", column + (licon - mcon) // 2, middle - mcon // 2, column + (licon + mcon) // 2, middle + mcon - mcon // 2)
     for net, (bottom, top) in straps.items():
-        canvas.box("met1", 0, bottom, row_width, top)
+        canvas.box("strap", 0, bottom, row_width, top)
     straps = {net: [span] for net, span in straps.items()}
+
+    # gate contact height past the diffusion, clear of the implant edge and of the local stripes
+    side_gap = length // 2 + gate_space + licon // 2 - col_w
+    clear_li = max(li_end - enclose_end, stripe_high - width, -stripe_low) + pad_li
+    if side_gap < li_space:
+        clear_li += math.isqrt(li_space ** 2 - side_gap ** 2) + 1
+    pad_off = max(nm(kit.rule("polycontact.space_diff")),
+                  nm(kit.rule("implant.enclose_diff")) + nm(kit.rule("polycontact.space_pimplant")), clear_li)
+    pad_off = kit.up(pad_off)
 
     # gates, their contacts and straps
     pad_y = {"top": width + pad_off + licon // 2, "bottom": -pad_off - licon // 2}
     pad_y = {side: kit.down(y) for side, y in pad_y.items()}
     endcap = nm(kit.rule("poly.endcap"))
-    npc_enclose = nm(kit.rule("npc.enclose_polylicon"))
     centres = [gate + kit.down(length // 2) for gate in gates]
     gate_nets = {}
     units = []
@@ -167,22 +174,24 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
             canvas.box("poly", gate, y - pad_h // 2, gate + length, width + endcap)
         half = max(pad_w, length) // 2
         canvas.box("poly", centre - half, y - pad_h // 2, centre + max(pad_w, length) - half, y + pad_h // 2)
-        canvas.centred("licon", centre, y, licon, licon)
-        canvas.box("li", centre - licon // 2, y - licon // 2 - pad_li, centre + licon - licon // 2, y + licon - licon // 2 + pad_li)
+        canvas.centred("contact", centre, y, licon, licon)
+        canvas.box("local", centre - col_w // 2, y - licon // 2 - pad_li, centre + col_w - col_w // 2, y + licon - licon // 2 + pad_li)
         units.append(Unit(finger.owner, (gate, 0, gate + length, width)))
         if finger.owner is None:
             continue
         if gate_nets.setdefault(finger.pad, finger.gate) != finger.gate:
             raise ParameterError(f"gates {gate_nets[finger.pad]} and {finger.gate} both have their contacts on the {finger.pad} side")
-        canvas.centred("mcon", centre, y, mcon, mcon)
-    for side, y in pad_y.items():
-        pads = [centre for finger, centre in zip(fingers, centres) if finger.pad == side]
-        if pads:
-            reach = licon // 2 + npc_enclose
-            canvas.box("npc", min(pads) - reach, y - reach, max(pads) + reach, y + reach)
+        canvas.centred("local_cut", centre, y, mcon, mcon)
+    # sky130 opens the nitride over poly contacts; a kit without that layer has no rule for it
+    if kit.layers.get("npc"):
+        for side, y in pad_y.items():
+            pads = [centre for finger, centre in zip(fingers, centres) if finger.pad == side]
+            if pads:
+                reach = licon // 2 + nm(kit.rule("npc.enclose_polycontact"))
+                canvas.box("npc", min(pads) - reach, y - reach, max(pads) + reach, y + reach)
     for side, net in gate_nets.items():
         y = pad_y[side]
-        canvas.box("met1", 0, y - strap_h // 2, row_width, y + strap_h - strap_h // 2)
+        canvas.box("strap", 0, y - strap_h // 2, row_width, y + strap_h - strap_h // 2)
         straps.setdefault(net, []).append((y - strap_h // 2, y + strap_h - strap_h // 2))
 
     # dummies: gate pad to the outer contact column in li
@@ -194,10 +203,11 @@ def draw_row(kit, layout, name, kind, w, l, fingers, rail=None):
         column = columns[sides[index] + 1 if index == len(fingers) - 1 else sides[index]][0]
         y = pad_y[finger.pad]
         low, high = y - licon // 2 - pad_li, y + licon - licon // 2 + pad_li
-        canvas.box("li", min(column, centre - licon // 2), low, max(column + licon, centre + licon - licon // 2), high)
+        left, right = column - margin, column - margin + col_w
+        canvas.box("local", min(left, centre - col_w // 2), low, max(right, centre + col_w - col_w // 2), high)
         if finger.pad == "top":
-            canvas.box("li", column, stripe_low, column + licon, high)
+            canvas.box("local", left, stripe_low, right, high)
         else:
-            canvas.box("li", column, low, column + licon, stripe_high)
+            canvas.box("local", left, low, right, stripe_high)
 
     return Row(canvas.cell, row_width, straps, rail if rail in straps else None, units)

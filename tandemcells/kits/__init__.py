@@ -39,6 +39,7 @@ class Kit:
     mos = {}
 
     def layer(self, name):
+        """GDS layer and datatype, or None for a role that this kit has no layer for."""
         try:
             return self.layers[name]
         except KeyError:

@@ -10,31 +10,31 @@ class Sky130(Kit):
     dbu = 0.001
     grid = 0.005
 
-    # GDS layer and datatype
+    # GDS layer and datatype of each role that the generators draw, with the kit's own name
     layers = {
-        "nwell": (64, 20),
-        "diff": (65, 20),
-        "tap": (65, 44),
-        "poly": (66, 20),
-        "licon": (66, 44),
-        "npc": (95, 20),
-        "nsdm": (93, 44),
-        "psdm": (94, 20),
-        "li": (67, 20),
-        "li.label": (67, 5),
-        "li.pin": (67, 16),
-        "mcon": (67, 44),
-        "met1": (68, 20),
-        "met1.label": (68, 5),
-        "met1.pin": (68, 16),
-        "via1": (68, 44),
-        "met2": (69, 20),
-        "met2.label": (69, 5),
-        "met2.pin": (69, 16),
-        "via2": (69, 44),
-        "met3": (70, 20),
-        "met3.label": (70, 5),
-        "met3.pin": (70, 16),
+        "nwell": (64, 20),          # nwell
+        "diff": (65, 20),           # diff
+        "tap": (65, 44),            # tap
+        "poly": (66, 20),           # poly
+        "contact": (66, 44),        # licon
+        "npc": (95, 20),            # npc, the nitride opening over poly contacts
+        "nimplant": (93, 44),       # nsdm
+        "pimplant": (94, 20),       # psdm
+        "local": (67, 20),          # li
+        "local.label": (67, 5),
+        "local.pin": (67, 16),
+        "local_cut": (67, 44),      # mcon
+        "strap": (68, 20),          # met1
+        "strap.label": (68, 5),
+        "strap.pin": (68, 16),
+        "strap_cut": (68, 44),      # via1
+        "trunk": (69, 20),          # met2, the vertical pin trunks of a cell
+        "pin": (69, 20),            # met2 too, so a trunk is its own pin
+        "pin.label": (69, 5),
+        "pin.pin": (69, 16),
+        "pin_cut": None,
+        "channel": (70, 20),        # met3, the router's trunks
+        "channel_cut": (69, 44),    # via2
         "boundary": (235, 4),
     }
 
@@ -51,57 +51,64 @@ class Sky130(Kit):
         Rule("poly.4", 0.075, "poly.space_diff"),
         Rule("poly.7", 0.25, "diff.extend_gate"),
         Rule("poly.8", 0.13, "poly.endcap"),
-        Rule("licon.1", 0.17, "licon.size"),
-        Rule("licon.2", 0.17, "licon.space"),
-        Rule("licon.5a", 0.04, "diff.enclose_licon"),
-        Rule("licon.5c", 0.06, "diff.enclose_licon_end"),
-        Rule("licon.7", 0.12, "tap.enclose_licon"),
-        Rule("licon.8", 0.05, "poly.enclose_licon"),
-        Rule("licon.8a", 0.08, "poly.enclose_licon_end"),
-        Rule("licon.9", 0.11, "polylicon.space_psdm"),
-        Rule("licon.11", 0.055, "licon.space_gate"),
-        Rule("licon.14", 0.19, "polylicon.space_diff"),
-        Rule("licon.15", 0.1, "npc.enclose_polylicon"),
+        Rule("licon.1", 0.17, "contact.size"),
+        Rule("licon.2", 0.17, "contact.space"),
+        Rule("licon.5a", 0.04, "diff.enclose_contact"),
+        Rule("licon.5c", 0.06, "diff.enclose_contact_end"),
+        Rule("licon.7", 0.12, "tap.enclose_contact"),
+        Rule("licon.8", 0.05, "poly.enclose_contact"),
+        Rule("licon.8a", 0.08, "poly.enclose_contact_end"),
+        Rule("licon.9", 0.11, "polycontact.space_pimplant"),
+        Rule("licon.11", 0.055, "contact.space_gate"),
+        Rule("licon.14", 0.19, "polycontact.space_diff"),
+        Rule("licon.15", 0.1, "npc.enclose_polycontact"),
         Rule("npc.1", 0.27, "npc.width"),
         Rule("nsd.1", 0.38, "implant.width"),
         Rule("nsd.2", 0.38, "implant.space"),
         Rule("nsd.5a", 0.125, "implant.enclose_diff"),
+        Rule("nsd.5b", 0.125, "implant.enclose_tap"),
         Rule("nwell.1", 0.84, "nwell.width"),
         Rule("nwell.2a", 1.27, "nwell.space"),
-        Rule("li.1", 0.17, "li.width"),
-        Rule("li.3", 0.17, "li.space"),
-        Rule("li.5", 0.08, "li.enclose_licon_end"),
-        Rule("li.6", 0.0561, "li.area"),
-        Rule("ct.1", 0.17, "mcon.size"),
-        Rule("ct.2", 0.19, "mcon.space"),
-        Rule("m1.1", 0.14, "met1.width"),
-        Rule("m1.2", 0.14, "met1.space"),
-        Rule("m1.4", 0.03, "met1.enclose_mcon"),
-        Rule("m1.5", 0.06, "met1.enclose_mcon_end"),
-        Rule("m1.6", 0.083, "met1.area"),
-        Rule("via.1a", 0.15, "via1.size"),
-        Rule("via.2", 0.17, "via1.space"),
-        Rule("via.4a", 0.055, "met1.enclose_via1"),
-        Rule("via.5a", 0.085, "met1.enclose_via1_end"),
-        Rule("m2.1", 0.14, "met2.width"),
-        Rule("m2.2", 0.14, "met2.space"),
-        Rule("m2.4", 0.055, "met2.enclose_via1"),
-        Rule("m2.5", 0.085, "met2.enclose_via1_end"),
-        Rule("m2.6", 0.0676, "met2.area"),
+        Rule("li.1", 0.17, "local.width"),
+        Rule("li.3", 0.17, "local.space"),
+        Rule("li.5", 0.0, "local.enclose_contact"),
+        Rule("li.5", 0.08, "local.enclose_contact_end"),
+        Rule("ct.4", 0.0, "local.enclose_local_cut"),
+        Rule("ct.4", 0.0, "local.enclose_local_cut_end"),
+        Rule("li.6", 0.0561, "local.area"),
+        Rule("ct.1", 0.17, "local_cut.size"),
+        Rule("ct.2", 0.19, "local_cut.space"),
+        Rule("m1.1", 0.14, "strap.width"),
+        Rule("m1.2", 0.14, "strap.space"),
+        Rule("m1.4", 0.03, "strap.enclose_local_cut"),
+        Rule("m1.5", 0.06, "strap.enclose_local_cut_end"),
+        Rule("m1.6", 0.083, "strap.area"),
+        Rule("via.1a", 0.15, "strap_cut.size"),
+        Rule("via.2", 0.17, "strap_cut.space"),
+        Rule("via.4a", 0.055, "strap.enclose_strap_cut"),
+        Rule("via.5a", 0.085, "strap.enclose_strap_cut_end"),
+        Rule("m2.1", 0.14, "trunk.width"),
+        Rule("m2.2", 0.14, "trunk.space"),
+        Rule("m2.4", 0.055, "trunk.enclose_strap_cut"),
+        Rule("m2.5", 0.085, "trunk.enclose_strap_cut_end"),
+        Rule("m2.6", 0.0676, "trunk.area"),
         Rule("LU.2", 15.0, "latchup.ndiff_to_ptap"),
         Rule("LU.3", 15.0, "latchup.pdiff_to_ntap"),
     ]}
 
     # device facts; w and l in um, as the kit's models take them
     mos = {
-        "nmos": {"model": "sky130_fd_pr__nfet_01v8", "implant": "nsdm", "well": None,
-                 "tie_implant": "psdm", "bulk": "vss", "w_min": 0.42, "l_min": 0.15},
-        "pmos": {"model": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "well": "nwell",
-                 "tie_implant": "nsdm", "bulk": "vdd", "w_min": 0.42, "l_min": 0.15},
+        "nmos": {"model": "sky130_fd_pr__nfet_01v8", "implant": "nimplant", "well": None,
+                 "tie_implant": "pimplant", "bulk": "vss", "w_min": 0.42, "l_min": 0.15},
+        "pmos": {"model": "sky130_fd_pr__pfet_01v8", "implant": "pimplant", "well": "nwell",
+                 "tie_implant": "nimplant", "bulk": "vdd", "w_min": 0.42, "l_min": 0.15},
     }
 
+    # guard ring metals from the tap up, with the cuts between them
+    ring = {"metals": ["local", "strap"], "cuts": ["contact", "local_cut"]}
+
     # router grid of the vertical branches (met2) and the trunks (met3)
-    routing = {"branch": "met2", "trunk": "met3", "branch_pitch": 0.46, "trunk_pitch": 0.68}
+    routing = {"branch": "pin", "trunk": "channel", "branch_pitch": 0.46, "trunk_pitch": 0.68}
 
     def spice_mos(self, name, drain, gate, source, bulk, kind, w, l):
         return f"X{name} {drain} {gate} {source} {bulk} {self.device(kind)['model']} w={w:g} l={l:g}"

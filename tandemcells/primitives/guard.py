@@ -4,24 +4,26 @@
 def tie_ring(canvas, around, tie, clearance):
     """A closed ring of ties (ptap or ntap) whose inner edge lies clearance outside the box around.
 
-    Draws tap, implant, contacts, li and a met1 frame over the whole ring. Returns the tap's outer box.
+    Draws the tap, its implant, and the kit's ring metals with a stack of cuts along the whole ring.
+    Returns the tap's outer box.
     """
     kit, nm = canvas.kit, canvas.kit.nm
-    licon, mcon = nm(kit.rule("licon.size")), nm(kit.rule("mcon.size"))
-    tap_w = licon + 2 * nm(kit.rule("tap.enclose_licon"))
+    cuts = {name: nm(kit.rule(f"{name}.size")) for name in kit.ring["cuts"]}
+    licon = cuts["contact"]
+    tap_w = licon + 2 * nm(kit.rule("tap.enclose_contact"))
     inner = (around[0] - clearance, around[1] - clearance, around[2] + clearance, around[3] + clearance)
     outer = (inner[0] - tap_w, inner[1] - tap_w, inner[2] + tap_w, inner[3] + tap_w)
     canvas.frame("tap", outer, inner)
-    canvas.frame("li", outer, inner)
-    canvas.frame("met1", outer, inner)
-    enclose = nm(kit.rule("implant.enclose_diff"))
-    implant = {"ptap": "psdm", "ntap": "nsdm"}[tie]
+    for metal in kit.ring["metals"]:
+        canvas.frame(metal, outer, inner)
+    enclose = nm(kit.rule("implant.enclose_tap"))
+    implant = kit.device({"ptap": "nmos", "ntap": "pmos"}[tie])["tie_implant"]
     canvas.frame(implant, grow(outer, enclose), grow(inner, -enclose))
 
-    # contacts along the straight parts, tap contacts with mcons stacked on them
-    pitch = max(licon + nm(kit.rule("licon.space")), mcon + nm(kit.rule("mcon.space")))
+    # cuts along the straight parts, stacked at each place
+    pitch = max(size + nm(kit.rule(f"{name}.space")) for name, size in cuts.items())
     pitch = kit.up(pitch, 2)
-    gap = nm(kit.rule("licon.space"))
+    gap = nm(kit.rule("contact.space"))
     for horizontal, fixed in ((True, outer[1] + tap_w // 2), (True, inner[3] + tap_w // 2),
                               (False, outer[0] + tap_w // 2), (False, inner[2] + tap_w // 2)):
         low, high = (outer[0], outer[2]) if horizontal else (outer[1], outer[3])
@@ -31,8 +33,8 @@ def tie_ring(canvas, around, tie, clearance):
         for k in range(count):
             along = first + k * pitch + licon // 2
             x, y = (along, fixed) if horizontal else (fixed, along)
-            canvas.centred("licon", x, y, licon, licon)
-            canvas.centred("mcon", x, y, mcon, mcon)
+            for name, size in cuts.items():
+                canvas.centred(name, x, y, size, size)
     return outer
 
 

@@ -1,6 +1,7 @@
 """Rows of MOS fingers stacked inside guard rings, with met2 pin trunks on the router grid."""
 
 import dataclasses
+import math
 
 import klayout.db as db
 
@@ -74,8 +75,23 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None, hidden=
     bounds = canvas.cell.bbox()
     around = (bounds.left, bounds.bottom, bounds.right, bounds.top)
 
-    # guard rings and wells
+    # Where the pins are not on the trunk metal, each trunk ends in a pin stub with a cut at both
+    # edges of the cell, and the rows keep clear of the stubs.
+    own_pins = kit.layer("pin") != kit.layer("trunk")
+    via = nm(kit.rule("strap_cut.size"))
+    trunk_w = kit.up(via + 2 * nm(kit.rule("trunk.enclose_strap_cut")), 2)
+    tap_w = nm(kit.rule("contact.size")) + 2 * nm(kit.rule("tap.enclose_contact"))
     clearance = nm(0.3)
+    if own_pins:
+        pin_cut = nm(kit.rule("pin_cut.size"))
+        stub_w = max(trunk_w, kit.up(pin_cut + 2 * nm(kit.rule("pin.enclose_pin_cut")), 2))
+        stub = max(pin_cut + 2 * nm(kit.rule("pin.enclose_pin_cut_end")), math.ceil(kit.rule("pin.area") / kit.dbu ** 2 / stub_w))
+        stub = kit.up(stub, 2)
+        clearance = max(clearance, kit.up(stub + nm(kit.rule("pin.space")) - tap_w))
+    else:
+        stub_w, stub = trunk_w, nm(0.5)
+
+    # guard rings and wells
     device = kit.device(kind)
     tie = "ntap" if device["well"] else "ptap"
     if rings not in (0, 1, 2):
@@ -92,13 +108,19 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None, hidden=
         canvas.frame("nwell", grow(outer, enclose), grow(inner, space))
         well_tie = outer
 
-    # rail straps out to the ring
-    inside = grow(inner, -(nm(kit.rule("licon.size")) + 2 * nm(kit.rule("tap.enclose_licon"))))
+    # rail straps out to the ring; a ring without strap metal takes them through cuts
+    inside = grow(inner, -tap_w)
+    joined = "strap" in kit.ring["metals"]
     for row, x, y in placed:
         if row.rail and rings:
             bottom, top = row.straps[row.rail][0]
-            canvas.box("met1", inside[0] - kit.step, y + bottom, x, y + top)
-            canvas.box("met1", x + row.width, y + bottom, inside[2] + kit.step, y + top)
+            reach = (inside[0] - kit.step, inside[2] + kit.step) if joined else (inner[0], inner[2])
+            canvas.box("strap", reach[0], y + bottom, x, y + top)
+            canvas.box("strap", x + row.width, y + bottom, reach[1], y + top)
+            if not joined:
+                cut = nm(kit.rule("local_cut.size"))
+                for middle in (inner[0] + tap_w // 2, inner[2] - tap_w // 2):
+                    canvas.centred("local_cut", middle, y + (bottom + top) // 2, cut, cut)
 
     # origin at the lower left corner
     full = canvas.cell.bbox()
@@ -107,14 +129,11 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None, hidden=
     dx, dy0 = -full.left, -full.bottom
     height = full.height()
 
-    # pin trunks on met2, each through every strap of its net
+    # pin trunks, each through every strap of its net
     pitch = nm(kit.routing["branch_pitch"])
-    via = nm(kit.rule("via1.size"))
-    trunk_w = via + 2 * nm(kit.rule("met2.enclose_via1"))
-    trunk_w = kit.up(trunk_w, 2)
     centre = dx + widest // 2
     first = round((centre - (len(trunk_nets) - 1) * pitch / 2) / pitch) * pitch
-    reach = nm(kit.rule("met1.enclose_via1_end")) + via // 2
+    reach = nm(kit.rule("strap.enclose_strap_cut_end")) + via // 2
     pins = []
     for k, net in enumerate(trunk_nets):
         at = first + k * pitch
@@ -127,35 +146,38 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None, hidden=
                                      f"trunks at a {kit.routing['branch_pitch']:g} um pitch")
             for bottom, top in row.straps[net]:
                 middle = dy0 + y + (bottom + top) // 2
-                canvas.centred("via1", at, middle, via, via)
+                canvas.centred("strap_cut", at, middle, via, via)
                 hits.append(middle)
         if not hits:
             raise ParameterError(f"{name}: no strap carries the net {net}")
         left, right = at - trunk_w // 2, at + trunk_w - trunk_w // 2
         if net in hidden:
-            end = via // 2 + nm(kit.rule("met2.enclose_via1_end"))
-            canvas.box("met2", left, kit.down(min(hits) - end), right, kit.up(max(hits) + end))
+            end = via // 2 + nm(kit.rule("trunk.enclose_strap_cut_end"))
+            canvas.box("trunk", left, kit.down(min(hits) - end), right, kit.up(max(hits) + end))
             continue
-        canvas.box("met2", left, 0, right, height)
-        stub = nm(0.5)
+        canvas.box("trunk", left, 0, right, height)
         for low in (0, height - stub):
-            canvas.label("met2", net, at, low + stub // 2, (left, low, right, low + stub))
+            pin = (at - stub_w // 2, low, at + stub_w - stub_w // 2, low + stub)
+            if own_pins:
+                canvas.box("pin", *pin)
+                canvas.centred("pin_cut", at, low + stub // 2, pin_cut, pin_cut)
+            canvas.label("pin", net, at, low + stub // 2, pin)
         pins.append(net)
 
-    # supply pins on the ring metal
-    tap_w = nm(kit.rule("licon.size")) + 2 * nm(kit.rule("tap.enclose_licon"))
+    # supply pins on the ring's top metal
+    ring_top = kit.ring["metals"][-1]
     for box, net in ((rail_ring, rail), (well_tie, kit.device("pmos")["bulk"])):
         if box is None:
             continue
         left, bottom = box[0] + dx, box[1] + dy0
-        canvas.label("met1", net, left + tap_w // 2, bottom + tap_w // 2, (left, bottom, left + tap_w, bottom + tap_w))
+        canvas.label(ring_top, net, left + tap_w // 2, bottom + tap_w // 2, (left, bottom, left + tap_w, bottom + tap_w))
         pins.append(net)
     if not rings:
         row, x, y = placed[0]
         if row.rail:
             bottom, top = row.straps[row.rail][0]
             left = dx + x
-            canvas.label("met1", rail, left + (top - bottom) // 2, dy0 + y + (bottom + top) // 2, (left, dy0 + y + bottom, left + top - bottom, dy0 + y + top))
+            canvas.label("strap", rail, left + (top - bottom) // 2, dy0 + y + (bottom + top) // 2, (left, dy0 + y + bottom, left + top - bottom, dy0 + y + top))
             pins.append(rail)
 
     units = []

@@ -63,7 +63,7 @@ def tie_ring(sketch, around, tie, clearance=CLEARANCE, gap=0.0, well=False):
     inner = grown(around, clearance)
     outer = grown(inner, TAP)
     sketch.frame("tap", outer, inner, gap)
-    implant = {"ptap": "psdm", "ntap": "nsdm"}[tie]
+    implant = {"ptap": "pimplant", "ntap": "nimplant"}[tie]
     sketch.frame(implant, grown(outer, IMPLANT), grown(inner, -IMPLANT))
     if tie == "ntap" and not well:
         sketch.frame("nwell", grown(outer, WELL), grown(inner, -WELL))
@@ -133,7 +133,7 @@ def hand(folder):
     right, top = tie_ring(sketch, mos(sketch, "nmos"), "ptap")[2:]
     diode = (right + 0.5, top + 0.5, right + 1.2, top + 3.5)
     sketch.box("diff", *diode)
-    sketch.box("nsdm", *grown(diode, IMPLANT))
+    sketch.box("nimplant", *grown(diode, IMPLANT))
     return sketch.save(folder)
 
 
