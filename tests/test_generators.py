@@ -75,7 +75,7 @@ def test_unknown_kit_refused():
 
 
 def test_row_too_narrow_for_straps():
-    with pytest.raises(ParameterError, match="holds 2 met1 straps, and this row needs 4"):
+    with pytest.raises(ParameterError, match="holds 2 straps, and this row needs 4"):
         pair(KIT, "p", "nmos", 0.8, 0.5, 2)
 
 

@@ -37,7 +37,7 @@ def read_layers(path, kit):
     top = tops[0]
 
     # every layer with a shape must be one of the kit's
-    known = {tuple(pair) for pair in kit.layers.values()}
+    known = {tuple(pair) for pair in kit.layers.values() if pair is not None}
     drawn, unknown = {}, []
     for index in layout.layer_indexes():
         if top.begin_shapes_rec(index).at_end():
@@ -58,7 +58,7 @@ def read_layers(path, kit):
     regions = {}
     for name, pair in kit.layers.items():
         regions[name] = db.Region()
-        if tuple(pair) in drawn:
+        if pair is not None and tuple(pair) in drawn:
             regions[name].insert(top.begin_shapes_rec(drawn[tuple(pair)]))
     return top.name, regions
 
@@ -153,16 +153,26 @@ def judge(name, kit, regions):
     def places(found):
         return sorted(found.each(), key=lambda polygon: (polygon.bbox().center().x, polygon.bbox().center().y))
 
-    nwell, diff, tap, poly, nsdm, psdm = (regions[layer].merged() for layer in ("nwell", "diff", "tap", "poly", "nimplant", "pimplant"))
+    nwell, diff, tap, poly, pimplant = (regions[layer].merged() for layer in ("nwell", "diff", "tap", "poly", "pimplant"))
     gates = poly & diff
     if gates.is_empty():
         raise Failure(f"{name}: nothing to judge, no MOS gate (poly over diff)")
-    active = diff - tap
-    bare = active - nsdm - psdm
-    if not bare.is_empty():
-        raise Failure(f"{name}: active at {at(places(bare.merged())[0])} has neither nsdm nor psdm, so its type is unknown")
-    ptap = (tap & psdm) - nwell
-    ntap = tap & nsdm & nwell
+
+    # A tie is an active area without a gate, of p-type outside a well or n-type inside one,
+    # whether the kit draws ties on a layer of their own or not. Every other active area is judged.
+    every = (diff + tap).merged()
+    ties = every.not_interacting(gates)
+    p_type = pimplant
+    if kit.layer("nimplant") is None:
+        n_type = every - pimplant
+    else:
+        n_type = regions["nimplant"].merged()
+        bare = every - n_type - p_type
+        if not bare.is_empty():
+            raise Failure(f"{name}: active at {at(places(bare.merged())[0])} has neither implant, so its type is unknown")
+    ptap = (ties & p_type) - nwell
+    ntap = ties & n_type & nwell
+    active = every - ptap - ntap
     problems = []
 
     # NMOS in a p-tap ring
@@ -183,7 +193,7 @@ def judge(name, kit, regions):
 
     # latch-up distance, by type of active area
     largest, rules = 0.0, []
-    for (kind, tie, rule), area, ties in zip(LATCHUP, (active & nsdm, active & psdm), (ptap, ntap)):
+    for (kind, tie, rule), area, ties in zip(LATCHUP, (active & n_type, active & p_type), (ptap, ntap)):
         area = area.merged()
         if area.is_empty():
             continue
