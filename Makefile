@@ -3,8 +3,8 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
-KITS := sky130
-CONFIGS := prims_sky130
+KITS := sky130 sg13g2
+CONFIGS := prims_sky130 prims_sg13g2
 BUILD := build
 
 # an empty, unset or read-only HOME gets a folder of its own, for pip and the tools

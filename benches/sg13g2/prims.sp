@@ -1,0 +1,83 @@
+prims: matching of the sg13g2 layout primitives
+
+* bias levels, fractions of the supply
+* nmos pairs: gates 0.6 vdd, drains 0.8 vdd
+* pmos pair: gates 0.1 vdd, drains 0.1 vdd
+* at tt, ss_hot and ff_cold: tail headroom 0.24 V or more, vds over 3.5 vdsat
+.param vgn={0.6*vdd} vdn={0.8*vdd}
+.param vgp={0.1*vdd} vdp={0.1*vdd}
+* tail current per unit
+.param iunit=10u
+* mirrors: 10 uA per reference unit, output at half the supply,
+* cascode gate 0.25 V past the mirror gate (above it for nmos, below for pmos),
+* less than on sky130 so that the output cascode keeps its headroom at 1.08 V
+.param vshift=0.25
+
+vsup sup 0 {vdd}
+
+* pair_s, 2 units a side
+xps das dbs gs gs ss 0 pair_s
+vgs gs 0 {vgn}
+vdas das 0 {vdn}
+vdbs dbs 0 {vdn}
+its ss 0 {4*iunit}
+
+* pair_m, pmos, 4 units a side
+xpm dam dbm gm gm sm sup pair_m
+vgm gm 0 {vgp}
+vdam dam 0 {vdp}
+vdbm dbm 0 {vdp}
+itm sup sm {8*iunit}
+
+* pair_l, 8 units a side
+xpl dal dbl gl gl sl 0 pair_l
+vgl gl 0 {vgn}
+vdal dal 0 {vdn}
+vdbl dbl 0 {vdn}
+itl sl 0 {16*iunit}
+
+* mirror_s, nmos 1:1, 2 reference units
+xms ins outs vcs 0 mirror_s
+iins sup ins {2*iunit}
+vouts outs 0 {vdd/2}
+bvcs vcs 0 v=v(ins)+vshift
+
+* mirror_m, pmos 1:2, source pin tied to the supply here
+xmm inm outm vcm sup sup mirror_m
+iinm inm 0 {2*iunit}
+voutm outm 0 {vdd/2}
+bvcm vcm 0 v=v(inm)-vshift
+
+* mirror_l, nmos 1:4, with its bias diode fed one unit current
+xml inl outl vcl bdl 0 mirror_l
+iinl sup inl {2*iunit}
+ibdl sup bdl {iunit}
+voutl outl 0 {vdd/2}
+bvcl vcl 0 v=v(inl)+vshift
+
+.control
+op
+
+* pairs, in percent of the mean
+let ia = abs(i(vdas))
+let ib = abs(i(vdbs))
+let imb = 100*abs(ia-ib)/((ia+ib)/2)
+echo pair_imbalance_pct = $&imb
+let ia = abs(i(vdam))
+let ib = abs(i(vdbm))
+let imb = 100*abs(ia-ib)/((ia+ib)/2)
+echo pair_imbalance_pct = $&imb
+let ia = abs(i(vdal))
+let ib = abs(i(vdbl))
+let imb = 100*abs(ia-ib)/((ia+ib)/2)
+echo pair_imbalance_pct = $&imb
+
+* mirrors, output against the drawn ratio times the input, in percent
+let err = 100*abs(abs(i(vouts))/20u - 1)
+echo mirror_error_pct = $&err
+let err = 100*abs(abs(i(voutm))/40u - 1)
+echo mirror_error_pct = $&err
+let err = 100*abs(abs(i(voutl))/80u - 1)
+echo mirror_error_pct = $&err
+.endc
+.end

@@ -1,0 +1,128 @@
+"""IHP SG13G2, 1.2 V devices. Rule names follow the SG13G2 layout rules.
+
+The MOS rows are drawn by the library, as on sky130: interdigitated fingers that share their
+diffusion and reach straps across the row have no SG13_dev PCell. SG13G2 has no local
+interconnect, so Metal1 takes the role of sky130's li, the straps run on Metal2 and the pin
+trunks on Metal3, and each trunk ends in a Metal2 pin stub at both edges of the cell.
+"""
+
+from . import Kit, Rule
+
+
+class SG13G2(Kit):
+    name = "sg13g2"
+    signoff_kit = "ihp-sg13g2"
+    supply = 1.2
+    dbu = 0.001
+    grid = 0.005
+
+    # GDS layer and datatype of each role that the generators draw, with the kit's own name
+    layers = {
+        "nwell": (31, 0),           # NWell
+        "diff": (1, 0),             # Activ
+        "tap": (1, 0),              # Activ too: a tie is active without a gate
+        "poly": (5, 0),             # GatPoly
+        "contact": (6, 0),          # Cont
+        "npc": None,
+        "nimplant": None,           # N+ wherever pSD is absent
+        "pimplant": (14, 0),        # pSD
+        "local": (8, 0),            # Metal1
+        "local.label": (8, 25),
+        "local.pin": (8, 2),
+        "local_cut": (19, 0),       # Via1
+        "strap": (10, 0),           # Metal2
+        "strap.label": (10, 25),
+        "strap.pin": (10, 2),
+        "strap_cut": (29, 0),       # Via2
+        "trunk": (30, 0),           # Metal3
+        "pin": (10, 0),             # Metal2
+        "pin.label": (10, 25),
+        "pin.pin": (10, 2),
+        "pin_cut": (29, 0),         # Via2
+        "channel": (30, 0),         # Metal3, the router's trunks
+        "channel_cut": (29, 0),     # Via2
+        "boundary": (189, 4),       # prBoundary
+    }
+
+    rules = {r.about: r for r in [
+        Rule("Act.a", 0.15, "diff.width"),
+        Rule("Act.a", 0.15, "gate.width"),
+        Rule("Act.b", 0.21, "diff.space"),
+        Rule("Act.c", 0.23, "diff.extend_gate"),
+        Rule("NW.a", 0.62, "nwell.width"),
+        Rule("NW.b", 0.62, "nwell.space"),
+        Rule("NW.c", 0.31, "nwell.enclose_pdiff"),
+        Rule("NW.d", 0.31, "nwell.space_ndiff"),
+        Rule("NW.e", 0.24, "nwell.enclose_ntap"),
+        Rule("NW.f", 0.24, "nwell.space_ptap"),
+        Rule("Gat.a1", 0.13, "gate.length"),
+        Rule("Gat.b", 0.18, "poly.space"),
+        Rule("Gat.c", 0.18, "poly.endcap"),
+        Rule("Gat.d", 0.07, "poly.space_diff"),
+        Rule("pSD.a", 0.31, "implant.width"),
+        Rule("pSD.b", 0.31, "implant.space"),
+        # pSD.i (0.30 around a PFET gate) is the larger of it and pSD.c (0.18 around P+Activ)
+        Rule("pSD.i", 0.30, "implant.enclose_diff"),
+        Rule("pSD.c1", 0.03, "implant.enclose_tap"),
+        Rule("Cnt.a", 0.16, "contact.size"),
+        Rule("Cnt.b", 0.18, "contact.space"),
+        Rule("Cnt.c", 0.07, "diff.enclose_contact"),
+        Rule("Cnt.c", 0.07, "diff.enclose_contact_end"),
+        Rule("Cnt.c", 0.07, "tap.enclose_contact"),
+        Rule("Cnt.d", 0.07, "poly.enclose_contact"),
+        Rule("Cnt.d", 0.07, "poly.enclose_contact_end"),
+        Rule("Cnt.e", 0.14, "polycontact.space_diff"),
+        Rule("Cnt.f", 0.11, "contact.space_gate"),
+        # no rule spaces a GatPoly contact from the pSD edge
+        Rule("none", 0.0, "polycontact.space_pimplant"),
+        Rule("M1.a", 0.16, "local.width"),
+        Rule("M1.b", 0.18, "local.space"),
+        Rule("M1.c", 0.0, "local.enclose_contact"),
+        Rule("M1.c1", 0.05, "local.enclose_contact_end"),
+        Rule("M1.d", 0.09, "local.area"),
+        Rule("V1.c", 0.01, "local.enclose_local_cut"),
+        Rule("V1.c1", 0.05, "local.enclose_local_cut_end"),
+        Rule("V1.a", 0.19, "local_cut.size"),
+        Rule("V1.b", 0.22, "local_cut.space"),
+        Rule("Mn.a", 0.20, "strap.width"),
+        Rule("Mn.b", 0.21, "strap.space"),
+        Rule("Mn.c", 0.005, "strap.enclose_local_cut"),
+        Rule("Mn.c1", 0.05, "strap.enclose_local_cut_end"),
+        Rule("Mn.d", 0.144, "strap.area"),
+        Rule("Vn.c", 0.005, "strap.enclose_strap_cut"),
+        Rule("Vn.c1", 0.05, "strap.enclose_strap_cut_end"),
+        Rule("Vn.a", 0.19, "strap_cut.size"),
+        Rule("Vn.b", 0.22, "strap_cut.space"),
+        Rule("Mn.a", 0.20, "trunk.width"),
+        Rule("Mn.b", 0.21, "trunk.space"),
+        Rule("Mn.c", 0.005, "trunk.enclose_strap_cut"),
+        Rule("Mn.c1", 0.05, "trunk.enclose_strap_cut_end"),
+        Rule("Mn.d", 0.144, "trunk.area"),
+        Rule("Vn.a", 0.19, "pin_cut.size"),
+        Rule("Vn.c", 0.005, "pin.enclose_pin_cut"),
+        Rule("Vn.c1", 0.05, "pin.enclose_pin_cut_end"),
+        Rule("Mn.b", 0.21, "pin.space"),
+        Rule("Mn.d", 0.144, "pin.area"),
+        Rule("LU.b", 20.0, "latchup.ndiff_to_ptap"),
+        Rule("LU.a", 20.0, "latchup.pdiff_to_ntap"),
+    ]}
+
+    # device facts; w and l in um
+    mos = {
+        "nmos": {"model": "sg13_lv_nmos", "implant": "nimplant", "well": None,
+                 "tie_implant": "pimplant", "bulk": "vss", "w_min": 0.15, "l_min": 0.13},
+        "pmos": {"model": "sg13_lv_pmos", "implant": "pimplant", "well": "nwell",
+                 "tie_implant": "nimplant", "bulk": "vdd", "w_min": 0.15, "l_min": 0.13},
+    }
+
+    # guard ring metals from the tap up, with the cuts between them
+    ring = {"metals": ["local"], "cuts": ["contact"]}
+
+    # router grid of the vertical branches (Metal2) and the trunks (Metal3)
+    routing = {"branch": "pin", "trunk": "channel", "branch_pitch": 0.48, "trunk_pitch": 0.48}
+
+    def spice_mos(self, name, drain, gate, source, bulk, kind, w, l):
+        return f"X{name} {drain} {gate} {source} {bulk} {self.device(kind)['model']} w={w:g}u l={l:g}u ng=1"
+
+
+KIT = SG13G2()
