@@ -6,6 +6,8 @@ INSTALLED := $(VENV)/installed
 KITS := sky130 sg13g2
 CONFIGS := prims_sky130 prims_sg13g2
 BUILD := build
+# the signoff runs go side by side and share the cores
+JOBS := $(shell n=$$(nproc); k=$(words $(CONFIGS)); echo $$(( n / k > 0 ? n / k : 1 )))
 
 # an empty, unset or read-only HOME gets a folder of its own, for pip and the tools
 ifeq ($(shell [ -n "$$HOME" ] && [ -d "$$HOME" ] && [ -w "$$HOME" ] && echo ok),)
@@ -62,7 +64,7 @@ checks: built
 signoff: built
 	@mkdir -p $(BUILD)
 	@status=0; for config in $(CONFIGS); do \
-	  ( signoff run signoff/$$config.toml > $(BUILD)/signoff-$$config.out 2>&1; echo $$? > $(BUILD)/signoff-$$config.rc ) & \
+	  ( signoff run -j $(JOBS) signoff/$$config.toml > $(BUILD)/signoff-$$config.out 2>&1; echo $$? > $(BUILD)/signoff-$$config.rc ) & \
 	done; wait; \
 	for config in $(CONFIGS); do cat $(BUILD)/signoff-$$config.out; \
 	  [ "$$(cat $(BUILD)/signoff-$$config.rc)" = 0 ] || status=1; done; exit $$status
