@@ -151,10 +151,11 @@ def test_garbled_groups_fail(tmp_path, fault):
     assert "\n" not in message
 
 
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 @pytest.mark.parametrize("name", ["pair_s", "pair_m", "pair_l", "mirror_s", "mirror_m", "mirror_l"])
-def test_built_cells_pass(tmp_path, name):
-    kit = get_kit("sky130")
-    write(kit, name, generate(kit, name, table.read("sky130")[name]), tmp_path)
+def test_built_cells_pass(tmp_path, kit, name):
+    kit = get_kit(kit)
+    write(kit, name, generate(kit, name, table.read(kit.name)[name]), tmp_path)
     ok, message, distance = check(tmp_path / f"{name}.gds", tmp_path / f"{name}.units.json")
     assert ok, message
     assert distance < kit.grid

@@ -28,17 +28,44 @@ def labels(built):
     return found
 
 
-def ports(name):
-    text = (ROOT / "cells" / "sky130" / f"{name}.spice").read_text()
+def ports(kit, name):
+    text = (ROOT / "cells" / kit / f"{name}.spice").read_text()
     line = next(line for line in text.splitlines() if line.startswith(".subckt"))
     return set(line.split()[2:])
 
 
+CELLS = [(kit, name) for kit in ("sky130", "sg13g2") for name in table.read(kit)]
+
+
 # the layout's pin labels and the schematic's ports are two readings of one table
+@pytest.mark.parametrize("kit, name", CELLS, ids=[f"{kit}-{name}" for kit, name in CELLS])
+def test_pins_match_schematic(kit, name):
+    built = generate(get_kit(kit), name, table.read(kit)[name])
+    assert labels(built) == ports(kit, name)
+
+
+def owners(built):
+    counts = {}
+    for owner, _ in built.units:
+        counts[owner] = counts.get(owner, 0) + 1
+    return counts
+
+
+def gates(built, kit):
+    layout = built.layout
+    poly = db.Region(built.cell.begin_shapes_rec(layout.find_layer(*kit.layer("poly"))))
+    diff = db.Region(built.cell.begin_shapes_rec(layout.find_layer(*kit.layer("diff"))))
+    return (poly & diff).merged().count()
+
+
+# one call on both kits: the same pins, gates and units of each device
 @pytest.mark.parametrize("name", list(table.read("sky130")))
-def test_pins_match_schematic(name):
-    built = generate(KIT, name, table.read("sky130")[name])
-    assert labels(built) == ports(name)
+def test_same_cell_on_both_kits(name):
+    entries = table.read("sky130")[name], table.read("sg13g2")[name]
+    sky130, sg13g2 = (generate(get_kit(kit), name, entry) for kit, entry in zip(("sky130", "sg13g2"), entries))
+    assert labels(sky130) == labels(sg13g2)
+    assert owners(sky130) == owners(sg13g2)
+    assert gates(sky130, get_kit("sky130")) == gates(sg13g2, get_kit("sg13g2")) == len(sky130.units)
 
 
 def test_pair_units_balanced():
@@ -51,6 +78,18 @@ def test_pair_units_balanced():
 def test_narrow_finger_refused():
     with pytest.raises(ParameterError, match=r"finger width 0.3 um is below the sky130 minimum of 0.42 um .*difftap.2"):
         pair(KIT, "p", "nmos", 0.3, 0.5, 2)
+
+
+def test_sg13g2_narrow_finger_refused():
+    with pytest.raises(ParameterError, match=r"finger width 0.1 um is below the sg13g2 minimum of 0.15 um .*Act.a"):
+        pair(get_kit("sg13g2"), "p", "nmos", 0.1, 0.5, 2)
+
+
+# 1.6 um holds the four straps of a pair at the sky130 pitch but not at the sg13g2 one
+def test_finger_that_only_sky130_allows():
+    pair(KIT, "p", "nmos", 1.6, 0.5, 2)
+    with pytest.raises(ParameterError, match="finger width 1.6 um holds 3 straps, and this row needs 4"):
+        pair(get_kit("sg13g2"), "p", "nmos", 1.6, 0.5, 2)
 
 
 def test_short_gate_refused():
@@ -87,6 +126,8 @@ def test_row_too_narrow_for_straps():
     (["--kit", "sky130", "--table", str(CASES / "one_good_one_bad.toml")], "gate length 0.1 um"),
     (["--kit", "sky130", "--table", str(CASES / "missing.toml")], "no cell table"),
     (["--kit", "sky130", "--table", str(CASES / "tie_without_strap.toml")], "pin da has no strap"),
+    (["--kit", "sg13g2", "--table", str(CASES / "sky130_finger_on_sg13g2.toml")], "finger width 1.6 um holds 3 straps"),
+    (["--kit", "sg13g2", "--table", str(CASES / "narrow_finger_sg13g2.toml")], "below the sg13g2 minimum of 0.15 um for nmos (Act.a)"),
 ])
 def test_build_refuses(tmp_path, args, words):
     result = cli("build", "--out", str(tmp_path / "out"), *args)

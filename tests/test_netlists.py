@@ -13,11 +13,19 @@ from tandemcells.kits import get_kit  # noqa: E402
 KIT = get_kit("sky130")
 
 
-def test_committed_netlists_are_current(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "cells" / "netlists.py"), "sky130", str(tmp_path)], capture_output=True, text=True)
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_committed_netlists_are_current(tmp_path, kit):
+    result = subprocess.run([sys.executable, str(ROOT / "cells" / "netlists.py"), kit, str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    for path in sorted(tmp_path.iterdir()):
-        assert path.read_text() == (ROOT / "cells" / "sky130" / path.name).read_text(), path.name
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written == sorted(path.name for path in (ROOT / "cells" / kit).iterdir())
+    for name in written:
+        assert (tmp_path / name).read_text() == (ROOT / "cells" / kit / name).read_text(), name
+
+
+def test_sg13g2_instance_syntax():
+    text = netlists.netlist(get_kit("sg13g2"), "p", {"primitive": "pair", "mos": "nmos", "w": 2.0, "l": 0.5, "units": 2})
+    assert "Xa1 da ga s vss sg13_lv_nmos w=2u l=0.5u ng=1" in text.splitlines()
 
 
 def test_one_instance_per_finger():

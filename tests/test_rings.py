@@ -13,7 +13,9 @@ from tandemcells.kits import get_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = get_kit("sky130")
-BUILT = [name for name, entry in table.read("sky130").items() if entry["primitive"] in ("ring", "pair")]
+SG13G2 = get_kit("sg13g2")
+BUILT = [(kit, name) for kit in ("sky130", "sg13g2")
+         for name, entry in table.read(kit).items() if entry["primitive"] in ("ring", "pair", "mirror")]
 
 
 def place(point):
@@ -137,9 +139,44 @@ def test_command_line(tmp_path):
     assert rings("sky130").returncode == 2
 
 
-@pytest.mark.parametrize("name", BUILT)
-def test_built_cells_pass(tmp_path, name):
-    write(KIT, name, generate(KIT, name, table.read("sky130")[name]), tmp_path)
-    ok, message, distance = check(KIT, tmp_path / f"{name}.gds")
+@pytest.mark.parametrize("kit, name", BUILT, ids=[f"{kit}-{name}" for kit, name in BUILT])
+def test_built_cells_pass(tmp_path, kit, name):
+    kit = get_kit(kit)
+    write(kit, name, generate(kit, name, table.read(kit.name)[name]), tmp_path)
+    ok, message, distance = check(kit, tmp_path / f"{name}.gds")
     assert ok, message
-    assert 0 < distance < KIT.rule("latchup.ndiff_to_ptap")
+    assert 0 < distance < kit.rule("latchup.ndiff_to_ptap")
+
+
+# sg13g2: ties are plain Activ, N+ is wherever pSD is not, and LU.b asks for less than 20 um
+def test_sg13g2_closed_ring_passes(tmp_path):
+    ok, message, distance = check("sg13g2", cases.nmos_ring(tmp_path, kit=SG13G2))
+    assert ok, message
+    assert message.startswith("rings: pass nmos_ring: 1 NMOS and 0 PMOS")
+
+
+def test_sg13g2_ring_with_one_step_gap_fails(tmp_path):
+    ok, message, _ = check("sg13g2", cases.nmos_ring(tmp_path, gap=SG13G2.grid, kit=SG13G2))
+    assert not ok
+    assert "NMOS at (0.75, 1) um lies in no p-tap ring" in message
+
+
+def test_sg13g2_nmos_in_ntap_ring_fails(tmp_path):
+    ok, message, _ = check("sg13g2", cases.nmos_in_ntap(tmp_path, kit=SG13G2))
+    assert not ok
+    assert "NMOS at (0.75, 1) um lies in no p-tap ring" in message
+
+
+def test_sg13g2_pmos_ring_passes(tmp_path):
+    ok, message, _ = check("sg13g2", cases.pmos_ring(tmp_path, kit=SG13G2))
+    assert ok, message
+    assert "0 NMOS and 1 PMOS" in message
+
+
+@pytest.mark.parametrize("half, passes", [(20.005, False), (20.0, False), (19.995, True)])
+def test_sg13g2_latchup_distance(tmp_path, half, passes):
+    ok, message, distance = check("sg13g2", cases.far(tmp_path, half, kit=SG13G2))
+    assert ok == passes, message
+    assert distance == pytest.approx(half, abs=0.002)
+    if not passes:
+        assert "N-diff at (0, 0) um lies 20 um or more from any p-tap (LU.b)" in message

@@ -15,23 +15,29 @@ DEVICE = (0.0, 0.0, 1.5, 2.0)  # diff of one transistor, gate across its middle
 
 
 class Sketch:
-    def __init__(self, name, dbu=KIT.dbu):
+    def __init__(self, name, dbu=KIT.dbu, kit=KIT):
         self.name = name
+        self.kit = kit
         self.layout = db.Layout()
         self.layout.dbu = dbu
         self.cell = self.layout.create_cell(name)
 
+    # a role that the kit draws no layer for (N+ on sg13g2) is left out
     def box(self, layer, left, bottom, right, top):
-        index = self.layout.layer(*(KIT.layer(layer) if isinstance(layer, str) else layer))
+        if isinstance(layer, str) and self.kit.layers.get(layer) is None:
+            return
+        index = self.layout.layer(*(self.kit.layer(layer) if isinstance(layer, str) else layer))
         self.cell.shapes(index).insert(db.Box(*self.units((left, bottom, right, top))))
 
     def frame(self, layer, outer, inner, gap=0.0):
         """outer less inner, with a slot of gap um cut across the right side."""
+        if self.kit.layers.get(layer) is None:
+            return
         region = db.Region(db.Box(*self.units(outer))) - db.Region(db.Box(*self.units(inner)))
         if gap:
             middle = (outer[1] + outer[3]) / 2
             region -= db.Region(db.Box(*self.units((inner[2], middle, outer[2], middle + gap))))
-        self.cell.shapes(self.layout.layer(*KIT.layer(layer))).insert(region)
+        self.cell.shapes(self.layout.layer(*self.kit.layer(layer))).insert(region)
 
     def units(self, box):
         return [round(value / self.layout.dbu) for value in box]
@@ -51,7 +57,7 @@ def mos(sketch, kind, x=0.0, y=0.0):
     diff = (x + DEVICE[0], y + DEVICE[1], x + DEVICE[2], y + DEVICE[3])
     sketch.box("diff", *diff)
     sketch.box("poly", x + 0.5, y - 0.2, x + 1.0, y + 2.2)
-    sketch.box(KIT.device(kind)["implant"], *grown(diff, IMPLANT))
+    sketch.box(sketch.kit.device(kind)["implant"], *grown(diff, IMPLANT))
     return diff
 
 
@@ -74,20 +80,20 @@ def centre(box):
     return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
-def nmos_ring(folder, gap=0.0):
-    sketch = Sketch("nmos_gap" if gap else "nmos_ring")
+def nmos_ring(folder, gap=0.0, kit=KIT):
+    sketch = Sketch("nmos_gap" if gap else "nmos_ring", kit=kit)
     tie_ring(sketch, mos(sketch, "nmos"), "ptap", gap=gap)
     return sketch.save(folder)
 
 
-def nmos_in_ntap(folder):
-    sketch = Sketch("nmos_in_ntap")
+def nmos_in_ntap(folder, kit=KIT):
+    sketch = Sketch("nmos_in_ntap", kit=kit)
     tie_ring(sketch, mos(sketch, "nmos"), "ntap")
     return sketch.save(folder)
 
 
-def pmos_ring(folder):
-    sketch = Sketch("pmos_ring")
+def pmos_ring(folder, kit=KIT):
+    sketch = Sketch("pmos_ring", kit=kit)
     outer = tie_ring(sketch, mos(sketch, "pmos"), "ntap", well=True)
     sketch.box("nwell", *grown(outer, WELL))
     return sketch.save(folder)
@@ -101,12 +107,12 @@ def pmos_in_ptap(folder):
     return sketch.save(folder)
 
 
-def far(folder, half):
+def far(folder, half, kit=KIT):
     """An NMOS in the middle of a square p-tap ring whose hole runs half um from the centre to each side.
 
     The centre of the diff is the point furthest from the ring, half um away.
     """
-    sketch = Sketch(f"far_{round(half * 1000)}")
+    sketch = Sketch(f"far_{round(half * 1000)}", kit=kit)
     mos(sketch, "nmos", -0.75, -1.0)
     tie_ring(sketch, (0, 0, 0, 0), "ptap", clearance=half)
     return sketch.save(folder)
