@@ -59,6 +59,7 @@ checks: built
 	  mos=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive ring pair mirror) || exit 1; \
 	  $(PYTHON) -m tandemcells.checks.rings $$kit $$(for cell in $$mos; do echo $(BUILD)/gds/$$kit/$$cell.gds; done) || exit 1; \
 	done
+	@$(PYTHON) -m tandemcells.checks.sg13g2_rules $(BUILD)/gds/sg13g2/*.gds
 
 # every configuration side by side; each run's output goes to build/signoff-NAME.out
 signoff: built

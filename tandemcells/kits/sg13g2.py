@@ -103,9 +103,34 @@ class SG13G2(Kit):
         Rule("Vn.c1", 0.05, "pin.enclose_pin_cut_end"),
         Rule("Mn.b", 0.21, "pin.space"),
         Rule("Mn.d", 0.144, "pin.area"),
+        Rule("M1.e", 0.22, "metal1.wide_space"),
+        Rule("M1.e", 0.30, "metal1.wide_width"),
+        Rule("M1.e", 1.0, "metal1.wide_run"),
+        Rule("M1.f", 0.60, "metal1.very_wide_space"),
+        Rule("M1.f", 10.0, "metal1.very_wide_width"),
+        Rule("M1.f", 10.0, "metal1.very_wide_run"),
+        Rule("Mn.e", 0.24, "metaln.wide_space"),
+        Rule("Mn.e", 0.39, "metaln.wide_width"),
+        Rule("Mn.e", 1.0, "metaln.wide_run"),
+        Rule("Mn.f", 0.60, "metaln.very_wide_space"),
+        Rule("Mn.f", 10.0, "metaln.very_wide_width"),
+        Rule("Mn.f", 10.0, "metaln.very_wide_run"),
+        Rule("TM2.bR", 5.0, "topmetal2.wide_space"),
+        Rule("TM2.bR", 5.0, "topmetal2.wide_width"),
+        Rule("TM2.bR", 50.0, "topmetal2.wide_run"),
         Rule("LU.b", 20.0, "latchup.ndiff_to_ptap"),
         Rule("LU.a", 20.0, "latchup.pdiff_to_ntap"),
     ]}
+
+    # drawing layers of the metals that the wide-metal spacing rules read
+    rule_layers = {
+        "Metal1": (8, 0),
+        "Metal2": (10, 0),
+        "Metal3": (30, 0),
+        "Metal4": (50, 0),
+        "Metal5": (67, 0),
+        "TopMetal2": (134, 0),
+    }
 
     # device facts; w and l in um
     mos = {
