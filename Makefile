@@ -86,9 +86,11 @@ check: all
 bench: $(INSTALLED)
 	@for kit in $(KITS); do $(PYTHON) -m tandemcells bench --kit $$kit --runs 5 || exit 1; done
 
-# the datasheet's picture of pair_l
+# the datasheets' pictures of pair_l
 picture: layouts
-	klayout -zz -r doc/tools/picture.py -rd gds=$(BUILD)/gds/sky130/pair_l.gds -rd png=doc/pair_l-sky130.png
+	@for kit in $(KITS); do \
+	  klayout -zz -r doc/tools/picture.py -rd kit=$$kit -rd gds=$(BUILD)/gds/$$kit/pair_l.gds -rd png=doc/pair_l-$$kit.png || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

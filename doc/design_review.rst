@@ -18,7 +18,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - The OTA ties a mirror source to ``vss``, but every pin is a met2 stub facing a channel and no supply enters a channel, so the source floats and LVS fails.
      - high
      - The cell table marks the pins that may tie to a rail. The generator draws such a pin as a strap onto the row rail, and the assembler stops with a message on a supply tie to a pin without a strap.
-     - ``straps`` and ``ties`` in the cell table. ``ring_s``, ``mirror_s`` and ``mirror_l`` tie their source to ``vss`` and pass LVS in run S2. ``tests/test_mirror.py`` refuses a tie on a pin without a strap and onto the other rail, and ``tests/test_generators.py`` refuses it from the command line. The assembler's own message comes with the block (``brief:block:ota_sky130``).
+     - ``straps`` and ``ties`` in the cell table. ``ring_s``, ``mirror_s`` and ``mirror_l`` tie their source to ``vss`` and pass LVS on both kits in runs S3 and S4. ``tests/test_mirror.py`` refuses a tie on a pin without a strap and onto the other rail, and ``tests/test_generators.py`` refuses it from the command line. The assembler's own message comes with the block (``brief:block:ota_sky130``).
    * - DR-2
      - With the bias diode inside a cascoded mirror and the cascode gates fed through those cascodes, a ``.op`` or a supply ramp at ss, -40 C and 1.08 V can settle with every current at zero.
      - high
@@ -43,12 +43,12 @@ Severity is high where a binding row of the specification or the sign-off itself
      - A bias diode that is a unit of the mirror array always has its neighbours' length, so the ``tracking`` check compares equal things and the diode-length fault can't even be planted.
      - high
      - The diode is an uncascoded instance of its own in the unit shape. The check compares it with the OTA's devices of its type, and the fault patch changes that instance alone.
-     - The unit option ``diode`` of ``mirror``: ``mirror_l`` has the diode as its own instance in the mirror row, and ``test_diode_is_one_unit_of_the_array_shape`` holds its length and width to the array's. LVS matches it in run S2. The check and the fault are ``brief:check:tracking`` and ``brief:fault:bias_diode_length``.
+     - The unit option ``diode`` of ``mirror``: ``mirror_l`` has the diode as its own instance in the mirror row, and ``test_diode_is_one_unit_of_the_array_shape`` holds its length and width to the array's. LVS matches it on both kits in runs S3 and S4. The check and the fault are ``brief:check:tracking`` and ``brief:fault:bias_diode_length``.
    * - DR-7
      - Without ``faults`` rows in the pending list, a fault whose aimed row still fails without it fails CI on every landing.
      - high
      - The locked pending list has a ``faults`` row for every configuration, narrowed to the fault that waits.
-     - ``signoff/pending`` keeps the rows of ``prims_sg13g2``, ``ota_sky130`` and ``ota_sg13g2``. ``prims_sky130`` plants no fault, and its ``faults`` check is N/A in run S1.
+     - ``signoff/pending`` keeps the ``faults`` rows of ``ota_sky130`` and ``ota_sg13g2``. Neither ``prims`` configuration plants a fault, and their ``faults`` checks are N/A in runs S3 and S4.
    * - DR-8
      - Sized at typical, 173 uA at tt becomes about 244 uA at ff_rlow, 125 C and 1.98 V on sky130, one CMFB branch short of the 250 uA row, while the UGB falls to 0.63 of typical at ss_rhigh, 125 C and the low supply.
      - high
@@ -58,17 +58,17 @@ Severity is high where a binding row of the specification or the sign-off itself
      - Cascode gates from a stack of two diodes do not fit. Two pfet_01v8 gate voltages need about 2.1 V at tt, and an NMOS cascode at half the supply is in triode at ss, -40 C and 1.62 V.
      - high
      - Each cascode gate sits about one saturation voltage above the device under it, from a low-voltage cascode of units of the same shape. The mirror has its cascode gate as a pin of its own.
-     - The cascode gate ``vc`` is a pin of every mirror (``test_cascode_gate_is_its_own_pin``), and the ``prims`` bench sets it 0.4 V past the mirror gate, which meets ``mirror_error`` at every corner in run S2. The OTA's own bias of it is ``brief:block:ota_sky130`` and ``brief:block:ota_sg13g2``.
+     - The cascode gate ``vc`` is a pin of every mirror (``test_cascode_gate_is_its_own_pin``), and the ``prims`` bench sets it 0.4 V past the mirror gate on sky130 and 0.25 V on sg13g2, which meets ``mirror_error`` at every corner in runs S3 and S4. The OTA's own bias of it is ``brief:block:ota_sky130`` and ``brief:block:ota_sg13g2``.
    * - DR-10
      - Magic's resistance extraction can fail on cells with no transistor, which would leave ``pex`` open for good.
      - high
      - The resistor, capacitor and channel cells keep ``parasitics = "c"``, and a hand figure bounds their wiring resistance.
-     - The MOS cells use ``"rc"`` and ``pex`` passes on all six sky130 cells in run S1. The others: ``brief:cell:res_*``, ``brief:cell:cap_*``, ``brief:cell:channel_*``.
+     - The MOS cells use ``"rc"`` and ``pex`` passes on all nine cells of each kit in runs S3 and S4. The others: ``brief:cell:res_*``, ``brief:cell:cap_*``, ``brief:cell:channel_*``.
    * - DR-11
      - Removing a floorplan ring around a row of pairs is caught by nothing, since each pair keeps its own ring and the kit's LU.b is met by rings within 20 um.
      - high
      - The fault drops the only ring around a row of mirror devices, and the ``rings`` check alone claims it.
-     - The ``rings`` check runs on every MOS cell in CI (run C3), and ``tests/test_rings.py`` fails a ring with a one-step gap and a ring of the wrong ties. The fault itself is ``brief:fault:guard_ring_removed``.
+     - The ``rings`` check runs on every MOS cell of both kits in CI (run C4), and ``tests/test_rings.py`` fails a ring with a one-step gap and a ring of the wrong ties on each kit. The fault itself is ``brief:fault:guard_ring_removed``.
    * - DR-12
      - ngspice applies nothing of the temperature coefficient that the sky130 res_xhigh_po body carries on a voltage-dependent expression, so the simulated resistance is flat with temperature.
      - medium
@@ -90,4 +90,19 @@ Severity is high where a binding row of the specification or the sign-off itself
      - The ``ac_tc`` bench reruns the ``ac`` bench on a copy of the extracted netlist with the coefficient at the run's temperature and resistor corner, and the locked ``*_tc`` rows and spread goals hold it to the same limits. The block is sized near 130 uA typical.
      - ``review:xhigh_po_tempco``, ``brief:block:ota_sky130``.
 
-Runs S1, S2, C1 and C3 are named in the CI time budget (``doc/ci-budget.md``). Run P1 was a probe deck outside the repository: one ``sky130_fd_pr__res_xhigh_po_0p35`` of l = 10 um at 1 V, the tt section of the kit's combined ngspice library, ngspice 45, an operating point at each temperature.
+Runs S3, S4 and C4 are named in the CI time budget (``doc/ci-budget.md``). Run P1 was a probe deck outside the repository: one ``sky130_fd_pr__res_xhigh_po_0p35`` of l = 10 um at 1 V, the tt section of the kit's combined ngspice library, ngspice 45, an operating point at each temperature.
+
+Own measurement of two sg13g2 rules
+-----------------------------------
+
+Beside the kit's deck that the sign-off runs, ``tandemcells.checks.sg13g2_rules`` measures two rules of the SG13G2 layout rules on every built sg13g2 cell in CI, with klayout.db regions and the values of the kit module.
+
+LU.b
+   Every part of an N+ active area outside the n-well must lie within 20 um of a substrate tie, which is P+ active outside the n-well with no gate poly on it. The distance is Euclidean. The ties are grown by a polygon that lies inside the true circle, so a point just past 20 um always fails.
+
+Spacing beside wide metal
+   M1.e asks 0.22 um on Metal1 beside a line wider than 0.3 um, and Mn.e 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, both over a parallel run above 1 um. M1.f and Mn.f ask 0.6 um where width and run both pass 10 um, and TM2.bR 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. Wide parts are found by sizing the metal down and up by half the width, and the space is a projection separation check.
+
+In run C4 all nine sg13g2 cells passed. The largest LU.b distance was 3.725 um (``mirror_s`` and ``mirror_l``), the PMOS cells have no N+ active outside the n-well, and the only wide lines are two to five on Metal1 per cell, none of them too close to a neighbour. ``tests/test_sg13g2_rules.py`` holds each rule with cases just past and just inside the limit for width, space and run, and compares one LU.b distance with a hand calculation (16.000 um from a 9.6 by 12.8 um offset).
+
+The script is stricter than the kit's deck on LU.b, where the deck flags only an N+ area that touches no grown tie at all. It does not exempt TopMetal2 under an inductor, which no cell of ours draws.

@@ -1,12 +1,13 @@
 # CI time budget
 
-CI must end within 60 minutes on a 2-core machine. Today it takes under half a minute, and most of that is the installation of the virtual environment.
+CI must end within 60 minutes on a 2-core machine. With both kits it takes about a minute and a quarter, most of it the installation of the virtual environment and the two sign-off runs.
 
 | what | time | run |
 |---|---|---|
 | `.ci/run` on a fresh clone, 8 cores | 23.9 s wall | C1 |
 | `.ci/run` on a fresh clone, held to 2 cores with `taskset -c 0,1` | 30.1 s wall | C2 |
 | `.ci/run` on a fresh clone with the mirrors and the rings check, 8 cores | 37.1 s wall | C3 |
+| `.ci/run` on a fresh clone with both kits and the sg13g2_rules check, 8 cores | 73 s wall | C4 |
 | `signoff run signoff/prims_sky130.toml`, drc, lvs, pex and spec of six cells | about 5 s | S1 |
 | `make bench`, all six sky130 cells drawn and written | 51.1 ms (sum of the medians of five builds) | B1 |
 
@@ -33,3 +34,5 @@ The six cells build in well under the 5 s asked for. Per cell, `make bench` in r
 | B1 | `make bench` in the work tree | b16e9d1 |
 | C3 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores | 0b4aa3f |
 | S2 | the `signoff run` inside C3 | 0b4aa3f |
+| C4 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores | 60d0277 |
+| S3, S4 | the two `signoff run -j 4` inside C4, prims_sky130 and prims_sg13g2 side by side | 60d0277 |
