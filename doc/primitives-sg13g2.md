@@ -65,7 +65,7 @@ The `prims` bench feeds 10 uA per reference unit into `in`, holds `out` at half 
 | `mirror_m` | 0.194 | 1.120 | 0.069 | 2 |
 | `mirror_l` | 0.467 | 0.515 | 0.622 | 2 |
 
-All values are from run S4. The largest error is the PMOS mirror at ss_hot, at 1.12 % against the 2 % limit. The NMOS mirrors read about eight times their sky130 error at tt. The schematics alone give nearly the same figures (0.467 % for `mirror_s` and `mirror_l` at tt in run P1, 1.046 % for `mirror_m` at ss_hot in run P2), so the wiring adds little and the error comes from the devices at this bias. The cause within the device was not traced here, and it is worth a look before the OTA sets its currents from these mirrors. The output of `mirror_l` under mismatch has a relative standard deviation of 1.97 % over 20 samples at tt (stretch row `mirror_sigma`, run S4).
+All values are from run S4. The largest error is the PMOS mirror at ss_hot, at 1.12 % against the 2 % limit. The NMOS mirrors read about eight times their sky130 error at tt. The schematics alone give nearly the same figures (0.467 % for `mirror_s` and `mirror_l` at tt in run P2, 1.046 % for `mirror_m` at ss_hot in run P3), so the wiring adds little and the error comes from the devices at this bias. The cause within the device was not traced here, and it is worth a look before the OTA sets its currents from these mirrors. The output of `mirror_l` under mismatch has a relative standard deviation of 1.97 % over 20 samples at tt (stretch row `mirror_sigma`, run S4).
 
 ## The two kits side by side
 
@@ -97,5 +97,5 @@ The worst is taken over tt, ss_hot and ff_cold. The sky130 column is from run S3
 | C4 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | 60d0277 |
 | S3 | `signoff run -j 4 signoff/prims_sky130.toml`, as called by `.ci/run` in run C4 | 60d0277 |
 | S4 | `signoff run -j 4 signoff/prims_sg13g2.toml`, beside S3 in run C4 | 60d0277 |
-| P1 | `signoff sim signoff/prims_sg13g2.toml prims --corner tt --schematic` | 08aaa87 |
-| P2 | the same at `--corner ss_hot` | 08aaa87 |
+| P2 | `signoff sim signoff/prims_sg13g2.toml prims --corner tt --schematic` | 08aaa87 |
+| P3 | the same at `--corner ss_hot` | 08aaa87 |
