@@ -120,6 +120,17 @@ class SG13G2(Kit):
         Rule("TM2.bR", 50.0, "topmetal2.wide_run"),
         Rule("LU.b", 20.0, "latchup.ndiff_to_ptap"),
         Rule("LU.a", 20.0, "latchup.pdiff_to_ntap"),
+        # channel router, Metal2 branches and Metal3 trunks joined by Via2
+        Rule("Mn.a", 0.20, "pin.width"),
+        Rule("Vn.c", 0.005, "pin.enclose_channel_cut"),
+        Rule("Vn.c1", 0.05, "pin.enclose_channel_cut_end"),
+        Rule("Vn.a", 0.19, "channel_cut.size"),
+        Rule("Vn.b", 0.22, "channel_cut.space"),
+        Rule("Mn.a", 0.20, "channel.width"),
+        Rule("Mn.b", 0.21, "channel.space"),
+        Rule("Mn.c", 0.005, "channel.enclose_channel_cut"),
+        Rule("Mn.c1", 0.05, "channel.enclose_channel_cut_end"),
+        Rule("Mn.d", 0.144, "channel.area"),
     ]}
 
     # drawing layers of the metals that the wide-metal spacing rules read

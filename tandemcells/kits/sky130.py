@@ -94,6 +94,19 @@ class Sky130(Kit):
         Rule("m2.6", 0.0676, "trunk.area"),
         Rule("LU.2", 15.0, "latchup.ndiff_to_ptap"),
         Rule("LU.3", 15.0, "latchup.pdiff_to_ntap"),
+        # channel router, met2 branches and met3 trunks joined by via2
+        Rule("m2.1", 0.14, "pin.width"),
+        Rule("m2.2", 0.14, "pin.space"),
+        Rule("m2.6", 0.0676, "pin.area"),
+        Rule("via2.4", 0.04, "pin.enclose_channel_cut"),
+        Rule("via2.5", 0.085, "pin.enclose_channel_cut_end"),
+        Rule("via2.1a", 0.2, "channel_cut.size"),
+        Rule("via2.2", 0.2, "channel_cut.space"),
+        Rule("m3.1", 0.3, "channel.width"),
+        Rule("m3.2", 0.3, "channel.space"),
+        Rule("m3.4", 0.065, "channel.enclose_channel_cut"),
+        Rule("m3.4", 0.065, "channel.enclose_channel_cut_end"),
+        Rule("m3.6", 0.24, "channel.area"),
     ]}
 
     # device facts; w and l in um, as the kit's models take them
