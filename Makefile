@@ -56,19 +56,23 @@ checks: built
 	  for cell in $$matched; do \
 	    $(PYTHON) -m tandemcells.checks.centroid $(BUILD)/gds/$$kit/$$cell.gds $(BUILD)/gds/$$kit/$$cell.units.json || exit 1; \
 	  done; \
-	  mos=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive ring pair mirror) || exit 1; \
-	  $(PYTHON) -m tandemcells.checks.rings $$kit $$(for cell in $$mos; do echo $(BUILD)/gds/$$kit/$$cell.gds; done) || exit 1; \
+	  ringed=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive ring pair mirror resarray) || exit 1; \
+	  $(PYTHON) -m tandemcells.checks.rings $$kit $$(for cell in $$ringed; do echo $(BUILD)/gds/$$kit/$$cell.gds; done) || exit 1; \
 	done
 	@$(PYTHON) -m tandemcells.checks.sg13g2_rules $(BUILD)/gds/sg13g2/*.gds
 
 # every configuration side by side; each run's output goes to build/signoff-NAME.out
+# LVS does not compare resistor bodies, so each array's A resistance at tt is held to its hand value after the runs
 signoff: built
 	@mkdir -p $(BUILD)
 	@status=0; for config in $(CONFIGS); do \
 	  ( signoff run -j $(JOBS) signoff/$$config.toml > $(BUILD)/signoff-$$config.out 2>&1; echo $$? > $(BUILD)/signoff-$$config.rc ) & \
 	done; wait; \
 	for config in $(CONFIGS); do cat $(BUILD)/signoff-$$config.out; \
-	  [ "$$(cat $(BUILD)/signoff-$$config.rc)" = 0 ] || status=1; done; exit $$status
+	  [ "$$(cat $(BUILD)/signoff-$$config.rc)" = 0 ] || status=1; done; \
+	for kit in $(KITS); do \
+	  $(PYTHON) -m tandemcells.checks.segment_value $$kit $(BUILD)/signoff/prims_$$kit/spec/prims/tt/run.log || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"; grep -v '^#' signoff/pending | grep -v '^$$'
@@ -85,11 +89,14 @@ check: all
 
 bench: $(INSTALLED)
 	@for kit in $(KITS); do $(PYTHON) -m tandemcells bench --kit $$kit --runs 5 || exit 1; done
+	@$(PYTHON) -m tandemcells.route.bench
 
-# the datasheets' pictures of pair_l
+# the datasheets' pictures, KIT:CELL each
+PICTURES := sky130:pair_l sg13g2:pair_l sky130:res_l
+
 picture: layouts
-	@for kit in $(KITS); do \
-	  klayout -zz -r doc/tools/picture.py -rd kit=$$kit -rd gds=$(BUILD)/gds/$$kit/pair_l.gds -rd png=doc/pair_l-$$kit.png || exit 1; \
+	@for picture in $(PICTURES); do kit=$${picture%%:*}; cell=$${picture#*:}; \
+	  klayout -zz -r doc/tools/picture.py -rd kit=$$kit -rd gds=$(BUILD)/gds/$$kit/$$cell.gds -rd png=doc/$$cell-$$kit.png || exit 1; \
 	done
 
 clean:

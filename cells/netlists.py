@@ -82,14 +82,28 @@ def mirror(kit, name, entry):
     return lines
 
 
-WRITERS = {"pair": pair, "ring": ring, "mirror": mirror}
+def resarray(kit, name, entry):
+    """Resistors A and B, each half the segments in series; the dummies are tied off and left out."""
+    segments = need(name, entry, "segments", int)
+    if segments < 2 or segments % 2:
+        raise TableError(f"{name}: a resistor array needs an even number of segments, 2 or more, not {segments}")
+    bulk = kit.resistor["bulk"]
+    lines = [f".subckt {name} a1 a2 b1 b2 {bulk}"]
+    for side in "ab":
+        nets = [f"{side}1", *(f"x{side}{index}" for index in range(1, segments // 2)), f"{side}2"]
+        for index, (plus, minus) in enumerate(zip(nets, nets[1:]), 1):
+            lines.append(kit.spice_resistor(f"r{side}{index}", plus, minus, bulk, entry["w"], entry["l"]))
+    return lines
+
+
+WRITERS = {"pair": pair, "ring": ring, "mirror": mirror, "resarray": resarray}
 
 
 def netlist(kit, name, entry):
     primitive = entry.get("primitive")
     if primitive not in WRITERS:
         raise TableError(f"{name}: unknown primitive '{primitive}'")
-    if entry.get("mos") not in ("nmos", "pmos"):
+    if primitive != "resarray" and entry.get("mos") not in ("nmos", "pmos"):
         raise TableError(f"{name}: mos must be nmos or pmos, not {entry.get('mos')!r}")
     need(name, entry, "w", float)
     need(name, entry, "l", float)

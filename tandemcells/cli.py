@@ -15,7 +15,9 @@ from .primitives import PRIMITIVES
 
 PARAMETERS = {"pair": ("w", "l", "units", "rings", "ties", "straps"),
               "ring": ("w", "l", "fingers", "rings", "ties", "straps"),
-              "mirror": ("w", "l", "ratio", "units", "diode", "rings", "ties", "straps")}
+              "mirror": ("w", "l", "ratio", "units", "diode", "rings", "ties", "straps"),
+              "resarray": ("w", "l", "segments")}
+MOS = ("pair", "ring", "mirror")
 
 
 def generate(kit, name, entry):
@@ -23,11 +25,16 @@ def generate(kit, name, entry):
     primitive = entry.get("primitive")
     if primitive not in PRIMITIVES:
         raise ParameterError(f"{name}: unknown primitive '{primitive}'")
-    known = {"primitive", "mos", *PARAMETERS[primitive]}
+    known = {"primitive", *PARAMETERS[primitive]} | ({"mos"} if primitive in MOS else set())
     if extra := sorted(set(entry) - known):
         raise ParameterError(f"{name}: {primitive} takes no parameter {', '.join(extra)}")
+    # the first three parameters have no default
+    if missing := [key for key in PARAMETERS[primitive][:3] if key not in entry]:
+        raise ParameterError(f"{name}: the table gives no {', '.join(missing)}")
     values = {key: entry[key] for key in PARAMETERS[primitive] if key in entry}
-    return PRIMITIVES[primitive](kit, name, entry.get("mos", "nmos"), **values)
+    if primitive in MOS:
+        return PRIMITIVES[primitive](kit, name, entry.get("mos", "nmos"), **values)
+    return PRIMITIVES[primitive](kit, name, **values)
 
 
 def placement(kit, name, built):
@@ -36,8 +43,10 @@ def placement(kit, name, built):
 
 
 def write(kit, name, built, folder):
+    """The GDS, and for a cell of MOS units their placement, which the centroid check reads."""
     write_gds(built.cell, folder / f"{name}.gds")
-    (folder / f"{name}.units.json").write_text(json.dumps(placement(kit, name, built), indent=1) + "\n")
+    if built.units:
+        (folder / f"{name}.units.json").write_text(json.dumps(placement(kit, name, built), indent=1) + "\n")
 
 
 def build(kit, names, out, table_path=None):

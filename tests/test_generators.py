@@ -52,10 +52,11 @@ def owners(built):
 
 
 def gates(built, kit):
-    layout = built.layout
-    poly = db.Region(built.cell.begin_shapes_rec(layout.find_layer(*kit.layer("poly"))))
-    diff = db.Region(built.cell.begin_shapes_rec(layout.find_layer(*kit.layer("diff"))))
-    return (poly & diff).merged().count()
+    def region(role):
+        index = built.layout.find_layer(*kit.layer(role))
+        return db.Region() if index is None else db.Region(built.cell.begin_shapes_rec(index))
+
+    return (region("poly") & region("diff")).merged().count()
 
 
 # one call on both kits: the same pins, gates and units of each device
@@ -128,6 +129,13 @@ def test_row_too_narrow_for_straps():
     (["--kit", "sky130", "--table", str(CASES / "tie_without_strap.toml")], "pin da has no strap"),
     (["--kit", "sg13g2", "--table", str(CASES / "sky130_finger_on_sg13g2.toml")], "finger width 1.6 um holds 3 straps"),
     (["--kit", "sg13g2", "--table", str(CASES / "narrow_finger_sg13g2.toml")], "below the sg13g2 minimum of 0.15 um for nmos (Act.a)"),
+    (["--kit", "sky130", "--table", str(CASES / "res_narrow.toml")],
+     "segment width 0.3 um is below the sky130 minimum of 0.35 um for sky130_fd_pr__res_xhigh_po_0p35"),
+    (["--kit", "sky130", "--table", str(CASES / "res_short.toml")], "segment length 0.45 um is below the sky130 minimum of 0.5 um"),
+    (["--kit", "sky130", "--table", str(CASES / "res_odd.toml")], "res_odd: a resistor array needs an even number of segments"),
+    (["--kit", "sg13g2", "--table", str(CASES / "res_narrow_sg13g2.toml")], "segment width 0.45 um is below the sg13g2 minimum of 0.5 um for rppd"),
+    (["--kit", "sg13g2", "--table", str(CASES / "res_short_sg13g2.toml")], "segment length 0.4 um is below the sg13g2 minimum of 0.5 um for rppd"),
+    (["--kit", "nokit", "--table", str(CASES / "res_odd.toml")], "unknown kit 'nokit'"),
 ])
 def test_build_refuses(tmp_path, args, words):
     result = cli("build", "--out", str(tmp_path / "out"), *args)

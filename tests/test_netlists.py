@@ -42,6 +42,9 @@ def test_one_instance_per_finger():
     ({"primitive": "pair", "mos": "nmos", "w": "2", "l": 0.5, "units": 2}, "not a float"),
     ({"primitive": "pair", "mos": "cmos", "w": 2.0, "l": 0.5, "units": 2}, "nmos or pmos"),
     ({"primitive": "spiral", "mos": "nmos", "w": 2.0, "l": 0.5}, "unknown primitive"),
+    ({"primitive": "resarray", "w": 0.35, "l": 3.5, "segments": 3}, "even number of segments"),
+    ({"primitive": "resarray", "w": 0.35, "l": 3.5, "segments": "4"}, "not a int"),
+    ({"primitive": "resarray", "w": 0.35, "segments": 4}, "no l"),
 ])
 def test_garbled_entry_fails(entry, words):
     with pytest.raises(netlists.TableError, match=words):
@@ -78,3 +81,17 @@ def test_mirror_netlist():
 def test_mirror_garbled_entry_fails(entry, words):
     with pytest.raises(netlists.TableError, match=words):
         netlists.netlist(KIT, "x", entry)
+
+
+def test_resarray_netlist():
+    lines = netlists.netlist(KIT, "r", {"primitive": "resarray", "w": 0.35, "l": 3.5, "segments": 8}).splitlines()
+    assert lines[1] == ".subckt r a1 a2 b1 b2 vss"
+    model = "vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5"
+    assert lines[2:10] == [f"Xra1 a1 xa1 {model}", f"Xra2 xa1 xa2 {model}", f"Xra3 xa2 xa3 {model}", f"Xra4 xa3 a2 {model}",
+                           f"Xrb1 b1 xb1 {model}", f"Xrb2 xb1 xb2 {model}", f"Xrb3 xb2 xb3 {model}", f"Xrb4 xb3 b2 {model}"]
+    assert lines[10] == ".ends"
+
+
+def test_sg13g2_resistor_syntax():
+    text = netlists.netlist(get_kit("sg13g2"), "r", {"primitive": "resarray", "w": 0.5, "l": 19.5, "segments": 2})
+    assert text.splitlines()[2:4] == ["Xra1 a1 a2 vss rppd w=0.5u l=19.5u", "Xrb1 b1 b2 vss rppd w=0.5u l=19.5u"]

@@ -16,6 +16,8 @@ KIT = get_kit("sky130")
 SG13G2 = get_kit("sg13g2")
 BUILT = [(kit, name) for kit in ("sky130", "sg13g2")
          for name, entry in table.read(kit).items() if entry["primitive"] in ("ring", "pair", "mirror")]
+RESISTORS = [(kit, name) for kit in ("sky130", "sg13g2")
+             for name, entry in table.read(kit).items() if entry["primitive"] == "resarray"]
 
 
 def place(point):
@@ -180,3 +182,57 @@ def test_sg13g2_latchup_distance(tmp_path, half, passes):
     assert distance == pytest.approx(half, abs=0.002)
     if not passes:
         assert "N-diff at (0, 0) um lies 20 um or more from any p-tap (LU.b)" in message
+
+
+# resistor bodies, on the substrate in a p-tap ring and in a well in an n-tap ring of it
+def test_resistor_in_closed_ring_passes(tmp_path):
+    ok, message, distance = check("sky130", cases.resistor_ring(tmp_path))
+    assert ok, message
+    assert message == "rings: pass resistor_ring: 1 resistor body in a ring of their own ties, no active area besides the ties"
+    assert distance is None
+
+
+def test_resistor_ring_with_one_step_gap_fails(tmp_path):
+    ok, message, _ = check("sky130", cases.resistor_ring(tmp_path, gap=KIT.grid))
+    assert not ok
+    assert "resistor at (0.25, 2) um lies in no p-tap ring" in message
+
+
+def test_resistor_in_ntap_ring_fails(tmp_path):
+    ok, message, _ = check("sky130", cases.resistor_in_ntap(tmp_path))
+    assert not ok
+    assert "resistor at (0.25, 2) um lies in no p-tap ring" in message
+
+
+@pytest.mark.parametrize("tie, passes", [("ntap", True), ("ptap", False)])
+def test_resistor_in_a_well(tmp_path, tie, passes):
+    ok, message, _ = check("sky130", cases.resistor_in_well(tmp_path, tie))
+    assert ok == passes, message
+    if not passes:
+        assert "resistor at (0.25, 2) um lies in no n-tap ring of its well" in message
+
+
+def test_mos_and_resistor_in_one_ring(tmp_path):
+    ok, message, distance = check("sky130", cases.mos_and_resistor(tmp_path))
+    assert ok, message
+    assert "1 NMOS, 0 PMOS and 1 resistor body each in a ring of their own ties" in message
+    assert 0 < distance < 15
+
+
+def test_sg13g2_resistor_ring(tmp_path):
+    ok, message, _ = check("sg13g2", cases.resistor_ring(tmp_path, kit=SG13G2))
+    assert ok, message
+    ok, message, _ = check("sg13g2", cases.resistor_ring(tmp_path, gap=SG13G2.grid, kit=SG13G2))
+    assert not ok
+    assert "resistor at (0.25, 2) um lies in no p-tap ring" in message
+
+
+@pytest.mark.parametrize("kit, name", RESISTORS, ids=[f"{kit}-{name}" for kit, name in RESISTORS])
+def test_built_resistor_arrays_pass(tmp_path, kit, name):
+    kit = get_kit(kit)
+    entry = table.read(kit.name)[name]
+    write(kit, name, generate(kit, name, entry), tmp_path)
+    ok, message, distance = check(kit, tmp_path / f"{name}.gds")
+    assert ok, message
+    assert f"{entry['segments'] + 2} resistor bodies in a ring" in message
+    assert distance is None

@@ -1,4 +1,4 @@
-prims_mc: offset of the largest pair and output of the largest mirror under mismatch
+prims_mc: offset of the largest pair, output of the largest mirror and ratio of the largest resistor array under mismatch
 
 * bias as in prims.sp: gates 0.6 vdd, drains 0.8 vdd, 10 uA per unit
 .param vgn={0.6*vdd} vdn={0.8*vdd}
@@ -20,11 +20,19 @@ ibdl sup bdl {iunit}
 voutl outl 0 {vdd/2}
 bvcl vcl 0 v=v(inl)+vshift
 
+* res_l as in prims.sp: A and B from half the supply
+vral ral 0 {0.5*vdd}
+vrbl rbl 0 {0.5*vdd}
+xrl ral 0 rbl 0 0 res_l
+
 .control
 op
 * output against four times the input, signed, in percent
 let spread = 100*(abs(i(voutl))/80u - 1)
 echo mirror_spread_pct = $&spread
+* A against B, signed, in percent
+let ratio = 100*(abs(i(vrbl))/abs(i(vral)) - 1)
+echo res_ratio_spread_pct = $&ratio
 
 * differential gate sweep, ample for a few mV of sigma
 dc vid -50m 50m 0.25m

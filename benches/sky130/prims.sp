@@ -54,6 +54,18 @@ ibdl sup bdl {iunit}
 voutl outl 0 {vdd/2}
 bvcl vcl 0 v=v(inl)+vshift
 
+* resistor arrays: A and B each from half the supply to ground, the substrate at ground
+.param vres={0.5*vdd}
+vras ras 0 {vres}
+vrbs rbs 0 {vres}
+xrs ras 0 rbs 0 0 res_s
+vram ram 0 {vres}
+vrbm rbm 0 {vres}
+xrm ram 0 rbm 0 0 res_m
+vral ral 0 {vres}
+vrbl rbl 0 {vres}
+xrl ral 0 rbl 0 0 res_l
+
 .control
 op
 
@@ -78,5 +90,19 @@ let err = 100*abs(abs(i(voutm))/40u - 1)
 echo mirror_error_pct = $&err
 let err = 100*abs(abs(i(voutl))/80u - 1)
 echo mirror_error_pct = $&err
+
+* resistor arrays, A against B in percent, and the resistance of A
+let ra = v(ras)/abs(i(vras))
+let err = 100*abs(ra/(v(rbs)/abs(i(vrbs))) - 1)
+echo res_ratio_error_pct = $&err
+echo res_s_a_ohm = $&ra
+let ra = v(ram)/abs(i(vram))
+let err = 100*abs(ra/(v(rbm)/abs(i(vrbm))) - 1)
+echo res_ratio_error_pct = $&err
+echo res_m_a_ohm = $&ra
+let ra = v(ral)/abs(i(vral))
+let err = 100*abs(ra/(v(rbl)/abs(i(vrbl))) - 1)
+echo res_ratio_error_pct = $&err
+echo res_l_a_ohm = $&ra
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Own check: every MOS sits in a closed ring of its own ties, and every active area lies within the kit's latch-up distance of one."""
+"""Own check: every MOS and resistor body sits in a closed ring of its own ties, and every active area lies within the kit's latch-up distance of one."""
 
 import functools
 import math
@@ -155,8 +155,9 @@ def judge(name, kit, regions):
 
     nwell, diff, tap, poly, pimplant = (regions[layer].merged() for layer in ("nwell", "diff", "tap", "poly", "pimplant"))
     gates = poly & diff
-    if gates.is_empty():
-        raise Failure(f"{name}: nothing to judge, no MOS gate (poly over diff)")
+    bodies = regions["resistor"].merged()
+    if gates.is_empty() and bodies.is_empty():
+        raise Failure(f"{name}: nothing to judge, no MOS gate (poly over diff) and no resistor body")
 
     # A tie is an active area without a gate, of p-type outside a well or n-type inside one,
     # whether the kit draws ties on a layer of their own or not. Every other active area is judged.
@@ -191,6 +192,14 @@ def judge(name, kit, regions):
     for polygon in places(unringed.merged()):
         problems.append(f"PMOS at {at(polygon)} lies in no n-tap ring of its well")
 
+    # resistor bodies on the substrate in a p-tap ring, those in a well in an n-tap ring of it
+    for polygon in places(bodies.outside(nwell).not_inside(holes(ptap))):
+        problems.append(f"resistor at {at(polygon)} lies in no p-tap ring")
+    for well in nwell.each():
+        inside = db.Region(well)
+        for polygon in places(bodies.inside(inside).not_inside(holes(ntap & inside))):
+            problems.append(f"resistor at {at(polygon)} lies in no n-tap ring of its well")
+
     # latch-up distance, by type of active area
     largest, rules = 0.0, []
     for (kind, tie, rule), area, ties in zip(LATCHUP, (active & n_type, active & p_type), (ptap, ntap)):
@@ -210,16 +219,22 @@ def judge(name, kit, regions):
             problems.append(f"{kind} at {at(polygon)} lies {limit:g} um or more from any {tie} ({rule_name})")
         largest = max(largest, reach(area, ties) * um)
 
-    if not rules:
+    if not rules and not gates.is_empty():
         raise Failure(f"{name}: nothing to judge, every diff lies under tap")
+    if problems:
+        distance = f"{largest:.3f} um" if math.isfinite(largest) else "unbounded"
+        return False, f"rings: FAIL {name}: {'; '.join(problems)}; largest tie distance {distance}", largest
+    resistors = f"{bodies.count()} resistor bod{'y' if bodies.count() == 1 else 'ies'}"
+    if not rules:
+        return True, f"rings: pass {name}: {resistors} in a ring of their own ties, no active area besides the ties", None
     if len({limit for _, limit in rules}) == 1:
         bound = f"under the {rules[0][1]:g} um of {' and '.join(rule_name for rule_name, _ in rules)}"
     else:
         bound = "under " + " and ".join(f"the {limit:g} um of {rule_name}" for rule_name, limit in rules)
-    if problems:
-        distance = f"{largest:.3f} um" if math.isfinite(largest) else "unbounded"
-        return False, f"rings: FAIL {name}: {'; '.join(problems)}; largest tie distance {distance}", largest
-    return True, (f"rings: pass {name}: {nmos.count()} NMOS and {pmos.merged().count()} PMOS each in a ring of their own ties, "
+    devices = f"{nmos.count()} NMOS and {pmos.merged().count()} PMOS"
+    if not bodies.is_empty():
+        devices = f"{nmos.count()} NMOS, {pmos.merged().count()} PMOS and {resistors}"
+    return True, (f"rings: pass {name}: {devices} each in a ring of their own ties, "
                   f"largest tie distance {largest:.3f} um, {bound}"), largest
 
 

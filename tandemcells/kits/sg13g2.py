@@ -26,6 +26,10 @@ class SG13G2(Kit):
         "npc": None,
         "nimplant": None,           # N+ wherever pSD is absent
         "pimplant": (14, 0),        # pSD
+        "resistor": (128, 0),       # PolyRes, the poly of a resistor body
+        "resistor_implant": None,
+        "salicide_block": (28, 0),  # SalBlock
+        "extraction_block": (111, 0),   # EXTBlock
         "local": (8, 0),            # Metal1
         "local.label": (8, 25),
         "local.pin": (8, 2),
@@ -75,6 +79,15 @@ class SG13G2(Kit):
         Rule("Cnt.f", 0.11, "contact.space_gate"),
         # no rule spaces a GatPoly contact from the pSD edge
         Rule("none", 0.0, "polycontact.space_pimplant"),
+        # rppd segments
+        Rule("Gat.b", 0.18, "resistor.space"),
+        Rule("Cnt.a", 0.16, "resistor_contact.width"),
+        Rule("Cnt.a", 0.16, "resistor_contact.length"),
+        Rule("Cnt.d", 0.07, "poly.enclose_resistor_contact"),
+        Rule("Rppd.c", 0.20, "resistor_contact.space_body"),
+        Rule("Rppd.b", 0.18, "pimplant.enclose_resistor"),
+        Rule("Rppd.d", 0.18, "extraction_block.enclose_resistor"),
+        Rule("Sal.c", 0.20, "salicide_block.enclose_resistor"),
         Rule("M1.a", 0.16, "local.width"),
         Rule("M1.b", 0.18, "local.space"),
         Rule("M1.c", 0.0, "local.enclose_contact"),
@@ -159,6 +172,30 @@ class SG13G2(Kit):
 
     def spice_mos(self, name, drain, gate, source, bulk, kind, w, l):
         return f"X{name} {drain} {gate} {source} {bulk} {self.device(kind)['model']} w={w:g}u l={l:g}u ng=1"
+
+    # Resistor segments, drawn by the library as the SG13_dev rppd PCell draws one: GatPoly heads
+    # around a PolyRes body under SalBlock, whose edge lies exactly Rppd.c from the contacts.
+    # EXTBlock goes in the GDS, since Magic finds no rppd without it.
+    resistor = {
+        "model": "rppd", "bulk": "vss", "tie": "ptap",
+        "w_min": 0.5, "w_max": None, "l_min": 0.5,
+        "body": ("resistor",), "head": ("poly",),
+        "covers": {"pimplant": "segment", "extraction_block": "segment", "salicide_block": "body"},
+        # typical values of the rppd model (libs.tech/ngspice/models/resistors_mod.lib, rsh_rppd of res_typ
+        # in cornerRES.lib); the subcircuit and the r3_cmc model each widen the body by 0.006 um
+        "sheet": 260.0,             # ohm/sq
+        "length_loss": 0.0,         # um
+        "width_loss": -0.012,       # um, weff = w + 0.006 um, and xw = 0.006 um again in the model
+        "head_ohm_um": 35.0,        # ohm um per head, rzspec, so rz = 35 / w ohm
+    }
+
+    def segment_ohm(self, w, l):
+        """Typical resistance of one segment by hand, from the sheet and head values above."""
+        facts = self.resistor
+        return facts["sheet"] * (l - facts["length_loss"]) / (w - facts["width_loss"]) + 2 * facts["head_ohm_um"] / w
+
+    def spice_resistor(self, name, plus, minus, bulk, w, l):
+        return f"X{name} {plus} {minus} {bulk} {self.resistor['model']} w={w:g}u l={l:g}u"
 
 
 KIT = SG13G2()

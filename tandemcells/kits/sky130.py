@@ -20,6 +20,10 @@ class Sky130(Kit):
         "npc": (95, 20),            # npc, the nitride opening over poly contacts
         "nimplant": (93, 44),       # nsdm
         "pimplant": (94, 20),       # psdm
+        "resistor": (66, 13),       # poly.res, the marker over a poly resistor body
+        "resistor_implant": (79, 20),   # urpm, the 2 kohm/sq poly implant
+        "salicide_block": None,
+        "extraction_block": None,
         "local": (67, 20),          # li
         "local.label": (67, 5),
         "local.pin": (67, 16),
@@ -63,6 +67,15 @@ class Sky130(Kit):
         Rule("licon.14", 0.19, "polycontact.space_diff"),
         Rule("licon.15", 0.1, "npc.enclose_polycontact"),
         Rule("npc.1", 0.27, "npc.width"),
+        # res_xhigh_po segments; the NPC and PSDM enclosures are those that the kit's Magic writes
+        Rule("poly.2", 0.21, "resistor.space"),
+        Rule("licon.1b", 0.19, "resistor_contact.width"),
+        Rule("licon.1c", 2.0, "resistor_contact.length"),
+        Rule("licon.8a", 0.08, "poly.enclose_resistor_contact"),
+        Rule("res PCell", 0.02, "resistor_contact.space_body"),
+        Rule("rpm.3", 0.2, "resistor_implant.enclose_resistor"),
+        Rule("NPC", 0.095, "npc.enclose_resistor"),
+        Rule("PSDM", 0.11, "pimplant.enclose_resistor"),
         Rule("nsd.1", 0.38, "implant.width"),
         Rule("nsd.2", 0.38, "implant.space"),
         Rule("nsd.5a", 0.125, "implant.enclose_diff"),
@@ -125,6 +138,29 @@ class Sky130(Kit):
 
     def spice_mos(self, name, drain, gate, source, bulk, kind, w, l):
         return f"X{name} {drain} {gate} {source} {bulk} {self.device(kind)['model']} w={w:g} l={l:g}"
+
+    # Resistor segments: a body between two heads, each head holding its contact. The covers are
+    # drawn around every segment whole or around the bodies alone.
+    resistor = {
+        "model": "sky130_fd_pr__res_xhigh_po_0p35", "bulk": "vss", "tie": "ptap",
+        "w_min": 0.35, "w_max": 0.35, "l_min": 0.5,
+        "body": ("poly", "resistor"), "head": ("poly",),
+        "covers": {"resistor_implant": "segment", "npc": "segment", "pimplant": "segment"},
+        # typical values of the continuous models that signoff simulates, at the one width of 0.35 um
+        # (libs.tech/combined/continuous/models_resistors.spice and parameters_res_nom.spice)
+        "sheet": 2000.0,            # ohm/sq, sw_sky130_fd_pr__res_xhigh_po_rs
+        "length_loss": 0.0592,      # um, leff = l - 0.0592
+        "width_loss": 0.078848,     # um, weff = w - 0.056, less 0.0672 um per um below 0.69 um
+        "head_ohm": 111.95,         # ohm per head, rhead0 = 188.2 / (weff + 1.41)
+    }
+
+    def segment_ohm(self, w, l):
+        """Typical resistance of one segment by hand, from the sheet and head values above."""
+        facts = self.resistor
+        return facts["sheet"] * (l - facts["length_loss"]) / (w - facts["width_loss"]) + 2 * facts["head_ohm"]
+
+    def spice_resistor(self, name, plus, minus, bulk, w, l):
+        return f"X{name} {plus} {minus} {bulk} {self.resistor['model']} l={l:g}"
 
 
 KIT = Sky130()

@@ -2,6 +2,7 @@
 
 from .mirror import mirror
 from .pair import pair
+from .resarray import resarray
 from .ring import ring
 
-PRIMITIVES = {"pair": pair, "ring": ring, "mirror": mirror}
+PRIMITIVES = {"pair": pair, "ring": ring, "mirror": mirror, "resarray": resarray}

@@ -1,12 +1,12 @@
 """Rows of MOS fingers stacked inside guard rings, with met2 pin trunks on the router grid."""
 
 import dataclasses
-import math
 
 import klayout.db as db
 
 from ..devices.mos import Finger, draw_row
 from ..draw import Canvas, ParameterError, new_layout
+from . import trunks
 from .guard import grow, tie_ring
 
 
@@ -75,21 +75,11 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None, hidden=
     bounds = canvas.cell.bbox()
     around = (bounds.left, bounds.bottom, bounds.right, bounds.top)
 
-    # Where the pins are not on the trunk metal, each trunk ends in a pin stub with a cut at both
-    # edges of the cell, and the rows keep clear of the stubs.
-    own_pins = kit.layer("pin") != kit.layer("trunk")
-    via = nm(kit.rule("strap_cut.size"))
-    trunk_w = kit.up(via + 2 * nm(kit.rule("trunk.enclose_strap_cut")), 2)
+    # the rows keep clear of any pin stubs at the edges of the cell
+    style = trunks.sizes(kit)
+    via = style.via
     tap_w = nm(kit.rule("contact.size")) + 2 * nm(kit.rule("tap.enclose_contact"))
-    clearance = nm(0.3)
-    if own_pins:
-        pin_cut = nm(kit.rule("pin_cut.size"))
-        stub_w = max(trunk_w, kit.up(pin_cut + 2 * nm(kit.rule("pin.enclose_pin_cut")), 2))
-        stub = max(pin_cut + 2 * nm(kit.rule("pin.enclose_pin_cut_end")), math.ceil(kit.rule("pin.area") / kit.dbu ** 2 / stub_w))
-        stub = kit.up(stub, 2)
-        clearance = max(clearance, kit.up(stub + nm(kit.rule("pin.space")) - tap_w))
-    else:
-        stub_w, stub = trunk_w, nm(0.5)
+    clearance = max(nm(0.3), trunks.clearance(kit, style, tap_w))
 
     # guard rings and wells
     device = kit.device(kind)
@@ -130,13 +120,9 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None, hidden=
     height = full.height()
 
     # pin trunks, each through every strap of its net
-    pitch = nm(kit.routing["branch_pitch"])
-    centre = dx + widest // 2
-    first = round((centre - (len(trunk_nets) - 1) * pitch / 2) / pitch) * pitch
     reach = nm(kit.rule("strap.enclose_strap_cut_end")) + via // 2
     pins = []
-    for k, net in enumerate(trunk_nets):
-        at = first + k * pitch
+    for net, at in zip(trunk_nets, trunks.positions(kit, len(trunk_nets), dx + widest // 2)):
         hits = []
         for row, x, y in placed:
             if net not in row.straps:
@@ -150,18 +136,11 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None, hidden=
                 hits.append(middle)
         if not hits:
             raise ParameterError(f"{name}: no strap carries the net {net}")
-        left, right = at - trunk_w // 2, at + trunk_w - trunk_w // 2
         if net in hidden:
             end = via // 2 + nm(kit.rule("trunk.enclose_strap_cut_end"))
-            canvas.box("trunk", left, kit.down(min(hits) - end), right, kit.up(max(hits) + end))
+            canvas.box("trunk", at - style.width // 2, kit.down(min(hits) - end), at + style.width - style.width // 2, kit.up(max(hits) + end))
             continue
-        canvas.box("trunk", left, 0, right, height)
-        for low in (0, height - stub):
-            pin = (at - stub_w // 2, low, at + stub_w - stub_w // 2, low + stub)
-            if own_pins:
-                canvas.box("pin", *pin)
-                canvas.centred("pin_cut", at, low + stub // 2, pin_cut, pin_cut)
-            canvas.label("pin", net, at, low + stub // 2, pin)
+        trunks.draw(canvas, style, net, at, height)
         pins.append(net)
 
     # supply pins on the ring's top metal

@@ -12,6 +12,7 @@ CLEARANCE = 0.5
 IMPLANT = 0.125
 WELL = 0.18
 DEVICE = (0.0, 0.0, 1.5, 2.0)  # diff of one transistor, gate across its middle
+BODY = (0.0, 0.0, 0.5, 4.0)  # a poly resistor body, its heads 1 um long at both ends
 
 
 class Sketch:
@@ -59,6 +60,14 @@ def mos(sketch, kind, x=0.0, y=0.0):
     sketch.box("poly", x + 0.5, y - 0.2, x + 1.0, y + 2.2)
     sketch.box(sketch.kit.device(kind)["implant"], *grown(diff, IMPLANT))
     return diff
+
+
+def resistor(sketch, x=0.0, y=0.0):
+    """A poly resistor with the lower left corner of its body at (x, y); returns the box of its poly."""
+    poly = (x + BODY[0], y + BODY[1] - 1.0, x + BODY[2], y + BODY[3] + 1.0)
+    sketch.box("poly", *poly)
+    sketch.box("resistor", x + BODY[0], y + BODY[1], x + BODY[2], y + BODY[3])
+    return poly
 
 
 def tie_ring(sketch, around, tie, clearance=CLEARANCE, gap=0.0, well=False):
@@ -180,3 +189,32 @@ def unreadable(folder):
     path = Path(folder) / "unreadable.gds"
     path.write_text("not a stream file\n")
     return path
+
+
+def resistor_ring(folder, gap=0.0, kit=KIT):
+    sketch = Sketch("resistor_gap" if gap else "resistor_ring", kit=kit)
+    tie_ring(sketch, resistor(sketch), "ptap", gap=gap)
+    return sketch.save(folder)
+
+
+def resistor_in_ntap(folder):
+    sketch = Sketch("resistor_in_ntap")
+    tie_ring(sketch, resistor(sketch), "ntap")
+    return sketch.save(folder)
+
+
+def resistor_in_well(folder, tie):
+    """A resistor inside an n-well that also holds a ring of ties (ptap or ntap)."""
+    sketch = Sketch(f"resistor_in_well_{tie}")
+    outer = tie_ring(sketch, resistor(sketch), tie, well=True)
+    sketch.box("nwell", *grown(outer, WELL))
+    return sketch.save(folder)
+
+
+def mos_and_resistor(folder):
+    """An NMOS and a resistor 3 um to its right, in one p-tap ring."""
+    sketch = Sketch("mos_and_resistor")
+    diff = mos(sketch, "nmos")
+    poly = resistor(sketch, 3.0, -1.0)
+    tie_ring(sketch, (diff[0], poly[1], poly[2], poly[3]), "ptap")
+    return sketch.save(folder)
