@@ -16,7 +16,8 @@ from .primitives import PRIMITIVES
 PARAMETERS = {"pair": ("w", "l", "units", "rings", "ties", "straps"),
               "ring": ("w", "l", "fingers", "rings", "ties", "straps"),
               "mirror": ("w", "l", "ratio", "units", "diode", "rings", "ties", "straps"),
-              "resarray": ("w", "l", "segments")}
+              "resarray": ("w", "l", "segments"),
+              "caparray": ("units", "unit")}
 MOS = ("pair", "ring", "mirror")
 
 
@@ -38,8 +39,14 @@ def generate(kit, name, entry):
 
 
 def placement(kit, name, built):
-    return {"cell": name, "kit": kit.name, "grid_um": kit.grid, "groups": built.groups, "single": built.single,
-            "units": [{"device": owner or "dummy", "gate_um": [round(v * kit.dbu, 4) for v in box]} for owner, box in built.units]}
+    """MOS units by their gates; units of another kind by their boxes, with the layers that mark them."""
+    marker = getattr(built, "marker", None)
+    key = "box_um" if marker else "gate_um"
+    found = {"cell": name, "kit": kit.name, "grid_um": kit.grid, "groups": built.groups, "single": built.single,
+             "units": [{"device": owner or "dummy", key: [round(v * kit.dbu, 4) for v in box]} for owner, box in built.units]}
+    if marker:
+        found["marker"] = marker
+    return found
 
 
 def write(kit, name, built, folder):

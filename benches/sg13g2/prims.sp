@@ -67,6 +67,27 @@ vral ral 0 {vres}
 vrbl rbl 0 {vres}
 xrl ral 0 rbl 0 0 res_l
 
+* capacitor arrays, twice each: A's top plate driven in the first copy and B's in the second,
+* every other pin held at 0 V, so each bottom plate source carries one capacitor's current
+xcas ctas cbas 0 0 0 cap_s
+vctas ctas 0 dc 0 ac 1
+vcbas cbas 0 0
+xcbs 0 0 ctbs cbbs 0 cap_s
+vctbs ctbs 0 dc 0 ac 1
+vcbbs cbbs 0 0
+xcam ctam cbam 0 0 0 cap_m
+vctam ctam 0 dc 0 ac 1
+vcbam cbam 0 0
+xcbm 0 0 ctbm cbbm 0 cap_m
+vctbm ctbm 0 dc 0 ac 1
+vcbbm cbbm 0 0
+xcal ctal cbal 0 0 0 cap_l
+vctal ctal 0 dc 0 ac 1
+vcbal cbal 0 0
+xcbl 0 0 ctbl cbbl 0 cap_l
+vctbl ctbl 0 dc 0 ac 1
+vcbbl cbbl 0 0
+
 .control
 op
 
@@ -105,5 +126,20 @@ let ra = v(ral)/abs(i(vral))
 let err = 100*abs(ra/(v(rbl)/abs(i(vrbl))) - 1)
 echo res_ratio_error_pct = $&err
 echo res_l_a_ohm = $&ra
+
+* capacitor arrays at 1 MHz, A against B in percent, and the capacitance of A in fF
+ac lin 1 1meg 1meg
+let ca = abs(imag(i(vcbas)))/(2*pi*1e6)*1e15
+let err = 100*abs(ca/(abs(imag(i(vcbbs)))/(2*pi*1e6)*1e15) - 1)
+echo cap_ratio_error_pct = $&err
+echo cap_s_a_ff = $&ca
+let ca = abs(imag(i(vcbam)))/(2*pi*1e6)*1e15
+let err = 100*abs(ca/(abs(imag(i(vcbbm)))/(2*pi*1e6)*1e15) - 1)
+echo cap_ratio_error_pct = $&err
+echo cap_m_a_ff = $&ca
+let ca = abs(imag(i(vcbal)))/(2*pi*1e6)*1e15
+let err = 100*abs(ca/(abs(imag(i(vcbbl)))/(2*pi*1e6)*1e15) - 1)
+echo cap_ratio_error_pct = $&err
+echo cap_l_a_ff = $&ca
 .endc
 .end

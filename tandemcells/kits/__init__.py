@@ -72,6 +72,11 @@ class Kit:
         size = self.step * steps
         return units // size * size
 
+    def unit_ff(self, w, l, corner="typ"):
+        """Capacitance of one MIM unit of w by l um by hand, from the area, perimeter and corner terms of mim."""
+        facts = self.mim
+        return facts["area"][corner] * w * l + facts["perimeter"][corner] * 2 * (w + l) + facts["corner"][corner]
+
     def device(self, kind):
         try:
             return self.mos[kind]

@@ -46,6 +46,15 @@ class SG13G2(Kit):
         "channel": (30, 0),         # Metal3, the router's trunks
         "channel_cut": (29, 0),     # Via2
         "boundary": (189, 4),       # prBoundary
+        # cap_cmim: Metal5 bottom plate, MIM, Vmim up to the TopMetal1 top plate
+        "mim": (36, 0),             # MIM
+        "mim_plate": (67, 0),       # Metal5
+        "mim_cut": (129, 0),        # Vmim
+        "mim_top": (126, 0),        # TopMetal1
+        "mim_feed": (50, 0),        # Metal4, the bottom plate feeds
+        "mim_feed_cut": (66, 0),    # Via4
+        "mim_riser_cut": (49, 0),   # Via3, Metal3 to Metal4 in the pin stacks
+        "mim_tie": (125, 0),        # TopVia1, TopMetal1 down to Metal5
     }
 
     rules = {r.about: r for r in [
@@ -144,6 +153,40 @@ class SG13G2(Kit):
         Rule("Mn.c", 0.005, "channel.enclose_channel_cut"),
         Rule("Mn.c1", 0.05, "channel.enclose_channel_cut_end"),
         Rule("Mn.d", 0.144, "channel.area"),
+        # MIM units. Vmim takes the TopVia1 size and the MIM enclosure of TopVia1, and is spaced
+        # as the SG13_dev cmim PCell spaces it. MIM.i (Via4 off the bottom plate) is in the kit's
+        # Magic rules only.
+        Rule("MIM.a", 1.14, "mim.width"),
+        Rule("MIM.f", 1.3, "mim.area"),
+        Rule("MIM.b", 0.6, "mim.space"),
+        Rule("MIM.d", 0.36, "mim.enclose_mim_cut"),
+        Rule("TV1.a", 0.42, "mim_cut.size"),
+        Rule("cmim PCell", 0.84, "mim_cut.space"),
+        Rule("MIM.c", 0.6, "mim_plate.enclose_mim"),
+        Rule("Mn.f", 0.6, "mim_plate.space"),
+        Rule("none", 0.0, "mim_plate.space_mim"),
+        Rule("Mn.a", 0.2, "mim_plate.width"),
+        Rule("Mn.c1", 0.05, "mim_plate.enclose_mim_feed_cut"),
+        Rule("TV1.c", 0.1, "mim_plate.enclose_mim_tie"),
+        Rule("TM1.a", 1.64, "mim_top.width"),
+        Rule("TM1.b", 1.64, "mim_top.space"),
+        Rule("TV1.d", 0.42, "mim_top.enclose_mim_cut"),
+        Rule("TV1.d", 0.42, "mim_top.enclose_mim_tie"),
+        Rule("MIM.e", 0.6, "mim_top.space_mim"),
+        Rule("Vn.a", 0.19, "mim_feed_cut.size"),
+        Rule("Vn.b", 0.22, "mim_feed_cut.space"),
+        Rule("MIM.i", 0.81, "mim_feed_cut.space_mim"),
+        Rule("Mn.a", 0.2, "mim_feed.width"),
+        Rule("Mn.e", 0.24, "mim_feed.space"),
+        Rule("Mn.c1", 0.05, "mim_feed.enclose_mim_feed_cut"),
+        Rule("Mn.c1", 0.05, "mim_feed.enclose_mim_riser_cut"),
+        Rule("Vn.a", 0.19, "mim_riser_cut.size"),
+        Rule("Vn.b", 0.22, "mim_riser_cut.space"),
+        Rule("Vn.c1", 0.05, "channel.enclose_mim_riser_cut"),
+        Rule("TV1.a", 0.42, "mim_tie.size"),
+        Rule("TV1.b", 0.42, "mim_tie.space"),
+        Rule("none", 0.0, "mim_tie.space_mim"),
+        Rule("MIM.c+MIM.d+M5.b", 1.17, "mim_tie.space_mim_cut"),
     ]}
 
     # drawing layers of the metals that the wide-metal spacing rules read
@@ -196,6 +239,20 @@ class SG13G2(Kit):
 
     def spice_resistor(self, name, plus, minus, bulk, w, l):
         return f"X{name} {plus} {minus} {bulk} {self.resistor['model']} w={w:g}u l={l:g}u"
+
+    # MIM units. The cmim_core model (libs.tech/ngspice/models/capacitors_mod.lib) has
+    # CJ = cap_carea, 1.5 fF/um2 in cap_typ of cornerCAP.lib, and CJSW = 0.04 fF/um.
+    mim = {
+        "model": "cap_cmim",
+        "stack": (["pin", "channel", "mim_feed", "mim_plate", "mim_top"],
+                  ["channel_cut", "mim_riser_cut", "mim_feed_cut", "mim_tie"]),
+        "area": {"typ": 1.5},           # fF/um2
+        "perimeter": {"typ": 0.04},     # fF/um
+        "corner": {"typ": 0.0},         # fF
+    }
+
+    def spice_mim(self, name, top, bottom, w, l):
+        return f"X{name} {top} {bottom} {self.mim['model']} w={w:g}u l={l:g}u"
 
 
 KIT = SG13G2()

@@ -40,6 +40,14 @@ class Sky130(Kit):
         "channel": (70, 20),        # met3, the router's trunks
         "channel_cut": (69, 44),    # via2
         "boundary": (235, 4),
+        # cap_mim_m3_1: met3 bottom plate, capm, via3 up to the met4 top plate
+        "mim": (89, 44),            # capm
+        "mim_plate": (70, 20),      # met3
+        "mim_cut": (70, 44),        # via3 on capm
+        "mim_top": (71, 20),        # met4
+        "mim_feed": (69, 20),       # met2, the bottom plate feeds
+        "mim_feed_cut": (69, 44),   # via2
+        "mim_tie": (70, 44),        # via3 off capm, met4 down to met3
     }
 
     rules = {r.about: r for r in [
@@ -120,6 +128,34 @@ class Sky130(Kit):
         Rule("m3.4", 0.065, "channel.enclose_channel_cut"),
         Rule("m3.4", 0.065, "channel.enclose_channel_cut_end"),
         Rule("m3.6", 0.24, "channel.area"),
+        # MIM units; capm.8 and capm.11 are from the kit's Magic rules, which its KLayout deck lacks or holds narrower
+        Rule("capm.1", 1.0, "mim.width"),
+        Rule("capm.2a", 0.84, "mim.space"),
+        Rule("capm.4", 0.14, "mim.enclose_mim_cut"),
+        Rule("via3.1", 0.2, "mim_cut.size"),
+        Rule("via3.2", 0.2, "mim_cut.space"),
+        Rule("capm.3", 0.14, "mim_plate.enclose_mim"),
+        Rule("capm.2b", 1.2, "mim_plate.space"),
+        Rule("capm.11", 1.34, "mim_plate.space_mim"),
+        Rule("m3.1", 0.3, "mim_plate.width"),
+        Rule("via2.5", 0.085, "mim_plate.enclose_mim_feed_cut"),
+        Rule("via3.5", 0.09, "mim_plate.enclose_mim_tie"),
+        Rule("m4.1", 0.3, "mim_top.width"),
+        Rule("m4.5b", 0.4, "mim_top.space"),
+        Rule("m4.3", 0.065, "mim_top.enclose_mim_cut"),
+        Rule("m4.3", 0.065, "mim_top.enclose_mim_tie"),
+        Rule("none", 0.0, "mim_top.space_mim"),
+        Rule("via2.1a", 0.2, "mim_feed_cut.size"),
+        Rule("via2.2", 0.2, "mim_feed_cut.space"),
+        Rule("capm.8", 0.14, "mim_feed_cut.space_mim"),
+        Rule("m2.1", 0.14, "mim_feed.width"),
+        Rule("m2.2", 0.14, "mim_feed.space"),
+        Rule("m2.6", 0.0676, "mim_feed.area"),
+        Rule("via2.4a", 0.085, "mim_feed.enclose_mim_feed_cut"),
+        Rule("via3.1", 0.2, "mim_tie.size"),
+        Rule("via3.2", 0.2, "mim_tie.space"),
+        Rule("capm.5", 0.14, "mim_tie.space_mim"),
+        Rule("via3.2", 0.2, "mim_tie.space_mim_cut"),
     ]}
 
     # device facts; w and l in um, as the kit's models take them
@@ -161,6 +197,20 @@ class Sky130(Kit):
 
     def spice_resistor(self, name, plus, minus, bulk, w, l):
         return f"X{name} {plus} {minus} {bulk} {self.resistor['model']} l={l:g}"
+
+    # MIM units. The model (libs.tech/combined/continuous/models_capacitors.spice) gives
+    # ca (w + dw) (l + dw) with ca = 2 fF/um2 and dw = 0.15 um at nominal capacitance
+    # (parameters_cap_nom.spice), which is an area, a perimeter and a corner term.
+    mim = {
+        "model": "sky130_fd_pr__cap_mim_m3_1",
+        "stack": (["mim_feed", "mim_plate", "mim_top"], ["mim_feed_cut", "mim_tie"]),
+        "area": {"typ": 2.0},           # fF/um2, sw_cap_mim_ca
+        "perimeter": {"typ": 0.15},     # fF/um, ca dw / 2
+        "corner": {"typ": 0.045},       # fF, ca dw^2
+    }
+
+    def spice_mim(self, name, top, bottom, w, l):
+        return f"X{name} {top} {bottom} {self.mim['model']} w={w:g} l={l:g}"
 
 
 KIT = Sky130()
