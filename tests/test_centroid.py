@@ -159,3 +159,50 @@ def test_built_cells_pass(tmp_path, kit, name):
     ok, message, distance = check(tmp_path / f"{name}.gds", tmp_path / f"{name}.units.json")
     assert ok, message
     assert distance < kit.grid
+
+
+def test_mim_checkerboard_passes(tmp_path):
+    ok, message, distance = check(*cases.checkerboard(tmp_path))
+    assert ok, message
+    assert distance == 0
+    assert "(2, 2 units)" in message
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_mim_unit_off_fails_in_both_orders(tmp_path, swap):
+    # the moved unit shifts its device's centroid by half a pitch, 5 um
+    ok, message, distance = check(*cases.unit_off(tmp_path, swap))
+    assert not ok
+    assert distance == pytest.approx(cases.CAP_PITCH / 2, abs=1e-9)
+    assert "5000.000 nm apart" in message
+
+
+@pytest.mark.parametrize("shift, passes", [(2 * GRID, False), (GRID, True)])
+def test_mim_grid_step(tmp_path, shift, passes):
+    ok, message, distance = check(*cases.mim_moved(tmp_path, shift))
+    assert ok is passes, message
+    assert distance == pytest.approx(shift / 2, abs=1e-9)
+
+
+def test_mim_without_marker_finds_no_gates(tmp_path):
+    gds, units_json = cases.checkerboard(tmp_path)
+    placement = json.loads(units_json.read_text())
+    del placement["marker"]
+    units_json.write_text(json.dumps(placement))
+    ok, message, _ = check(gds, units_json)
+    assert not ok
+    assert "have no gate in the GDS" in message
+
+
+def test_mim_missing_unit_fails(tmp_path):
+    units = cases.grid(["dddd", "dabd", "dbad", "dddd"])
+    ok, message, _ = check(*cases.write_mim(tmp_path, "missing", units, drawn=[box for _, box in units[:-1]]))
+    assert not ok
+    assert "have no marked unit in the GDS" in message
+
+
+@pytest.mark.parametrize("fault", ["marker_text", "marker_empty", "marker_unknown", "marker_undrawn", "both_boxes"])
+def test_mim_garbled_placement_fails(tmp_path, fault):
+    ok, message, _ = check(*cases.mim_garbled(tmp_path, fault))
+    assert not ok
+    assert "\n" not in message

@@ -1,4 +1,4 @@
-"""Own check: the gate-area centroids of a matched cell's devices coincide within one grid step."""
+"""Own check: the centroids of a matched cell's devices, from their gate or MIM unit areas, coincide within one grid step."""
 
 import itertools
 import json
@@ -13,6 +13,8 @@ from ..kits import KitError, get_kit
 
 USAGE = "usage: python3 -m tandemcells.checks.centroid GDS UNITS_JSON"
 KEYS = ("cell", "kit", "grid_um", "units")
+# the layer roles whose AND marks a unit, where the placement names none
+GATE = ["poly", "diff"]
 
 
 class Failure(Exception):
@@ -34,7 +36,9 @@ def is_number(value):
 
 
 def read_placement(path):
-    """Returns the cell name, the kit and the units as (device, gate box in database units)."""
+    """Returns the cell name, the kit, the units as (device, box in database units), the groups and the marker.
+
+    A unit's box is its gate_um in a MOS placement or its box_um where a marker names its layers."""
     path = Path(path)
     if not path.is_file():
         raise Failure(f"no placement file {path}")
@@ -58,25 +62,43 @@ def read_placement(path):
         raise Failure(f"{path}: grid_um {data['grid_um']!r} is not the {kit.name} grid of {kit.grid:g} um")
     if not isinstance(data["units"], list):
         raise Failure(f"{path}: units is not a list")
+    marker = read_marker(path, data, kit)
 
     units = []
     for index, unit in enumerate(data["units"]):
         where = f"{path}: unit {index}"
-        if not isinstance(unit, dict) or "device" not in unit or "gate_um" not in unit:
-            raise Failure(f"{where} needs a device and a gate_um")
-        device, box = unit["device"], unit["gate_um"]
+        keys = [key for key in ("gate_um", "box_um") if isinstance(unit, dict) and key in unit]
+        if not isinstance(unit, dict) or "device" not in unit or len(keys) != 1:
+            raise Failure(f"{where} needs a device and one of gate_um and box_um")
+        key = keys[0]
+        device, box = unit["device"], unit[key]
         if not isinstance(device, str) or not device:
             raise Failure(f"{where}: device {device!r} is not a device name")
         if not isinstance(box, list) or len(box) != 4 or not all(is_number(value) for value in box):
-            raise Failure(f"{where}: gate_um {box!r} is not four numbers")
+            raise Failure(f"{where}: {key} {box!r} is not four numbers")
         scaled = [value / kit.dbu for value in box]
         if any(abs(value - round(value)) > 1e-6 for value in scaled):
-            raise Failure(f"{where}: gate_um {box} is off the {kit.dbu * 1000:g} nm database unit")
+            raise Failure(f"{where}: {key} {box} is off the {kit.dbu * 1000:g} nm database unit")
         left, bottom, right, top = (round(value) for value in scaled)
         if right <= left or top <= bottom:
-            raise Failure(f"{where}: gate_um {box} is an empty box")
+            raise Failure(f"{where}: {key} {box} is an empty box")
         units.append((device, (left, bottom, right, top)))
-    return data["cell"], kit, units, read_groups(path, data, units)
+    return data["cell"], kit, units, read_groups(path, data, units), marker
+
+
+def read_marker(path, data, kit):
+    """The kit's layer roles whose AND marks a unit: gates (poly and diff) unless the placement names others."""
+    marker = data.get("marker", GATE)
+    if not isinstance(marker, list) or not marker or not all(isinstance(role, str) and role for role in marker):
+        raise Failure(f"{path}: marker {marker!r} is not a list of layer roles")
+    for role in marker:
+        try:
+            layer = kit.layer(role)
+        except KitError as error:
+            raise Failure(f"{path}: marker: {error}") from None
+        if layer is None:
+            raise Failure(f"{path}: marker: kit {kit.name} draws nothing for the layer role '{role}'")
+    return marker
 
 
 def read_groups(path, data, units):
@@ -108,8 +130,8 @@ def read_groups(path, data, units):
     return groups, single
 
 
-def read_gates(path, cell_name, kit):
-    """Gate areas, poly AND diff of the flattened cell, as polygons in database units."""
+def read_marked(path, cell_name, kit, marker=GATE):
+    """Unit areas, the AND of the marker's layers over the flattened cell, as polygons in database units."""
     path = Path(path)
     if not path.is_file():
         raise Failure(f"no GDS file {path}")
@@ -128,34 +150,37 @@ def read_gates(path, cell_name, kit):
         index = layout.find_layer(*kit.layer(name))
         return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
 
-    return list((region("poly") & region("diff")).merged().each())
+    marked = region(marker[0])
+    for role in marker[1:]:
+        marked &= region(role)
+    return list(marked.merged().each())
 
 
 def check(gds_path, units_path):
     """Returns (ok, one-line message, largest centroid distance in um or None)."""
     try:
-        cell_name, kit, units, (groups, _) = read_placement(units_path)
-        gates = read_gates(gds_path, cell_name, kit)
-        return judge(cell_name, kit, units, gates, groups)
+        cell_name, kit, units, (groups, _), marker = read_placement(units_path)
+        areas = read_marked(gds_path, cell_name, kit, marker)
+        return judge(cell_name, kit, units, areas, groups, "gate" if marker == GATE else "marked unit")
     except Failure as failure:
         return False, f"centroid: FAIL {failure}", None
 
 
-def judge(cell_name, kit, units, gates, groups=None):
+def judge(cell_name, kit, units, areas, groups=None, noun="gate"):
     """Every group's centroids must coincide; the message and distance are those of the worst group."""
     um = kit.dbu
 
     def at(box):
         return f"({(box[0] + box[2]) * um / 2:g}, {(box[1] + box[3]) * um / 2:g}) um"
 
-    # every gate to exactly one unit
+    # every marked area to exactly one unit
     by_box = {}
     for index, (device, box) in enumerate(units):
         if box in by_box:
-            raise Failure(f"{cell_name}: units {by_box[box]} and {index} share the gate box at {at(box)}")
+            raise Failure(f"{cell_name}: units {by_box[box]} and {index} share the box at {at(box)}")
         by_box[box] = index
     matched, strays = {}, []
-    for polygon in gates:
+    for polygon in areas:
         bounds = polygon.bbox()
         box = (bounds.left, bounds.bottom, bounds.right, bounds.top)
         if polygon.is_box() and box in by_box:
@@ -164,10 +189,10 @@ def judge(cell_name, kit, units, gates, groups=None):
             strays.append(box)
     if unmatched := [index for index in range(len(units)) if index not in matched]:
         device, box = units[unmatched[0]]
-        raise Failure(f"{cell_name}: {len(unmatched)} unit(s) of the placement have no gate in the GDS, "
+        raise Failure(f"{cell_name}: {len(unmatched)} unit(s) of the placement have no {noun} in the GDS, "
                       f"first unit {unmatched[0]} ({device}) at {at(box)}")
     if strays:
-        raise Failure(f"{cell_name}: {len(strays)} gate(s) in the GDS match no unit of the placement, "
+        raise Failure(f"{cell_name}: {len(strays)} {noun}(s) in the GDS match no unit of the placement, "
                       f"first at {at(strays[0])}")
 
     # per device sums, from the drawn polygons
@@ -187,13 +212,13 @@ def judge(cell_name, kit, units, gates, groups=None):
 
     worst = None
     for group in groups:
-        result = judge_group(cell_name, kit, group, count, area, moment_x, moment_y)
+        result = judge_group(cell_name, kit, group, count, area, moment_x, moment_y, noun)
         if worst is None or result[2] > worst[2]:
             worst = result
     return worst
 
 
-def judge_group(cell_name, kit, group, count, area, moment_x, moment_y):
+def judge_group(cell_name, kit, group, count, area, moment_x, moment_y, noun="gate"):
     um = kit.dbu
     devices = sorted(group)
     if len(devices) < 2:
@@ -205,7 +230,7 @@ def judge_group(cell_name, kit, group, count, area, moment_x, moment_y):
         raise Failure(f"{cell_name}: devices have unit counts ({listed}) off their drawn ratio {drawn}")
     if len({Fraction(area[device]) / weight[device] for device in devices}) > 1:
         listed = ", ".join(f"{device} {area[device] * um * um:g}" for device in devices)
-        raise Failure(f"{cell_name}: devices have gate areas in um2 ({listed}) off their drawn ratio")
+        raise Failure(f"{cell_name}: devices have {noun} areas in um2 ({listed}) off their drawn ratio")
 
     # centroids as exact fractions, so a distance of one grid step is not lost to rounding
     centre = {device: (Fraction(moment_x[device], 2 * area[device]), Fraction(moment_y[device], 2 * area[device]))

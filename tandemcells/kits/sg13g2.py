@@ -153,9 +153,10 @@ class SG13G2(Kit):
         Rule("Mn.c", 0.005, "channel.enclose_channel_cut"),
         Rule("Mn.c1", 0.05, "channel.enclose_channel_cut_end"),
         Rule("Mn.d", 0.144, "channel.area"),
-        # MIM units. Vmim takes the TopVia1 size and the MIM enclosure of TopVia1, and is spaced
-        # as the SG13_dev cmim PCell spaces it. MIM.i (Via4 off the bottom plate) is in the kit's
-        # Magic rules only.
+        # MIM units, from SG13G2 Layout Rules section 6.11 MIM (with 5.21 TopVia1 and 5.22 TopMetal1).
+        # Vmim takes the TopVia1 size and the MIM enclosure of TopVia1, and is spaced as the SG13_dev
+        # cmim PCell spaces it. MIM.i (Via4 off the bottom plate), dropped from Rev. 0.4 of the
+        # rules, is still held by the kit's Magic rules, so we keep it.
         Rule("MIM.a", 1.14, "mim.width"),
         Rule("MIM.f", 1.3, "mim.area"),
         Rule("MIM.b", 0.6, "mim.space"),
@@ -240,14 +241,15 @@ class SG13G2(Kit):
     def spice_resistor(self, name, plus, minus, bulk, w, l):
         return f"X{name} {plus} {minus} {bulk} {self.resistor['model']} w={w:g}u l={l:g}u"
 
-    # MIM units. The cmim_core model (libs.tech/ngspice/models/capacitors_mod.lib) has
-    # CJ = cap_carea, 1.5 fF/um2 in cap_typ of cornerCAP.lib, and CJSW = 0.04 fF/um.
+    # MIM units. The cmim_core model of the kit's ngspice capacitor models has CJ = cap_carea,
+    # 1.5 fF/um2 in the cap_typ corner, and CJSW = 0.04 fF/um.
     mim = {
         "model": "cap_cmim",
         "stack": (["pin", "channel", "mim_feed", "mim_plate", "mim_top"],
                   ["channel_cut", "mim_riser_cut", "mim_feed_cut", "mim_tie"]),
         "area": {"typ": 1.5},           # fF/um2
         "perimeter": {"typ": 0.04},     # fF/um
+        "top_cuts": None,              # a full array of cuts, as the PCell draws
         "corner": {"typ": 0.0},         # fF
     }
 

@@ -128,7 +128,8 @@ class Sky130(Kit):
         Rule("m3.4", 0.065, "channel.enclose_channel_cut"),
         Rule("m3.4", 0.065, "channel.enclose_channel_cut_end"),
         Rule("m3.6", 0.24, "channel.area"),
-        # MIM units; capm.8 and capm.11 are from the kit's Magic rules, which its KLayout deck lacks or holds narrower
+        # MIM units, from the MiM CAP (CAPM) rules of the sky130A Magic technology file; capm.8 and capm.11
+        # are from these alone, since the capm block of the kit's KLayout deck lacks or narrows them
         Rule("capm.1", 1.0, "mim.width"),
         Rule("capm.2a", 0.84, "mim.space"),
         Rule("capm.4", 0.14, "mim.enclose_mim_cut"),
@@ -198,14 +199,15 @@ class Sky130(Kit):
     def spice_resistor(self, name, plus, minus, bulk, w, l):
         return f"X{name} {plus} {minus} {bulk} {self.resistor['model']} l={l:g}"
 
-    # MIM units. The model (libs.tech/combined/continuous/models_capacitors.spice) gives
-    # ca (w + dw) (l + dw) with ca = 2 fF/um2 and dw = 0.15 um at nominal capacitance
-    # (parameters_cap_nom.spice), which is an area, a perimeter and a corner term.
+    # MIM units. The MIM Capacitor Model of the kit's continuous SPICE models gives
+    # ca (w + dw) (l + dw), with ca = 2 fF/um2 and dw = 0.15 um in its nominal capacitance
+    # parameters, which is an area, a perimeter and a corner term.
     mim = {
         "model": "sky130_fd_pr__cap_mim_m3_1",
         "stack": (["mim_feed", "mim_plate", "mim_top"], ["mim_feed_cut", "mim_tie"]),
         "area": {"typ": 2.0},           # fF/um2, sw_cap_mim_ca
         "perimeter": {"typ": 0.15},     # fF/um, ca dw / 2
+        "top_cuts": 3,                 # cuts a side under the top plate metal, the rest of capm bare
         "corner": {"typ": 0.045},       # fF, ca dw^2
     }
 

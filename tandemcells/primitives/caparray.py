@@ -56,10 +56,13 @@ def caparray(kit, name, units, unit, layout=None):
     grid = units + 2
     last = grid - 1
 
-    # top plate cuts centred on the marker, top plate over them
+    # Top plate cuts centred on the marker, under a patch of top plate metal. Where the kit's
+    # extraction counts top metal over the bottom plate as capacitance besides the unit's own,
+    # the patch is kept to a few cuts, so that capacitance stays a small part of the unit.
     side = nm(unit)
     cut, cut_space = nm(rule("mim_cut.size")), nm(rule("mim_cut.space"))
     count = (side - 2 * nm(rule("mim.enclose_mim_cut")) + cut_space) // (cut + cut_space)
+    count = min(count, kit.mim["top_cuts"] or count)
     span = count * cut + (count - 1) * cut_space
     first = max(nm(rule("mim.enclose_mim_cut")), kit.down((side - span) // 2))
     top_w, top_space = kit.up(nm(rule("mim_top.width")), 2), nm(rule("mim_top.space"))
@@ -76,7 +79,7 @@ def caparray(kit, name, units, unit, layout=None):
     margin = kit.up(max(nm(rule("mim_plate.enclose_mim")), feed_reach + feed_cut + nm(rule("mim_plate.enclose_mim_feed_cut"))))
     feed_w = kit.up(max(nm(rule("mim_feed.width")), feed_cut + 2 * feed_enclose), 2)
     feed_space = nm(rule("mim_feed.space"))
-    plate_gap = nm(rule("mim_plate.space"))
+    plate_gap = max(nm(rule("mim_plate.space")), nm(rule("mim_plate.space_mim")) - margin)
 
     # Each row gap holds two top plate tracks and each column gap two feed tracks, all clear of
     # the plates, so the two pitches differ.

@@ -136,3 +136,74 @@ def bad_groups(folder, fault):
         "not_list": {"r": 1, "o": 2},
     }[fault]
     return mirror(folder, groups=groups)
+
+
+# MIM arrays: units on the sky130 capm layer, 8 um squares on a 10 um pitch, a ring of dummies
+SIDE, CAP_PITCH = 8.0, 10.0
+
+
+def mim(column, row, shift=0.0):
+    x, y = column * CAP_PITCH + shift, row * CAP_PITCH
+    return [round(x, 4), round(y, 4), round(x + SIDE, 4), round(y + SIDE, 4)]
+
+
+def grid(rows):
+    """rows from the bottom, owners as letters, d for a dummy."""
+    return [("dummy" if owner == "d" else owner, mim(column, index)) for index, owners in enumerate(rows)
+            for column, owner in enumerate(owners)]
+
+
+def write_mim(folder, name, units, drawn=None, marker=("mim",)):
+    """units as (device, unit box in um); each drawn box goes on capm, the placement names its marker."""
+    folder = Path(folder)
+    layout = db.Layout()
+    layout.dbu = KIT.dbu
+    top = layout.create_cell(name)
+    capm = layout.layer(*KIT.layer("mim"))
+    for box in [box for _, box in units] if drawn is None else drawn:
+        top.shapes(capm).insert(db.Box(*(round(value / KIT.dbu) for value in box)))
+    gds = folder / f"{name}.gds"
+    layout.write(str(gds))
+    placement = {"cell": name, "kit": KIT.name, "grid_um": KIT.grid, "marker": list(marker), "groups": [{"a": 1, "b": 1}],
+                 "units": [{"device": device, "box_um": box} for device, box in units]}
+    units_json = folder / f"{name}.units.json"
+    units_json.write_text(json.dumps(placement, indent=1) + "\n")
+    return gds, units_json
+
+
+def checkerboard(folder):
+    return write_mim(folder, "checkerboard", grid(["dddd", "dabd", "dbad", "dddd"]))
+
+
+def unit_off(folder, swap=False):
+    """The checkerboard with its lower A unit (B with swap) exchanged with the dummy to its left."""
+    rows = ["dddd", "adbd", "dbad", "dddd"]
+    if swap:
+        rows = [row.translate(str.maketrans("ab", "ba")) for row in rows]
+    return write_mim(folder, f"unit_off_{'b' if swap else 'a'}", grid(rows))
+
+
+def mim_moved(folder, shift):
+    """The checkerboard with its upper A unit moved shift um to the right, so A's centroid moves shift / 2."""
+    units = [unit for unit in grid(["dddd", "dabd", "dbad", "dddd"]) if unit[1] != mim(2, 2)] + [("a", mim(2, 2, shift))]
+    return write_mim(folder, f"mim_moved_{round(shift * 1000)}", units)
+
+
+def mim_garbled(folder, fault):
+    """The checkerboard with its placement spoilt: marker_text, marker_empty, marker_unknown, marker_undrawn, both_boxes."""
+    gds, units_json = checkerboard(folder)
+    placement = json.loads(units_json.read_text())
+    if fault == "marker_text":
+        placement["marker"] = "mim"
+    elif fault == "marker_empty":
+        placement["marker"] = []
+    elif fault == "marker_unknown":
+        placement["marker"] = ["mim", "capm"]
+    elif fault == "marker_undrawn":
+        placement["kit"], placement["marker"] = "sg13g2", ["nimplant"]
+    elif fault == "both_boxes":
+        placement["units"][5]["gate_um"] = placement["units"][5]["box_um"]
+    else:
+        raise ValueError(f"no fault {fault}")
+    units_json.write_text(json.dumps(placement))
+    return gds, units_json
