@@ -52,7 +52,7 @@ test: $(INSTALLED)
 # own checks on every built cell of their kind
 checks: built
 	@for kit in $(KITS); do \
-	  matched=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive pair mirror) || exit 1; \
+	  matched=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive pair mirror caparray) || exit 1; \
 	  for cell in $$matched; do \
 	    $(PYTHON) -m tandemcells.checks.centroid $(BUILD)/gds/$$kit/$$cell.gds $(BUILD)/gds/$$kit/$$cell.units.json || exit 1; \
 	  done; \
@@ -62,7 +62,8 @@ checks: built
 	@$(PYTHON) -m tandemcells.checks.sg13g2_rules $(BUILD)/gds/sg13g2/*.gds
 
 # every configuration side by side; each run's output goes to build/signoff-NAME.out
-# LVS does not compare resistor bodies, so each array's A resistance at tt is held to its hand value after the runs
+# LVS does not compare resistor bodies, so each array's A resistance at tt is held to its hand value after the runs;
+# each MIM array's A capacitance, plate wiring included, is held to its hand value too
 signoff: built
 	@mkdir -p $(BUILD)
 	@status=0; for config in $(CONFIGS); do \
@@ -72,6 +73,7 @@ signoff: built
 	  [ "$$(cat $(BUILD)/signoff-$$config.rc)" = 0 ] || status=1; done; \
 	for kit in $(KITS); do \
 	  $(PYTHON) -m tandemcells.checks.segment_value $$kit $(BUILD)/signoff/prims_$$kit/spec/prims/tt/run.log || status=1; \
+	  $(PYTHON) -m tandemcells.checks.cap_value $$kit $(BUILD)/signoff/prims_$$kit/spec/prims/tt/run.log || status=1; \
 	done; exit $$status
 
 pending:

@@ -111,7 +111,6 @@ def simulate(folder, kit, halve):
     built = subprocess.run([sys.executable, "-m", "tandemcells", "build", "--kit", kit.name, "--out", str(folder / "build"),
                             "--table", str(drawn)], cwd=ROOT, capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
-    # signoff sim exits 1 here, for the capacitor row that no bench measures yet
     run = subprocess.run(["signoff", "sim", f"signoff/prims_{kit.name}.toml", "prims", "--corner", "tt"],
                          cwd=folder, capture_output=True, text=True)
     logs = list(folder.glob("build/signoff/*/spec/prims/tt/run.log"))
