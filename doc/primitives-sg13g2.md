@@ -1,6 +1,6 @@
 # Primitives on sg13g2
 
-These are the MOS cells of the library on IHP SG13G2, drawn by the same calls as on sky130: three guard-ring cells, three common-centroid pairs and three cascoded mirrors with `sg13_lv_nmos` and `sg13_lv_pmos` fingers. Every cell has the sizes, device types and pins of its sky130 namesake, so a block written against one kit's cells takes the other's unchanged. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um. Every cell is DRC clean in the kit's KLayout decks (front end, back end and the extra rules, as the sign-off runs them), matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The runs named below are listed at the end.
+These are the MOS cells of the library on IHP SG13G2, drawn by the same calls as on sky130: three guard-ring cells, three common-centroid pairs and three cascoded mirrors with `sg13_lv_nmos` and `sg13_lv_pmos` fingers. Every cell has the sizes, device types and pins of its sky130 namesake, so a block written against one kit's cells takes the other's unchanged. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um. Every cell is DRC clean in the kit's KLayout decks (front end, back end and the extra rules, as the sign-off runs them), matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The resistor arrays in their own section below are the exception and are extracted with capacitance only. The runs named below are listed at the end.
 
 ## How a cell is drawn
 
@@ -67,6 +67,30 @@ The `prims` bench feeds 10 uA per reference unit into `in`, holds `out` at half 
 
 All values are from run S4. The largest error is the PMOS mirror at ss_hot, at 1.12 % against the 2 % limit. The NMOS mirrors read about eight times their sky130 error at tt. The schematics alone give nearly the same figures (0.467 % for `mirror_s` and `mirror_l` at tt in run P2, 1.046 % for `mirror_m` at ss_hot in run P3), so the wiring adds little and the error comes from the devices at this bias. The cause within the device was not traced here, and it is worth a look before the OTA sets its currents from these mirrors. The output of `mirror_l` under mismatch has a relative standard deviation of 1.97 % over 20 samples at tt (stretch row `mirror_sigma`, run S4).
 
+## Resistor arrays
+
+The arrays are drawn as on sky130, with `rppd` segments (260 ohm/sq) that the library draws as the SG13_dev PCell draws one: GatPoly heads around a PolyRes body under SalBlock, with EXTBlock over the segment so that Magic finds the device. The series straps are Metal2 and the pin trunks Metal3 with Metal2 stubs at the cell edges, as in the MOS cells. The segment is 0.5 um wide and 19.5 um long, which puts A of `res_l` near 40 kohm, the order of the OTA's bias resistor on this kit.
+
+| cell | segments (A + B) | segment (um) | order | pins | size (um) | area (um2) |
+|---|---|---|---|---|---|---|
+| `res_s` | 1 + 1 | 0.5 x 19.5 | AB | a1 a2 b1 b2 vss | 4.86 x 23.50 | 114.21 |
+| `res_m` | 2 + 2 | 0.5 x 19.5 | ABBA | a1 a2 b1 b2 vss | 6.22 x 24.32 | 151.27 |
+| `res_l` | 4 + 4 | 0.5 x 19.5 | ABBAABBA | a1 a2 b1 b2 vss | 8.94 x 25.14 | 224.75 |
+
+Sizes are from the build table of run C5 and areas from run S6.
+
+| cell | A at tt (ohm) | at ss_hot (ohm) | at ff_cold (ohm) | ratio error at every corner (%) | limit (%) |
+|---|---|---|---|---|---|
+| `res_s` | 10 042 | 11 243 | 8 976 | 0 | 0.5 |
+| `res_m` | 20 085 | 22 486 | 17 951 | 0 | 0.5 |
+| `res_l` | 40 169 | 44 972 | 35 902 | 0 | 0.5 |
+
+All values are from run S6. As on sky130, the cells are extracted with capacitance only, so the ratio error reads 0 by construction and the wiring is bounded by hand. For `res_l` we take the high-end sheet values of Magic's extraction rules for the kit (Metal1 0.135 ohm/sq, Metal2 and Metal3 0.103 ohm/sq, 20 ohm for each Cont, Via1 and Via2 cut). The Metal2 straps add up to 205 squares (21 ohm), the Metal3 trunks to 251 squares (26 ohm), the eight heads, each with one Cont and one Via1 and its Metal1, at most 322 ohm, and the two Via2 cuts 40 ohm. That is at most 409 ohm, 1.0 % of A. The heads and cuts are the same for A and B, so the ratio's wiring part is bounded by the straps and trunks at 47 ohm (0.12 %) against the 0.5 % limit. The head contacts are the largest part of the wiring.
+
+The hand value of one segment is 260 ohm/sq x 19.5 um / 0.512 um plus two heads of 35 ohm um / 0.5 um, 10 042 ohm, from the typical rppd parameters of the kit's models. The `segment_value` check finds A within 0.00 % of it in all three cells (run C5), against a tolerance of 5 %.
+
+Under mismatch the ratio of A to B in `res_l` has a standard deviation of 0.48 % over 20 samples at tt (stretch row `res_ratio_sigma`, run S6), seven times less than on sky130, where a segment has an eighth of the area.
+
 ## The two kits side by side
 
 | cell | area sky130 (um2) | area sg13g2 (um2) | worst pair imbalance or mirror error, sky130 (%) | sg13g2 (%) |
@@ -80,15 +104,20 @@ All values are from run S4. The largest error is the PMOS mirror at ss_hot, at 1
 | `mirror_s` | 101.93 | 109.98 | 0.064 | 0.615 |
 | `mirror_m` | 129.56 | 157.52 | 0.343 | 1.120 |
 | `mirror_l` | 183.07 | 202.53 | 0.411 | 0.622 |
+| `res_s` | 49.20 | 114.21 | 0 | 0 |
+| `res_m` | 65.93 | 151.27 | 0 | 0 |
+| `res_l` | 95.31 | 224.75 | 0 | 0 |
+| `res_l` ratio sigma (%) | | | 3.35 | 0.48 |
 | `pair_l` offset sigma (mV) | | | 2.16 | 2.10 |
 | `mirror_l` sigma (%) | | | 1.72 | 1.97 |
 
-The worst is taken over tt, ss_hot and ff_cold. The sky130 column is from run S3 and the sg13g2 column from run S4. The sg13g2 cells are 8 to 36 % larger, and the PMOS cells grow most (22 to 36 %). The cause was not broken down.
+The worst is taken over tt, ss_hot and ff_cold, and for the resistor arrays it is the ratio error. The MOS rows of the sky130 column are from run S3 and those of the sg13g2 column from run S4, and the resistor rows from runs S5 and S6. The sg13g2 resistor arrays are more than twice as large, because a 40 kohm resistor of 260 ohm/sq needs long segments. The sg13g2 cells are 8 to 36 % larger, and the PMOS cells grow most (22 to 36 %). The cause was not broken down.
 
 ## Limits of the generator on sg13g2
 
 - A pair with dummies needs four Metal2 straps over its diffusion, so its finger must be at least 1.79 um wide. A ring cell needs three (1.29 um), and a mirror five (2.29 um). A finger of 1.6 um, which holds four straps on sky130, is refused on sg13g2 with a message that says how many straps fit.
 - A finger under 0.15 um is refused with the name of the rule (Act.a), and a gate under 0.13 um with Gat.a1.
+- A resistor segment under 0.5 um wide or long is refused, as is an odd number of segments.
 
 ## Runs
 
@@ -99,3 +128,6 @@ The worst is taken over tt, ss_hot and ff_cold. The sky130 column is from run S3
 | S4 | `signoff run -j 4 signoff/prims_sg13g2.toml`, beside S3 in run C4 | 60d0277 |
 | P2 | `signoff sim signoff/prims_sg13g2.toml prims --corner tt --schematic` | 08aaa87 |
 | P3 | the same at `--corner ss_hot` | 08aaa87 |
+| C5 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | f546348 |
+| S5 | `signoff run -j 4 signoff/prims_sky130.toml`, as called by `.ci/run` in run C5 | f546348 |
+| S6 | `signoff run -j 4 signoff/prims_sg13g2.toml`, beside S5 in run C5 | f546348 |

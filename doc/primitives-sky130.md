@@ -1,6 +1,6 @@
 # Primitives on sky130
 
-These are the MOS cells of the library on sky130: three guard-ring cells, three common-centroid pairs and three cascoded mirrors, all built from one MOS row generator with `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` fingers. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um. Every cell is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The runs named below are listed at the end.
+These are the MOS cells of the library on sky130: three guard-ring cells, three common-centroid pairs and three cascoded mirrors, all built from one MOS row generator with `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` fingers. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um. Every cell is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The resistor arrays in their own section below are the exception and are extracted with capacitance only. The runs named below are listed at the end.
 
 ## How a cell is drawn
 
@@ -68,6 +68,38 @@ The `prims` bench feeds 10 uA per reference unit into `in` and holds `out` at ha
 
 All values are from run S2. The output of `mirror_l` under mismatch (`prims_mc` bench, the same bias) has a relative standard deviation of 1.72 % over 20 samples at tt (stretch row `mirror_sigma`, run S2). The centroids of r and o coincide to 0.000 nm in all three mirrors (run C3).
 
+## Resistor arrays
+
+A resistor array is a row of equal `sky130_fd_pr__res_xhigh_po_0p35` segments (0.35 um wide, 2 kohm/sq) with a dummy segment at each end. Two resistors A and B take the segments in the order AB, ABBA or ABBAABBA, and each joins its own segments in series by U-shaped met1 straps above and below the row, nested so that none crosses another. Each end of A and B reaches a met2 trunk on the router grid. Both heads of each dummy are tied to the p-tap ring, which encloses the whole array. The segment length of 3.5 um puts A of `res_l` near 100 kohm, the order of the OTA's bias resistor.
+
+![res_l on sky130](res_l-sky130.png)
+
+`res_l` above: ten segments between the dummies, the straps that join them in series, and the four met2 trunks `a1 b1 b2 a2`.
+
+| cell | segments (A + B) | segment (um) | order | pins | size (um) | area (um2) |
+|---|---|---|---|---|---|---|
+| `res_s` | 1 + 1 | 0.35 x 3.5 | AB | a1 a2 b1 b2 vss | 4.51 x 10.91 | 49.20 |
+| `res_m` | 2 + 2 | 0.35 x 3.5 | ABBA | a1 a2 b1 b2 vss | 5.63 x 11.71 | 65.93 |
+| `res_l` | 4 + 4 | 0.35 x 3.5 | ABBAABBA | a1 a2 b1 b2 vss | 7.87 x 12.11 | 95.31 |
+
+Sizes are from the build table of run C5 and areas from run S5. Note that `res_s` has one segment a side, so its two centroids are one segment pitch apart. The larger two are common centroid.
+
+The `prims` bench forces 10 uA through A and through B on the extracted netlist and prints their ratio against 1 (`res_ratio_error_pct`) and the A resistance (`res_X_a_ohm`).
+
+| cell | A at tt (ohm) | at ss_hot (ohm) | at ff_cold (ohm) | ratio error at every corner (%) | limit (%) |
+|---|---|---|---|---|---|
+| `res_s` | 25 560 | 29 353 | 21 720 | 0 | 0.5 |
+| `res_m` | 51 178 | 58 762 | 43 498 | 0 | 0.5 |
+| `res_l` | 102 379 | 117 545 | 87 021 | 0 | 0.5 |
+
+All values are from run S5. The ratio error reads 0 by construction. Magic's wire resistance extraction fails on a cell without a MOS device, so these cells are extracted with capacitance only (`parasitics = "c"`), and A and B are then the same segments in the netlist. The wiring is bounded by hand instead. For `res_l` we count squares at the sheet values of Magic's extraction rules (li 12.8 ohm/sq, met1 and met2 0.125 ohm/sq, mcon 9.3 ohm and via1 4.5 ohm a cut). All met1 straps add up to 233 squares (29 ohm), the two met2 trunks of one resistor to 93 squares (12 ohm), the eight heads with their li and six parallel mcons at most 30 ohm, and the two via1 cuts 9 ohm. That is at most 80 ohm, 0.08 % of A. The heads and cuts are the same for A and B, so only the straps and trunks can differ, and they bound the ratio's wiring part at 41 ohm (0.04 %) against the 0.5 % limit.
+
+LVS does not compare resistor bodies, so the `segment_value` check holds A at tt against its hand value. One segment is 2000 ohm/sq x (3.5 - 0.0592) um / (0.35 - 0.0788) um plus two heads of 111.95 ohm, 25 603 ohm, from the typical parameters of the kit's continuous resistor models. A reads -0.17 %, -0.05 % and -0.03 % from it for `res_s`, `res_m` and `res_l` (run C5), against a tolerance of 5 %. `tests/test_segment_value.py` runs the bench on a copy with the segments drawn at half their length and shows that the check fails it.
+
+Under mismatch the ratio of A to B in `res_l` has a standard deviation of 3.35 % over 20 samples at tt (`prims_mc` bench, stretch row `res_ratio_sigma`, run S5). The segments are small, 3.5 um by 0.35 um, and no run with longer segments was made to see how far the spread falls.
+
+The rings check finds the resistor bodies of all three cells inside their p-tap ring with no active area besides the ties (run C5).
+
 ## Limits of the generator
 
 - A row carries one met1 strap per source or drain net over its diffusion, plus the rail strap where it has dummies. A pair with dummies needs four straps, so its finger width must be at least 1.58 um; a ring cell needs three (1.15 um). A narrower finger is refused with a message that says how many straps fit.
@@ -75,6 +107,7 @@ All values are from run S2. The output of `mirror_l` under mismatch (`prims_mc` 
 - The gate contacts of device a are above the row and those of device b below it, so the gate poly of the two devices runs to opposite sides.
 - A mirror row holds one met1 strap for each of the rail, the source (unless tied), the two mirror drains and the bias diode, and the cascode row one each for the rail, `in`, `out` and the two mirror drains. At five straps the finger must be 2.01 um wide or more, which is why the mirrors use W = 2.5 um.
 - A mirror whose units admit no symmetric order that shares every drain is refused, for example a 1:1 mirror of one unit each.
+- A resistor array is refused for an odd number of segments, a segment narrower or wider than 0.35 um (the only width of `res_xhigh_po_0p35`), or a segment shorter than 0.5 um.
 
 ## Runs
 
@@ -84,3 +117,5 @@ All values are from run S2. The output of `mirror_l` under mismatch (`prims_mc` 
 | C1 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | b16e9d1 |
 | S2 | `signoff run signoff/prims_sky130.toml`, as called by `.ci/run` in run C3 | 0b4aa3f |
 | C3 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | 0b4aa3f |
+| C5 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | f546348 |
+| S5 | `signoff run -j 4 signoff/prims_sky130.toml`, as called by `.ci/run` in run C5 | f546348 |
