@@ -215,7 +215,7 @@ def test_resistor_in_a_well(tmp_path, tie, passes):
 def test_mos_and_resistor_in_one_ring(tmp_path):
     ok, message, distance = check("sky130", cases.mos_and_resistor(tmp_path))
     assert ok, message
-    assert "1 NMOS, 0 PMOS and 1 resistor body each in a ring of their own ties" in message
+    assert "1 NMOS and 0 PMOS active areas, 1 resistor body each in a ring of their own ties" in message
     assert 0 < distance < 15
 
 

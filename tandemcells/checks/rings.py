@@ -231,9 +231,9 @@ def judge(name, kit, regions):
         bound = f"under the {rules[0][1]:g} um of {' and '.join(rule_name for rule_name, _ in rules)}"
     else:
         bound = "under " + " and ".join(f"the {limit:g} um of {rule_name}" for rule_name, limit in rules)
-    devices = f"{nmos.count()} NMOS and {pmos.merged().count()} PMOS"
+    devices = f"{nmos.count()} NMOS and {pmos.merged().count()} PMOS active areas"
     if not bodies.is_empty():
-        devices = f"{nmos.count()} NMOS, {pmos.merged().count()} PMOS and {resistors}"
+        devices = f"{nmos.count()} NMOS and {pmos.merged().count()} PMOS active areas, {resistors}"
     return True, (f"rings: pass {name}: {devices} each in a ring of their own ties, "
                   f"largest tie distance {largest:.3f} um, {bound}"), largest
 
