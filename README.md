@@ -2,7 +2,7 @@
 
 tandemcells is a Python library that draws analog layout primitives with `klayout.db`, for the SKY130 and IHP SG13G2 process kits. A mixed-signal group that ships the same amplifier on both shuttles calls the same generator on either kit and gets a cell that is DRC and LVS clean and keeps its figures after extraction. The primitives are a common-centroid differential pair, a cascoded current mirror with dummies, resistor and MIM capacitor arrays, guard rings and a routed channel from our own channel router. They are proven on one fully differential OTA with common-mode feedback and a bias that tracks the process, laid out whole on both kits.
 
-These cells are on both kits: the MOS row, the guard rings (`ring_s`, `ring_m`, `ring_l`), the common-centroid pair (`pair_s`, `pair_m`, `pair_l`), the cascoded mirror (`mirror_s`, `mirror_m`, `mirror_l`) and the resistor array (`res_s`, `res_m`, `res_l`), from the same calls on each. Their sizes, areas and measured figures are in [doc/primitives-sky130.md](doc/primitives-sky130.md) and [doc/primitives-sg13g2.md](doc/primitives-sg13g2.md), and the second also compares the two kits.
+These cells are on both kits: the MOS row, the guard rings (`ring_s`, `ring_m`, `ring_l`), the common-centroid pair (`pair_s`, `pair_m`, `pair_l`), the cascoded mirror (`mirror_s`, `mirror_m`, `mirror_l`), the resistor array (`res_s`, `res_m`, `res_l`) and the MIM capacitor array (`cap_s`, `cap_m`, `cap_l`), from the same calls on each. Their sizes, areas and measured figures are in [doc/primitives-sky130.md](doc/primitives-sky130.md) and [doc/primitives-sg13g2.md](doc/primitives-sg13g2.md), and the second also compares the two kits.
 
 ## Use
 
@@ -23,7 +23,7 @@ python3 -m tandemcells.checks.rings sky130 build/gds/sky130/mirror_l.gds
 python3 -m tandemcells.checks.sg13g2_rules build/gds/sg13g2/*.gds
 ```
 
-A generator refuses a parameter that it can't draw (a finger under the kit's minimum width, an odd unit count for a common centroid, an unknown kit) with one line on standard error, and writes no file.
+A generator refuses a parameter that it can't draw (a finger under the kit's minimum width, a MIM unit under the kit's minimum size, an odd unit count for a common centroid, an unknown kit) with one line on standard error, and writes no file.
 
 ## Sign-off
 
@@ -31,8 +31,8 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 | configuration | kit | cells |
 |---|---|---|
-| `signoff/prims_sky130.toml` | sky130 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l, res_s, res_m, res_l |
-| `signoff/prims_sg13g2.toml` | sg13g2 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l, res_s, res_m, res_l |
+| `signoff/prims_sky130.toml` | sky130 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l, res_s, res_m, res_l, cap_s, cap_m, cap_l |
+| `signoff/prims_sg13g2.toml` | sg13g2 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l, res_s, res_m, res_l, cap_s, cap_m, cap_l |
 
 `make check` runs both configurations side by side, each with half the cores (`signoff run -j`), and fails when either fails.
 
