@@ -94,7 +94,7 @@ bench: $(INSTALLED)
 	@$(PYTHON) -m tandemcells.route.bench
 
 # the datasheets' pictures, KIT:CELL each
-PICTURES := sky130:pair_l sg13g2:pair_l sky130:res_l
+PICTURES := sky130:pair_l sg13g2:pair_l sky130:res_l sky130:cap_m
 
 picture: layouts
 	@for picture in $(PICTURES); do kit=$${picture%%:*}; cell=$${picture#*:}; \
