@@ -1,4 +1,4 @@
-prims_mc: offset of the largest pair, output of the largest mirror and ratio of the largest resistor array under mismatch
+prims_mc: offset of the largest pair, output of the largest mirror and ratio of the largest resistor and MIM arrays under mismatch
 
 * bias as in prims.sp: gates 0.6 vdd, drains 0.8 vdd, 10 uA per unit
 .param vgn={0.6*vdd} vdn={0.8*vdd}
@@ -25,6 +25,12 @@ vral ral 0 {0.5*vdd}
 vrbl rbl 0 {0.5*vdd}
 xrl ral 0 rbl 0 0 res_l
 
+* cap_l: both top plates driven in one instance, each bottom plate held at 0 V by its own source
+xcl ctl cbal ctl cbbl 0 cap_l
+vctl ctl 0 dc 0 ac 1
+vcbal cbal 0 0
+vcbbl cbbl 0 0
+
 .control
 op
 * output against four times the input, signed, in percent
@@ -40,5 +46,10 @@ dc vid -50m 50m 0.25m
 meas dc voff when i(vdal)=i(vdbl)
 let off = 1000*voff
 echo pair_offset_mv = $&off
+* capacitance of B against A at 1 MHz, signed, in percent
+ac lin 1 1meg 1meg
+let ratio = 100*(abs(imag(i(vcbbl)))/abs(imag(i(vcbal))) - 1)
+echo cap_ratio_spread_pct = $&ratio
+
 .endc
 .end
