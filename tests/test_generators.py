@@ -52,11 +52,16 @@ def owners(built):
 
 
 def gates(built, kit):
+    """Gates, or the units that the array's marker layers draw."""
     def region(role):
         index = built.layout.find_layer(*kit.layer(role))
         return db.Region() if index is None else db.Region(built.cell.begin_shapes_rec(index))
 
-    return (region("poly") & region("diff")).merged().count()
+    roles = getattr(built, "marker", ["poly", "diff"])
+    found = region(roles[0])
+    for role in roles[1:]:
+        found &= region(role)
+    return found.merged().count()
 
 
 # one call on both kits: the same pins, gates and units of each device
