@@ -1,6 +1,6 @@
 # Primitives on sg13g2
 
-These are the MOS cells of the library on IHP SG13G2, drawn by the same calls as on sky130: three guard-ring cells, three common-centroid pairs and three cascoded mirrors with `sg13_lv_nmos` and `sg13_lv_pmos` fingers. Every cell has the sizes, device types and pins of its sky130 namesake, so a block written against one kit's cells takes the other's unchanged. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um. Every cell is DRC clean in the kit's KLayout decks (front end, back end and the extra rules, as the sign-off runs them), matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The resistor arrays in their own section below are the exception and are extracted with capacitance only. The runs named below are listed at the end.
+These are the MOS cells of the library on IHP SG13G2, drawn by the same calls as on sky130: three guard-ring cells, three common-centroid pairs and three cascoded mirrors with `sg13_lv_nmos` and `sg13_lv_pmos` fingers. Every cell has the sizes, device types and pins of its sky130 namesake, so a block written against one kit's cells takes the other's unchanged. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um. Every cell is DRC clean in the kit's KLayout decks (front end, back end and the extra rules, as the sign-off runs them), matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The resistor and MIM capacitor arrays in their own sections below are the exceptions and are extracted with capacitance only. The runs named below are listed at the end.
 
 ## How a cell is drawn
 
@@ -91,6 +91,36 @@ The hand value of one segment is 260 ohm/sq x 19.5 um / 0.512 um plus two heads 
 
 Under mismatch the ratio of A to B in `res_l` has a standard deviation of 0.48 % over 20 samples at tt (stretch row `res_ratio_sigma`, run S6), seven times less than on sky130, where a segment has an eighth of the area.
 
+## MIM capacitor arrays
+
+The arrays are drawn by the same generator as on sky130, with `cap_cmim` units of 8 um x 8 um of MIM on a Metal5 bottom plate. The library draws each unit as the SG13_dev cmim PCell draws one, with a full array of Vmim cuts (0.42 um at 0.84 um space, 6 x 6 in a unit) under a TopMetal1 patch. The top plate tracks are TopMetal1, the bottom plate tracks Metal4 with Via4 cuts 0.81 um from the MIM (MIM.i of the kit's Magic rules), and each dummy reaches its bottom plate through a TopVia1. The pin stacks go from Metal2 up through Metal3 and Metal4. TopMetal1 must be 1.64 um wide and 1.64 um apart (TM1.a, TM1.b), so the row gaps that hold two top plate tracks are wide, and the units stand on a pitch of 10.92 um across and 15.76 um up. The rules come from SG13G2 Layout Rules section 6.11 MIM, with 5.21 TopVia1 and 5.22 TopMetal1.
+
+| cell | units (A + B) | dummies | unit (um) | pins | size (um) | area (um2) |
+|---|---|---|---|---|---|---|
+| `cap_s` | 2 + 2 | 12 | 8 x 8 | ta ba tb bb vss | 50.06 x 66.02 | 3304.96 |
+| `cap_m` | 8 + 8 | 20 | 8 x 8 | ta ba tb bb vss | 71.90 x 97.54 | 7013.13 |
+| `cap_l` | 18 + 18 | 28 | 8 x 8 | ta ba tb bb vss | 93.74 x 129.06 | 12098.08 |
+
+Sizes are from the build table of run K4 and areas from run K6. The centroid check finds the MIM centroids of A and B 0.000 nm apart in all three arrays (run K4).
+
+| cell | A at tt (fF) | at ss_hot (fF) | at ff_cold (fF) | unit at tt (fF) | ratio error at every corner (%) | limit (%) |
+|---|---|---|---|---|---|---|
+| `cap_s` | 197.91 | 217.19 | 178.67 | 98.95 | 0 | 1 |
+| `cap_m` | 791.25 | 868.37 | 714.29 | 98.91 | 0 | 1 |
+| `cap_l` | 1780.05 | 1953.56 | 1606.88 | 98.89 | 0 | 1 |
+
+All values are from run K6, with the bench of the sky130 datasheet. The slow and fast corners take the kit's worst and best case capacitance (1.1 and 0.9 times the typical). As on sky130, B's wiring is A's turned half a turn, so the extracted ratio error reads 0. Under mismatch the ratio of B to A in `cap_l` has a standard deviation of 0.041 % over 20 samples at tt (stretch row `cap_ratio_sigma`, run K6). By hand, the mismatch model's 1 % um over the side of 8 um gives 0.125 % a unit, 0.029 % for 18 units and 0.042 % for the ratio.
+
+The hand value of one unit is 1.5 fF/um2 x 64 um2 plus 0.04 fF/um x 32 um, 97.28 fF, from the typical cmim_core model of the kit. The `cap_value` check finds A +1.72 %, +1.67 % and +1.66 % above it times the number of A units (run K4), against a tolerance of 5 %. The excess is again the wiring between each top plate and its own bottom plate.
+
+| cell | ta to tb (fF) | ba to bb (fF) | ta to bb and tb to ba (fF) | all wiring (fF) |
+|---|---|---|---|---|
+| `cap_s` | 13.3 | 39.4 | 1.6 | 170.7 |
+| `cap_m` | 39.9 | 110.0 | 6.2 | 395.0 |
+| `cap_l` | 81.3 | 217.1 | 13.9 | 710.3 |
+
+The coupling between the two bottom plates is 12.2 % of A in `cap_l` (run K6), against 4.5 % on sky130. The Metal4 tracks are longer, since the rows stand 15.76 um apart, and a unit of the same size holds less capacitance. The cause was not broken down further.
+
 ## The two kits side by side
 
 | cell | area sky130 (um2) | area sg13g2 (um2) | worst pair imbalance or mirror error, sky130 (%) | sg13g2 (%) |
@@ -107,17 +137,22 @@ Under mismatch the ratio of A to B in `res_l` has a standard deviation of 0.48 %
 | `res_s` | 49.20 | 114.21 | 0 | 0 |
 | `res_m` | 65.93 | 151.27 | 0 | 0 |
 | `res_l` | 95.31 | 224.75 | 0 | 0 |
+| `cap_s` | 1802.02 | 3304.96 | 0 | 0 |
+| `cap_m` | 3913.73 | 7013.13 | 0 | 0 |
+| `cap_l` | 6833.45 | 12098.08 | 0 | 0 |
 | `res_l` ratio sigma (%) | | | 3.35 | 0.48 |
+| `cap_l` ratio sigma (%) | | | 0.020 | 0.041 |
 | `pair_l` offset sigma (mV) | | | 2.16 | 2.10 |
 | `mirror_l` sigma (%) | | | 1.72 | 1.97 |
 
-The worst is taken over tt, ss_hot and ff_cold, and for the resistor arrays it is the ratio error. The MOS rows of the sky130 column are from run S3 and those of the sg13g2 column from run S4, and the resistor rows from runs S5 and S6. The sg13g2 resistor arrays are more than twice as large, because a 40 kohm resistor of 260 ohm/sq needs long segments. The sg13g2 cells are 8 to 36 % larger, and the PMOS cells grow most (22 to 36 %). The cause was not broken down.
+The worst is taken over tt, ss_hot and ff_cold, and for the resistor and MIM arrays it is the ratio error. The MOS rows of the sky130 column are from run S3 and those of the sg13g2 column from run S4, and the resistor rows from runs S5 and S6. The MIM rows are from runs K5 and K6. An sg13g2 MIM array takes about 1.8 times the area of its sky130 namesake, because the wide TopMetal1 tracks set a pitch of 10.92 um x 15.76 um against 10.05 um x 10.05 um, and its units of the same size hold 27 % less capacitance (97.3 fF against 132.8 fF by hand). The sg13g2 resistor arrays are more than twice as large, because a 40 kohm resistor of 260 ohm/sq needs long segments. The sg13g2 cells are 8 to 36 % larger, and the PMOS cells grow most (22 to 36 %). The cause was not broken down.
 
 ## Limits of the generator on sg13g2
 
 - A pair with dummies needs four Metal2 straps over its diffusion, so its finger must be at least 1.79 um wide. A ring cell needs three (1.29 um), and a mirror five (2.29 um). A finger of 1.6 um, which holds four straps on sky130, is refused on sg13g2 with a message that says how many straps fit.
 - A finger under 0.15 um is refused with the name of the rule (Act.a), and a gate under 0.13 um with Gat.a1.
 - A resistor segment under 0.5 um wide or long is refused, as is an odd number of segments.
+- A MIM unit under 1.145 um a side is refused, since a square must hold the 1.3 um2 of MIM.f, which is more than the 1.14 um width of MIM.a asks.
 
 ## Runs
 
@@ -131,3 +166,5 @@ The worst is taken over tt, ss_hot and ff_cold, and for the resistor arrays it i
 | C5 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | f546348 |
 | S5 | `signoff run -j 4 signoff/prims_sky130.toml`, as called by `.ci/run` in run C5 | f546348 |
 | S6 | `signoff run -j 4 signoff/prims_sg13g2.toml`, beside S5 in run C5 | f546348 |
+| K4 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | 0207bd3 |
+| K6 | `signoff run -j 1 signoff/prims_sg13g2.toml`, beside K5 in run K4 | 0207bd3 |

@@ -1,6 +1,6 @@
 # Primitives on sky130
 
-These are the MOS cells of the library on sky130: three guard-ring cells, three common-centroid pairs and three cascoded mirrors, all built from one MOS row generator with `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` fingers. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um. Every cell is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The resistor arrays in their own section below are the exception and are extracted with capacitance only. The runs named below are listed at the end.
+These are the MOS cells of the library on sky130: three guard-ring cells, three common-centroid pairs and three cascoded mirrors, all built from one MOS row generator with `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` fingers. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um. Every cell is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The resistor and MIM capacitor arrays in their own sections below are the exceptions and are extracted with capacitance only. The runs named below are listed at the end.
 
 ## How a cell is drawn
 
@@ -96,9 +96,49 @@ All values are from run S5. The ratio error reads 0 by construction. Magic's wir
 
 LVS does not compare resistor bodies, so the `segment_value` check holds A at tt against its hand value. One segment is 2000 ohm/sq x (3.5 - 0.0592) um / (0.35 - 0.0788) um plus two heads of 111.95 ohm, 25 603 ohm, from the typical parameters of the kit's continuous resistor models. A reads -0.17 %, -0.05 % and -0.03 % from it for `res_s`, `res_m` and `res_l` (run C5), against a tolerance of 5 %. `tests/test_segment_value.py` runs the bench on a copy with the segments drawn at half their length and shows that the check fails it.
 
-Under mismatch the ratio of A to B in `res_l` has a standard deviation of 3.35 % over 20 samples at tt (`prims_mc` bench, stretch row `res_ratio_sigma`, run S5). The segments are small, 3.5 um by 0.35 um, and no run with longer segments was made to see how far the spread falls.
+Under mismatch the ratio of A to B in `res_l` has a standard deviation of 3.35 % over 20 samples at tt (`prims_mc` bench, stretch row `res_ratio_sigma`, run S5). In run K5, where the same bench also holds `cap_l` and so draws other samples, it is 2.49 %, which shows how loosely 20 samples fix a sigma. The segments are small, 3.5 um by 0.35 um, and no run with longer segments was made to see how far the spread falls.
 
 The rings check finds the resistor bodies of all three cells inside their p-tap ring with no active area besides the ties (run C5).
+
+## MIM capacitor arrays
+
+A MIM array is a square grid of equal `sky130_fd_pr__cap_mim_m3_1` units, each 8 um x 8 um of capm on its own met3 bottom plate, with a 3 x 3 patch of via3 cuts up to met4 at its centre. The active units alternate between A and B as on a checkerboard, so the two centroids coincide at the middle of the array, and a ring of dummy units surrounds them. Each dummy's top plate reaches out past its capm to a via3 onto the met3 around it, and the dummy bottom plates form one met3 frame on `vss`, so no dummy floats and LVS drops them as shorted devices.
+
+The wiring stays off the units. Every gap between two rows of units holds two met4 tracks, A's below and B's above, and a short met4 stub joins each unit's via patch to its own track. Every gap between two columns holds two met2 tracks, A's on the left and B's on the right, and each unit's bottom plate drops to its track through a column of via2 cuts beside its capm. Outside the dummy ring the tracks meet buses (A's top plates on the left, B's on the right, A's bottom plates along the bottom edge and B's along the top). The only metal over a unit is its own via patch and stub, the same for every A and B unit. Each terminal reaches a met2 pin on the 0.46 um router grid through a via stack, `ta`, `ba` and `vss` on the bottom edge and `tb` and `bb` on the top. The units stand on a 10.05 um pitch both ways.
+
+![cap_m on sky130](cap_m-sky130.png)
+
+`cap_m` above (run K7): the 4 x 4 active units inside the 20 dummies, the met4 top plate tracks in the row gaps and the met2 bottom plate tracks in the column gaps.
+
+| cell | units (A + B) | dummies | unit (um) | pins | size (um) | area (um2) |
+|---|---|---|---|---|---|---|
+| `cap_s` | 2 + 2 | 12 | 8 x 8 | ta ba tb bb vss | 40.89 x 44.07 | 1802.02 |
+| `cap_m` | 8 + 8 | 20 | 8 x 8 | ta ba tb bb vss | 60.99 x 64.17 | 3913.73 |
+| `cap_l` | 18 + 18 | 28 | 8 x 8 | ta ba tb bb vss | 81.09 x 84.27 | 6833.45 |
+
+Sizes are from the build table of run K4 and areas from run K5. The centroid check finds the capm centroids of A and B 0.000 nm apart in all three arrays (run K4).
+
+The `prims` bench places each array twice. The first copy drives A's top plate with 1 V at 1 MHz and holds every other pin at 0 V, so the current in the source on A's bottom plate gives A. The second copy does the same for B. The bench prints A in fF (`cap_X_a_ff`) and the ratio error, A over B against 1 in percent (`cap_ratio_error_pct`), both from an AC run of the extracted netlist with its wiring capacitance.
+
+| cell | A at tt (fF) | at ss_hot (fF) | at ff_cold (fF) | unit at tt (fF) | ratio error at every corner (%) | limit (%) |
+|---|---|---|---|---|---|---|
+| `cap_s` | 269.11 | 306.62 | 234.41 | 134.56 | 0 | 1 |
+| `cap_m` | 1076.33 | 1226.33 | 937.50 | 134.54 | 0 | 1 |
+| `cap_l` | 2421.64 | 2759.15 | 2109.29 | 134.54 | 0 | 1 |
+
+All values are from run K5, and the unit is A over its number of units. The ratio error reads 0 because B's wiring is A's turned half a turn about the middle of the array, and the extraction gives each top plate exactly the same capacitance to its own bottom plate and to the other capacitor's plates. Only the bottom plates' capacitance to `vss` and to the substrate differs, by 0.011 fF (the `vss` riser stands below the array), and the bench holds `vss` and every bottom plate at 0 V. What the extracted netlist can't show is a gradient of the dielectric, which the common centroid cancels to first order, and random mismatch. Under mismatch the ratio of B to A in `cap_l` has a standard deviation of 0.020 % over 20 samples at tt (`prims_mc` bench, stretch row `cap_ratio_sigma`, run K5). By hand, the model's mismatch term of 0.47 % um over the side of 8.15 um gives 0.058 % a unit, 0.014 % for 18 units and 0.019 % for the ratio of two such groups.
+
+The hand value of one unit is ca (w + dw) (l + dw) = 2 fF/um2 x 8.15 um x 8.15 um = 132.85 fF, from the nominal parameters of the kit's MIM model: an area term of 128 fF, a perimeter term of 0.15 fF/um x 32 um and a corner term of 0.045 fF. The `cap_value` check holds A at tt to this value times the number of A units, within 5 %, and finds it +1.29 %, +1.28 % and +1.27 % above in `cap_s`, `cap_m` and `cap_l` (run K4). The excess is the wiring between each top plate and its own bottom plate (3.4 fF in `cap_s`, 13.6 fF in `cap_m` and 30.4 fF in `cap_l`). `tests/test_cap_value.py` runs the bench on a copy of the project with every unit drawn at half its area and shows that the check fails it, and `tests/test_caparray.py` simulates the generated schematic of `cap_s` and finds the unit terms of the kit module within 0.01 % of the model.
+
+The two capacitors couple through their tracks, which run side by side at the minimum space. A circuit that needs A and B apart should count these capacitances (run K5):
+
+| cell | ta to tb (fF) | ba to bb (fF) | ta to bb and tb to ba (fF) | all wiring (fF) |
+|---|---|---|---|---|
+| `cap_s` | 9.2 | 17.3 | 1.5 | 120.1 |
+| `cap_m` | 25.3 | 53.0 | 6.0 | 284.6 |
+| `cap_l` | 49.4 | 109.1 | 13.5 | 518.3 |
+
+The bottom plate tracks are the largest part, 4.5 % of A in `cap_l`. A `vss` track between the two tracks of each gap would turn this coupling into capacitance to ground, at about 0.5 um more pitch. The generator does not draw one yet.
 
 ## Limits of the generator
 
@@ -108,6 +148,7 @@ The rings check finds the resistor bodies of all three cells inside their p-tap 
 - A mirror row holds one met1 strap for each of the rail, the source (unless tied), the two mirror drains and the bias diode, and the cascode row one each for the rail, `in`, `out` and the two mirror drains. At five straps the finger must be 2.01 um wide or more, which is why the mirrors use W = 2.5 um.
 - A mirror whose units admit no symmetric order that shares every drain is refused, for example a 1:1 mirror of one unit each.
 - A resistor array is refused for an odd number of segments, a segment narrower or wider than 0.35 um (the only width of `res_xhigh_po_0p35`), or a segment shorter than 0.5 um.
+- A MIM array is refused for an odd number of units a side, since such a grid can't give A and B equal counts on one centroid, for a unit under the 1 um of capm.1, and for a unit off the 5 nm grid.
 
 ## Runs
 
@@ -119,3 +160,6 @@ The rings check finds the resistor bodies of all three cells inside their p-tap 
 | C3 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | 0b4aa3f |
 | C5 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | f546348 |
 | S5 | `signoff run -j 4 signoff/prims_sky130.toml`, as called by `.ci/run` in run C5 | f546348 |
+| K4 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | 0207bd3 |
+| K5 | `signoff run -j 1 signoff/prims_sky130.toml`, as called by `.ci/run` in run K4 | 0207bd3 |
+| K7 | `klayout -zz -r doc/tools/picture.py` on the built `cap_m`, as `make picture` calls it | 0207bd3 |
