@@ -128,7 +128,7 @@ def simulate(folder, kit, halve):
 
 
 def halved(kit):
-    """The kit's cell table with the area of every MIM unit halved, its side on the grid."""
+    """A deliberate test fault: the kit's cell table with the area of every MIM unit halved, its side on the grid."""
     text = (ROOT / "cells" / f"{kit.name}.toml").read_text()
     for name, entry in tomllib.loads(text)["cell"].items():
         if entry["primitive"] == "caparray":
