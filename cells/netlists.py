@@ -23,9 +23,11 @@ class TableError(ValueError):
 def need(name, entry, key, kind):
     if key not in entry:
         raise TableError(f"{name}: the table gives no {key}")
-    if not isinstance(entry[key], kind) or isinstance(entry[key], bool):
-        raise TableError(f"{name}: {key} = {entry[key]!r} is not a {kind.__name__}")
-    return entry[key]
+    value = entry[key]
+    accepted = (int, float) if kind is float else kind
+    if not isinstance(value, accepted) or isinstance(value, bool):
+        raise TableError(f"{name}: {key} = {value!r} is not a {kind.__name__}")
+    return float(value) if kind is float else value
 
 
 def ties(name, entry, pins, bulk):

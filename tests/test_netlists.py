@@ -95,3 +95,10 @@ def test_resarray_netlist():
 def test_sg13g2_resistor_syntax():
     text = netlists.netlist(get_kit("sg13g2"), "r", {"primitive": "resarray", "w": 0.5, "l": 19.5, "segments": 2})
     assert text.splitlines()[2:4] == ["Xra1 a1 a2 vss rppd w=0.5u l=19.5u", "Xrb1 b1 b2 vss rppd w=0.5u l=19.5u"]
+
+
+def test_whole_number_unit_reads_as_float():
+    written = netlists.netlist(KIT, "c", {"primitive": "caparray", "units": 2, "unit": 8})
+    assert written == netlists.netlist(KIT, "c", {"primitive": "caparray", "units": 2, "unit": 8.0})
+    with pytest.raises(netlists.TableError, match="not a float"):
+        netlists.netlist(KIT, "c", {"primitive": "caparray", "units": 2, "unit": True})
