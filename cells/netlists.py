@@ -96,14 +96,36 @@ def resarray(kit, name, entry):
     return lines
 
 
-WRITERS = {"pair": pair, "ring": ring, "mirror": mirror, "resarray": resarray}
+def channel(kit, name, entry):
+    """NMOS devices below and PMOS devices above, each [drain, gate, source]; the nets in order of first use."""
+    fingers = entry.get("fingers", 1)
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise TableError(f"{name}: fingers = {fingers!r} is not a count of one or more")
+    rows = []
+    for side, kind, prefix in (("below", "nmos", "n"), ("above", "pmos", "p")):
+        devices = entry.get(side)
+        if not isinstance(devices, list) or not devices or not all(
+                isinstance(nets, list) and len(nets) == 3 and all(isinstance(net, str) for net in nets) for nets in devices):
+            raise TableError(f"{name}: {side} must be a list of [drain, gate, source] net names")
+        rows.append((kind, prefix, devices))
+    nets = list(dict.fromkeys(net for _, _, devices in rows for nets in devices for net in nets))
+    bulks = [kit.device(kind)["bulk"] for kind, _, _ in rows]
+    lines = [f".subckt {name} {' '.join(nets + bulks)}"]
+    for (kind, prefix, devices), bulk in zip(rows, bulks):
+        for index, (drain, gate, source) in enumerate(devices, 1):
+            for finger in range(1, fingers + 1):
+                lines.append(kit.spice_mos(f"{prefix}{index}_{finger}", drain, gate, source, bulk, kind, entry["w"], entry["l"]))
+    return lines
+
+
+WRITERS = {"pair": pair, "ring": ring, "mirror": mirror, "resarray": resarray, "channel": channel}
 
 
 def netlist(kit, name, entry):
     primitive = entry.get("primitive")
     if primitive not in WRITERS:
         raise TableError(f"{name}: unknown primitive '{primitive}'")
-    if primitive != "resarray" and entry.get("mos") not in ("nmos", "pmos"):
+    if primitive not in ("resarray", "channel") and entry.get("mos") not in ("nmos", "pmos"):
         raise TableError(f"{name}: mos must be nmos or pmos, not {entry.get('mos')!r}")
     need(name, entry, "w", float)
     need(name, entry, "l", float)

@@ -16,7 +16,8 @@ from .primitives import PRIMITIVES
 PARAMETERS = {"pair": ("w", "l", "units", "rings", "ties", "straps"),
               "ring": ("w", "l", "fingers", "rings", "ties", "straps"),
               "mirror": ("w", "l", "ratio", "units", "diode", "rings", "ties", "straps"),
-              "resarray": ("w", "l", "segments")}
+              "resarray": ("w", "l", "segments"),
+              "channel": ("w", "l", "below", "above", "fingers")}
 MOS = ("pair", "ring", "mirror")
 
 

@@ -18,6 +18,7 @@ class Built:
     pins: list
     groups: list = dataclasses.field(default_factory=list)  # matched devices, {owner: drawn weight}
     single: list = dataclasses.field(default_factory=list)  # devices matched to none
+    ring: tuple | None = None  # outer edge of the inner tie ring, top-cell coordinates
 
 
 def tie_pins(kit, name, kind, rows, trunk_nets, ties, straps):
@@ -164,4 +165,5 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None, hidden=
         for unit in row.units:
             left, bottom, right, top = unit.gate
             units.append((unit.owner, (left + x + dx, bottom + y + dy0, right + x + dx, top + y + dy0)))
-    return Built(layout, canvas.cell, units, pins)
+    ring = None if rail_ring is None else (rail_ring[0] + dx, rail_ring[1] + dy0, rail_ring[2] + dx, rail_ring[3] + dy0)
+    return Built(layout, canvas.cell, units, pins, ring=ring)
