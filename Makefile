@@ -56,7 +56,7 @@ checks: built
 	  for cell in $$matched; do \
 	    $(PYTHON) -m tandemcells.checks.centroid $(BUILD)/gds/$$kit/$$cell.gds $(BUILD)/gds/$$kit/$$cell.units.json || exit 1; \
 	  done; \
-	  ringed=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive ring pair mirror resarray) || exit 1; \
+	  ringed=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive ring pair mirror resarray channel) || exit 1; \
 	  $(PYTHON) -m tandemcells.checks.rings $$kit $$(for cell in $$ringed; do echo $(BUILD)/gds/$$kit/$$cell.gds; done) || exit 1; \
 	done
 	@$(PYTHON) -m tandemcells.checks.sg13g2_rules $(BUILD)/gds/sg13g2/*.gds
@@ -92,7 +92,7 @@ bench: $(INSTALLED)
 	@$(PYTHON) -m tandemcells.route.bench
 
 # the datasheets' pictures, KIT:CELL each
-PICTURES := sky130:pair_l sg13g2:pair_l sky130:res_l
+PICTURES := sky130:pair_l sg13g2:pair_l sky130:res_l sky130:channel_l sg13g2:channel_l
 
 picture: layouts
 	@for picture in $(PICTURES); do kit=$${picture%%:*}; cell=$${picture#*:}; \
