@@ -136,6 +136,7 @@ def test_row_too_narrow_for_straps():
     (["--kit", "sg13g2", "--table", str(CASES / "res_narrow_sg13g2.toml")], "segment width 0.45 um is below the sg13g2 minimum of 0.5 um for rppd"),
     (["--kit", "sg13g2", "--table", str(CASES / "res_short_sg13g2.toml")], "segment length 0.4 um is below the sg13g2 minimum of 0.5 um for rppd"),
     (["--kit", "nokit", "--table", str(CASES / "res_odd.toml")], "unknown kit 'nokit'"),
+    (["--kit", "sky130", "--table", str(CASES / "channel_cell_fingers.toml")], "channel_bad: the table gives no above"),
 ])
 def test_build_refuses(tmp_path, args, words):
     result = cli("build", "--out", str(tmp_path / "out"), *args)

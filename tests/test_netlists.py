@@ -95,3 +95,33 @@ def test_resarray_netlist():
 def test_sg13g2_resistor_syntax():
     text = netlists.netlist(get_kit("sg13g2"), "r", {"primitive": "resarray", "w": 0.5, "l": 19.5, "segments": 2})
     assert text.splitlines()[2:4] == ["Xra1 a1 a2 vss rppd w=0.5u l=19.5u", "Xrb1 b1 b2 vss rppd w=0.5u l=19.5u"]
+
+
+def test_channel_netlist():
+    entry = {"primitive": "channel", "w": 2.0, "l": 0.5, "fingers": 2,
+             "below": [["a", "b", "c"], ["d", "a", "b"]], "above": [["c", "d", "e"], ["e", "b", "a"]]}
+    lines = netlists.netlist(KIT, "c", entry).splitlines()
+    assert lines[1] == ".subckt c a b c d e vss vdd"
+    assert lines[2:10] == [
+        "Xn1_1 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=0.5",
+        "Xn1_2 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=0.5",
+        "Xn2_1 d a b vss sky130_fd_pr__nfet_01v8 w=2 l=0.5",
+        "Xn2_2 d a b vss sky130_fd_pr__nfet_01v8 w=2 l=0.5",
+        "Xp1_1 c d e vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
+        "Xp1_2 c d e vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
+        "Xp2_1 e b a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
+        "Xp2_2 e b a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
+    ]
+    assert lines[10] == ".ends"
+
+
+@pytest.mark.parametrize("entry, words", [
+    ({"primitive": "channel", "w": 2.0, "l": 0.5, "below": [["a", "b", "c"]]}, "above must be a list"),
+    ({"primitive": "channel", "w": 2.0, "l": 0.5, "below": [["a", "b"]], "above": [["a", "b", "c"]]}, "below must be a list"),
+    ({"primitive": "channel", "w": 2.0, "l": 0.5, "fingers": 0, "below": [["a", "b", "c"]], "above": [["a", "b", "c"]]},
+     "fingers = 0 is not a count"),
+    ({"primitive": "channel", "l": 0.5, "below": [["a", "b", "c"]], "above": [["a", "b", "c"]]}, "no w"),
+])
+def test_channel_garbled_entry_fails(entry, words):
+    with pytest.raises(netlists.TableError, match=words):
+        netlists.netlist(KIT, "x", entry)

@@ -90,7 +90,7 @@ def channel(kit, name, w, l, below, above=None, fingers=1, layout=None):
     """Devices below (NMOS) and above (PMOS), each given as its [drain, gate, source] nets, left to right."""
     below, above = read_devices(name, "below", below), read_devices(name, "above", above)
     if len(below) != len(above):
-        raise ParameterError(f"{name}: {len(below)} devices below and {len(above)} above; each slot holds one of each")
+        raise ParameterError(f"{name}: the rows hold {len(below)} and {len(above)} devices; each slot holds one below and one above")
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise ParameterError(f"{name}: a device needs one or more fingers, not {fingers!r}")
     rails = {device["bulk"] for device in kit.mos.values()}
