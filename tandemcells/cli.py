@@ -64,13 +64,23 @@ def build(kit, names, out, table_path=None):
         write(kit, name, built, folder)
         box = built.cell.dbbox()
         rows.append((name, cells[name]["primitive"], cells[name].get("mos", ""), box.width(), box.height()))
-    return rows
+    return rows, {name: built.plan for name, built in made.items() if getattr(built, "plan", None)}
 
 
 def print_table(kit, rows):
     print(f"{'cell':<10} {'kit':<8} {'primitive':<10} {'type':<5} {'width um':>9} {'height um':>10} {'area um2':>9}")
     for name, primitive, mos, width, height in rows:
         print(f"{name:<10} {kit.name:<8} {primitive:<10} {mos:<5} {width:9.3f} {height:10.3f} {width * height:9.2f}")
+
+
+def print_routes(kit, plans):
+    """The router's report of each routed channel: nets, tracks, density, doglegs, channel height and wire length."""
+    for name, plan in plans.items():
+        longest = max(plan.wire_length, key=lambda net: (plan.wire_length[net], net))
+        doglegs = " ".join(sorted({dogleg.net for dogleg in plan.doglegs})) or "none"
+        print(f"{name} on {kit.name}: {len(plan.wire_length)} nets, {plan.tracks} tracks, density {plan.density}, "
+              f"doglegs {doglegs}, channel {plan.height:g} um high, wire {sum(plan.wire_length.values()):.2f} um, "
+              f"longest {longest} {plan.wire_length[longest]:.2f} um")
 
 
 def bench(kit, runs):
@@ -108,7 +118,9 @@ def main(argv=None):
     try:
         kit = get_kit(args.kit)
         if args.command == "build":
-            print_table(kit, build(kit, args.cells, args.out, args.table))
+            rows, plans = build(kit, args.cells, args.out, args.table)
+            print_table(kit, rows)
+            print_routes(kit, plans)
         elif args.command == "list":
             names = [name for name, entry in table.read(kit).items() if args.primitive is None or entry.get("primitive") in args.primitive]
             if not names:

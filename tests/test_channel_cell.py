@@ -1,4 +1,7 @@
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -9,6 +12,7 @@ from tandemcells.draw import ParameterError
 from tandemcells.kits import get_kit
 from tandemcells.primitives.channel_cell import channel
 
+ROOT = Path(__file__).resolve().parent.parent
 KITS = ["sky130", "sg13g2"]
 CHANNELS = [(kit, name) for kit in KITS for name, entry in table.read(kit).items() if entry["primitive"] == "channel"]
 IDS = [f"{kit}-{name}" for kit, name in CHANNELS]
@@ -132,3 +136,13 @@ def test_refusals(below, above, fingers, message):
             assert text == message
         else:
             assert message.fullmatch(text), text
+
+
+# the build prints the router's report; 4 tracks at 0.68 um with a margin of one pitch above and below is 3.4 um
+def test_build_prints_the_route(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "tandemcells", "build", "--kit", "sky130", "--out", str(tmp_path), "channel_s"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    (line,) = [line for line in result.stdout.splitlines() if line.startswith("channel_s on sky130")]
+    height = 2 * 0.68 + 3 * 0.68
+    assert line.startswith(f"channel_s on sky130: 4 nets, 4 tracks, density 4, doglegs none, channel {height:g} um high")
