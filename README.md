@@ -2,14 +2,14 @@
 
 tandemcells is a Python library that draws analog layout primitives with `klayout.db`, for the SKY130 and IHP SG13G2 process kits. A mixed-signal group that ships the same amplifier on both shuttles calls the same generator on either kit and gets a cell that is DRC and LVS clean and keeps its figures after extraction. The primitives are a common-centroid differential pair, a cascoded current mirror with dummies, resistor and MIM capacitor arrays, guard rings and a routed channel from our own channel router. They are proven on one fully differential OTA with common-mode feedback and a bias that tracks the process, laid out whole on both kits.
 
-These cells are on both kits: the MOS row, the guard rings (`ring_s`, `ring_m`, `ring_l`), the common-centroid pair (`pair_s`, `pair_m`, `pair_l`), the cascoded mirror (`mirror_s`, `mirror_m`, `mirror_l`) and the resistor array (`res_s`, `res_m`, `res_l`), from the same calls on each. Their sizes, areas and measured figures are in [doc/primitives-sky130.md](doc/primitives-sky130.md) and [doc/primitives-sg13g2.md](doc/primitives-sg13g2.md), and the second also compares the two kits.
+These cells are on both kits: the MOS row, the guard rings (`ring_s`, `ring_m`, `ring_l`), the common-centroid pair (`pair_s`, `pair_m`, `pair_l`), the cascoded mirror (`mirror_s`, `mirror_m`, `mirror_l`), the resistor array (`res_s`, `res_m`, `res_l`) and the routed channel (`channel_s`, `channel_m`, `channel_l`), from the same calls on each. Their sizes, areas and measured figures are in [doc/primitives-sky130.md](doc/primitives-sky130.md) and [doc/primitives-sg13g2.md](doc/primitives-sg13g2.md), and the second also compares the two kits.
 
 ## Use
 
 ```
-make          # builds every netlist and layout of the cell tables and prints the cells with size and area
+make          # builds every netlist and layout of the cell tables, prints the cells with size and area and the router's report of each channel
 make check    # the test command: unit tests, own checks on every cell, signoff on every configuration
-make bench    # median build time of every cell over five builds
+make bench    # median build time of every cell over five builds, and the channel router on random channels
 ```
 
 Both commands need only Python 3.11 or newer and the tools of the machine image (`signoff`, Magic, Netgen, ngspice, KLayout). On its first run `make` creates a virtual environment in `.venv` and installs the package into it with the `klayout` module from PyPI and pytest (`make venv` does only that step). `.ci/run` removes `.venv`, makes it again with `make venv` and calls `make check`.
@@ -31,8 +31,8 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 | configuration | kit | cells |
 |---|---|---|
-| `signoff/prims_sky130.toml` | sky130 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l, res_s, res_m, res_l |
-| `signoff/prims_sg13g2.toml` | sg13g2 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l, res_s, res_m, res_l |
+| `signoff/prims_sky130.toml` | sky130 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l, res_s, res_m, res_l, channel_s, channel_m, channel_l |
+| `signoff/prims_sg13g2.toml` | sg13g2 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l, res_s, res_m, res_l, channel_s, channel_m, channel_l |
 
 `make check` runs both configurations side by side, each with half the cores (`signoff run -j`), and fails when either fails.
 
@@ -40,7 +40,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 | path | contents |
 |---|---|
-| `tandemcells/` | the package: `kits/`, `draw.py`, `devices/`, `primitives/`, `checks/`, `cli.py` |
+| `tandemcells/` | the package: `kits/`, `draw.py`, `devices/`, `primitives/`, `route/`, `checks/`, `cli.py` |
 | `cells/` | cell tables per kit, `netlists.py` and the generated schematics |
 | `benches/<kit>/` | ngspice decks that signoff runs |
 | `signoff/` | configurations, locked limits and the pending list |

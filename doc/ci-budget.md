@@ -25,6 +25,21 @@ The six cells build in well under the 5 s asked for. Per cell, `make bench` in r
 
 `make bench` is a benchmark and no test holds it to a time.
 
+## Channel router
+
+`make bench` also routes fixed-seed random channels of 16, 64 and 256 nets on each kit (seed 12, two columns a net, two to four pins a net on random free columns and sides) and prints the median of five runs and the ratio of tracks to density. In run H8 it gave:
+
+| kit | nets | pins | tracks | density | tracks / density | doglegs | median (ms) |
+|---|---|---|---|---|---|---|---|
+| sky130 | 16 | 49 | 13 | 12 | 1.083 | 0 | 0.36 |
+| sky130 | 64 | 197 | 47 | 47 | 1.000 | 0 | 1.62 |
+| sky130 | 256 | 768 | 201 | 193 | 1.041 | 2 | 7.90 |
+| sg13g2 | 16 | 49 | 13 | 12 | 1.083 | 0 | 0.38 |
+| sg13g2 | 64 | 197 | 47 | 47 | 1.000 | 0 | 1.42 |
+| sg13g2 | 256 | 768 | 201 | 193 | 1.041 | 2 | 8.03 |
+
+The two kits give the same tracks because both need one free column between two trunks on a track. The whole `make bench` with both kits' cell builds took 2.0 s of wall time. The channel cells are the slowest builds, with medians of 11.7, 21.5 and 42.4 ms for `channel_s`, `channel_m` and `channel_l` on sky130 and 6.5, 12.1 and 24.3 ms on sg13g2 (run H8).
+
 ## Runs
 
 | run | what was run | commit |
@@ -39,3 +54,5 @@ The six cells build in well under the 5 s asked for. Per cell, `make bench` in r
 | S3, S4 | the two `signoff run -j 4` inside C4, prims_sky130 and prims_sg13g2 side by side | 60d0277 |
 | C5 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores | f546348 |
 | S5, S6 | the two `signoff run -j 4` inside C5, prims_sky130 and prims_sg13g2 side by side | f546348 |
+| H8 | `make bench` in the work tree | 891993b |
+| H9 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | COMMIT_H9 |

@@ -91,6 +91,24 @@ The hand value of one segment is 260 ohm/sq x 19.5 um / 0.512 um plus two heads 
 
 Under mismatch the ratio of A to B in `res_l` has a standard deviation of 0.48 % over 20 samples at tt (stretch row `res_ratio_sigma`, run S6), seven times less than on sky130, where a segment has an eighth of the area.
 
+## Routed channels
+
+The channel cells are those of the sky130 datasheet, with the same nets and devices of W = 2 um and L = 0.5 um. The router draws its branches on Metal2, the layer of the cells' pin stubs, and its trunks on Metal3 with Via2 between them, on a grid of 0.48 um both ways. The cells' own Metal3 trunks end at the row edges, 0.62 um from the centre of the nearest channel track. The router gives the same tracks, density and doglegs on both kits, and `channel_l` again splits net9 and net11 in free columns.
+
+![channel_l on sg13g2](channel_l-sg13g2.png)
+
+`channel_l` above, drawn from the GDS of run H1: the NMOS row in its merged p-tap band below, the PMOS row in its n-well above, and seven Metal3 tracks between them.
+
+| cell | slots | nets | tracks | density | doglegs | channel height (um) | wire, all nets (um) | longest net (um) | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `channel_s` | 2 | 4 | 4 | 4 | 0 | 2.68 | 41.52 | 10.98 (net4) | 13.76 x 12.75 | 175.44 | 31.01 |
+| `channel_m` | 4 | 8 | 5 | 5 | 0 | 3.16 | 97.44 | 19.28 (net6) | 27.20 x 13.23 | 359.86 | 61.18 |
+| `channel_l` | 8 | 16 | 7 | 6 | 2 (net9, net11) | 4.12 | 250.56 | 22.16 (net3) | 54.08 x 14.19 | 767.40 | 127.75 |
+
+The router's report and the sizes are from the build of run H1, and areas and wiring capacitance from run H3. The channel is lower than on sky130 because the track pitch is 0.48 um against 0.68 um, and the cells are wider because the column pitch is 0.48 um against 0.46 um and the rings are wider. As on sky130 the cells are extracted with wiring resistance, and `drc`, `lvs` and `pex` pass on all three in run H3. The `sg13g2_rules` check finds no LU.b distance over 2.018 um and no wide Metal1 spaced too close in any of them (run H9).
+
+The probe runs of the sky130 datasheet were repeated here. A gap cut into the middle trunk of `channel_l` leaves net4 in two pieces and fails LVS (run H6), and a bar between the two lowest overlapping trunks shorts net3 to net6 and fails LVS (run H7). Both copies are DRC clean.
+
 ## The two kits side by side
 
 | cell | area sky130 (um2) | area sg13g2 (um2) | worst pair imbalance or mirror error, sky130 (%) | sg13g2 (%) |
@@ -107,17 +125,21 @@ Under mismatch the ratio of A to B in `res_l` has a standard deviation of 0.48 %
 | `res_s` | 49.20 | 114.21 | 0 | 0 |
 | `res_m` | 65.93 | 151.27 | 0 | 0 |
 | `res_l` | 95.31 | 224.75 | 0 | 0 |
+| `channel_s` | 149.94 | 175.44 | not benched | not benched |
+| `channel_m` | 313.02 | 359.86 | not benched | not benched |
+| `channel_l` | 687.97 | 767.40 | not benched | not benched |
 | `res_l` ratio sigma (%) | | | 3.35 | 0.48 |
 | `pair_l` offset sigma (mV) | | | 2.16 | 2.10 |
 | `mirror_l` sigma (%) | | | 1.72 | 1.97 |
 
-The worst is taken over tt, ss_hot and ff_cold, and for the resistor arrays it is the ratio error. The MOS rows of the sky130 column are from run S3 and those of the sg13g2 column from run S4, and the resistor rows from runs S5 and S6. The sg13g2 resistor arrays are more than twice as large, because a 40 kohm resistor of 260 ohm/sq needs long segments. The sg13g2 cells are 8 to 36 % larger, and the PMOS cells grow most (22 to 36 %). The cause was not broken down.
+The worst is taken over tt, ss_hot and ff_cold, and for the resistor arrays it is the ratio error. The MOS rows of the sky130 column are from run S3 and those of the sg13g2 column from run S4, the resistor rows from runs S5 and S6, and the channel rows from runs H2 and H3. The sg13g2 resistor arrays are more than twice as large, because a 40 kohm resistor of 260 ohm/sq needs long segments. The sg13g2 cells are 8 to 36 % larger, and the PMOS cells grow most (22 to 36 %). The cause was not broken down.
 
 ## Limits of the generator on sg13g2
 
 - A pair with dummies needs four Metal2 straps over its diffusion, so its finger must be at least 1.79 um wide. A ring cell needs three (1.29 um), and a mirror five (2.29 um). A finger of 1.6 um, which holds four straps on sky130, is refused on sg13g2 with a message that says how many straps fit.
 - A finger under 0.15 um is refused with the name of the rule (Act.a), and a gate under 0.13 um with Gat.a1.
 - A resistor segment under 0.5 um wide or long is refused, as is an odd number of segments.
+- A channel cell is refused for the same reasons as on sky130.
 
 ## Runs
 
@@ -131,3 +153,8 @@ The worst is taken over tt, ss_hot and ff_cold, and for the resistor arrays it i
 | C5 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | f546348 |
 | S5 | `signoff run -j 4 signoff/prims_sky130.toml`, as called by `.ci/run` in run C5 | f546348 |
 | S6 | `signoff run -j 4 signoff/prims_sg13g2.toml`, beside S5 in run C5 | f546348 |
+| H1 | `make built`, then `python3 -m tandemcells build --kit sky130` and `--kit sg13g2`, which print the build tables and the router's reports | adbde76 |
+| H3 | `signoff run -j 2 signoff/prims_sg13g2.toml`, after H2 | adbde76 |
+| H6 | `python3 doc/tools/channel_probe.py sg13g2 channel_l open`, then `signoff run -j 2 --only drc,lvs build/probe/sg13g2-open.toml` | adbde76 |
+| H7 | the same with `short` | adbde76 |
+| H9 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | COMMIT_H9 |

@@ -100,6 +100,28 @@ Under mismatch the ratio of A to B in `res_l` has a standard deviation of 3.35 %
 
 The rings check finds the resistor bodies of all three cells inside their p-tap ring with no active area besides the ties (run C5).
 
+## Routed channels
+
+A channel cell tries the router on real pins before any block relies on it. It holds a row of NMOS devices below and a row of PMOS devices above, each device one finger of W = 2 um and L = 0.5 um between two dummies in a ring of its own ties, with its drain, gate and source trunks in three neighbouring columns of the 0.46 um grid. NMOS k and PMOS k share a slot, so their trunks stand in the same three columns, and the columns between slots are free. Neighbouring rings in a row are merged into one band of ties. The router joins the trunk ends that face the channel with met2 branches and met3 trunks on tracks 0.68 um apart and grows the channel by one track pitch for each track. Each net is labelled once, on a trunk end at the outer edge of a row, and reaches the devices of the other row only through the channel, so an open or a short in the channel fails LVS.
+
+The cell table gives each device by its drain, gate and source nets, and `cells/netlists.py` types out the schematic from the same lists with one instance per finger. In `channel_s` the nets net1 and net3 face each other in one column and get a straight branch with no track. `channel_s` and `channel_m` have no cycle in their vertical constraint graph. In `channel_l`, net10 must lie above net9, net9 above net7 and net7 above net10 in three columns, and net9 and net11 each lie above the other in two more, so the graph has two cycles. The router breaks them with a dogleg of net9 and one of net11, each in a free column between two slots.
+
+![channel_l on sky130](channel_l-sky130.png)
+
+`channel_l` above: eight NMOS devices below, eight PMOS devices above, and the seven tracks of the channel between them. The picture is drawn from the GDS of run H1.
+
+| cell | slots | nets | tracks | density | doglegs | channel height (um) | wire, all nets (um) | longest net (um) | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `channel_s` | 2 | 4 | 4 | 4 | 0 | 3.40 | 42.06 | 11.20 (net4) | 12.23 x 12.26 | 149.94 | 31.59 |
+| `channel_m` | 4 | 8 | 5 | 5 | 0 | 4.08 | 98.76 | 19.66 (net6) | 24.19 x 12.94 | 313.02 | 62.95 |
+| `channel_l` | 8 | 16 | 7 | 6 | 2 (net9, net11) | 5.44 | 259.16 | 23.30 (net3) | 48.11 x 14.30 | 687.97 | 131.56 |
+
+Tracks, density, doglegs, channel height and wire lengths are the router's report, and sizes the build table, both printed by the build of run H1. Areas and wiring capacitance are from run H2. The density counts, at each column, the trunks that can't share a track there, with the spacing a trunk keeps past its end, so no router on this grid can use fewer tracks. The split in `channel_l` costs one track over its density.
+
+These cells hold transistors, so unlike the resistor arrays they are extracted with wiring resistance (`parasitics = "rc"`), and `pex` passes on all three in run H2. They pass `drc` and `lvs` in the same run, and the `rings` check finds all 24 NMOS and 24 PMOS active areas of `channel_l` inside rings of their own ties, at most 1.618 um from them (run H9). No bench measures a channel cell.
+
+Two probe runs show that LVS sees the channel. `doc/tools/channel_probe.py` writes a copy of the built `channel_l` with one fault and a configuration for that copy alone. A gap of 0.6 um cut into the middle trunk leaves net4 in two pieces, and LVS fails with 19 nets in the layout against 18 in the schematic (run H4). A bar that joins the lowest trunk to the one above shorts net3 to net6, and LVS fails on the shorted ports (run H5). Both copies are DRC clean in the same runs.
+
 ## Limits of the generator
 
 - A row carries one met1 strap per source or drain net over its diffusion, plus the rail strap where it has dummies. A pair with dummies needs four straps, so its finger width must be at least 1.58 um; a ring cell needs three (1.15 um). A narrower finger is refused with a message that says how many straps fit.
@@ -108,6 +130,7 @@ The rings check finds the resistor bodies of all three cells inside their p-tap 
 - A mirror row holds one met1 strap for each of the rail, the source (unless tied), the two mirror drains and the bias diode, and the cascode row one each for the rail, `in`, `out` and the two mirror drains. At five straps the finger must be 2.01 um wide or more, which is why the mirrors use W = 2.5 um.
 - A mirror whose units admit no symmetric order that shares every drain is refused, for example a 1:1 mirror of one unit each.
 - A resistor array is refused for an odd number of segments, a segment narrower or wider than 0.35 um (the only width of `res_xhigh_po_0p35`), or a segment shorter than 0.5 um.
+- A channel cell is refused, with one line, for rows of unequal length, a device with two terminals on one net, a supply net in a row, a net with a single terminal, and a constraint cycle that no dogleg breaks. The last happens when the two columns of a cycle lie in one slot, because the column between them holds pins on both sides and the router does not try a jog between two other nets' branches (the listed miss in `tests/test_channel.py`).
 
 ## Runs
 
@@ -119,3 +142,8 @@ The rings check finds the resistor bodies of all three cells inside their p-tap 
 | C3 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | 0b4aa3f |
 | C5 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | f546348 |
 | S5 | `signoff run -j 4 signoff/prims_sky130.toml`, as called by `.ci/run` in run C5 | f546348 |
+| H1 | `make built`, then `python3 -m tandemcells build --kit sky130` and `--kit sg13g2`, which print the build tables and the router's reports | adbde76 |
+| H2 | `signoff run -j 2 signoff/prims_sky130.toml` | adbde76 |
+| H4 | `python3 doc/tools/channel_probe.py sky130 channel_l open`, then `signoff run -j 2 --only drc,lvs build/probe/sky130-open.toml` | adbde76 |
+| H5 | the same with `short` | adbde76 |
+| H9 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | COMMIT_H9 |
