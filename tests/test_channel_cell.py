@@ -33,10 +33,9 @@ def labels(kit, built, role):
 def test_table_sizes():
     for kit in KITS:
         cells = table.read(kit)
-        for name, nets in (("channel_s", 4), ("channel_m", 8), ("channel_l", 16)):
-            entry = cells[name]
-            used = {net for devices in (entry["below"], entry["above"]) for nets_of in devices for net in nets_of}
-            assert len(used) == nets, (kit, name)
+        for name, count in (("channel_s", 4), ("channel_m", 8), ("channel_l", 16)):
+            devices = cells[name]["below"] + cells[name]["above"]
+            assert len({net for nets in devices for net in nets}) == count, (kit, name)
 
 
 @pytest.mark.parametrize("kit, name", CHANNELS, ids=IDS)
