@@ -157,4 +157,4 @@ The worst is taken over tt, ss_hot and ff_cold, and for the resistor arrays it i
 | H3 | `signoff run -j 2 signoff/prims_sg13g2.toml`, after H2 | adbde76 |
 | H6 | `python3 doc/tools/channel_probe.py sg13g2 channel_l open`, then `signoff run -j 2 --only drc,lvs build/probe/sg13g2-open.toml` | adbde76 |
 | H7 | the same with `short` | adbde76 |
-| H9 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | COMMIT_H9 |
+| H9 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | 656259c |

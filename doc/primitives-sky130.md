@@ -146,4 +146,4 @@ Two probe runs show that LVS sees the channel. `doc/tools/channel_probe.py` writ
 | H2 | `signoff run -j 2 signoff/prims_sky130.toml` | adbde76 |
 | H4 | `python3 doc/tools/channel_probe.py sky130 channel_l open`, then `signoff run -j 2 --only drc,lvs build/probe/sky130-open.toml` | adbde76 |
 | H5 | the same with `short` | adbde76 |
-| H9 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | COMMIT_H9 |
+| H9 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | 656259c |
