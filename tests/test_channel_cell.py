@@ -7,10 +7,11 @@ import klayout.db as db
 import pytest
 
 from tandemcells import table
-from tandemcells.cli import generate
+from tandemcells.cli import generate, print_routes
 from tandemcells.draw import ParameterError
 from tandemcells.kits import get_kit
 from tandemcells.primitives.channel_cell import channel
+from tandemcells.route.channel import route
 
 ROOT = Path(__file__).resolve().parent.parent
 KITS = ["sky130", "sg13g2"]
@@ -145,3 +146,15 @@ def test_build_prints_the_route(tmp_path):
     (line,) = [line for line in result.stdout.splitlines() if line.startswith("channel_s on sky130")]
     height = 2 * 0.68 + 3 * 0.68
     assert line.startswith(f"channel_s on sky130: 4 nets, 4 tracks, density 4, doglegs none, channel {height:g} um high")
+
+
+# the report names the longest net, whichever of two comes first
+@pytest.mark.parametrize("long, short", [("a", "b"), ("b", "a")])
+def test_report_names_the_longest_net(capsys, long, short):
+    kit = get_kit("sky130")
+    pitch = kit.routing["branch_pitch"]
+    plan = route(kit, [(long, 0.0), (long, round(6 * pitch, 4)), (short, round(8 * pitch, 4))], [(short, round(9 * pitch, 4))])
+    print_routes(kit, {"c": plan})
+    line = capsys.readouterr().out.strip()
+    assert plan.wire_length[long] > plan.wire_length[short]
+    assert line.endswith(f"longest {long} {plan.wire_length[long]:.2f} um")
