@@ -48,7 +48,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - Without ``faults`` rows in the pending list, a fault whose aimed row still fails without it fails CI on every landing.
      - high
      - The locked pending list has a ``faults`` row for every configuration, narrowed to the fault that waits.
-     - ``signoff/pending`` keeps the ``faults`` rows of ``ota_sky130`` and ``ota_sg13g2``. Neither ``prims`` configuration plants a fault, and their ``faults`` checks are N/A in runs S3 and S4.
+     - ``signoff/pending`` keeps the ``faults`` rows of ``ota_sky130`` and ``ota_sg13g2``. The ``prims`` configurations plant two faults each, an open and a short in the channel of ``channel_l``, which LVS must catch (runs H2 and H3).
    * - DR-8
      - Sized at typical, 173 uA at tt becomes about 244 uA at ff_rlow, 125 C and 1.98 V on sky130, one CMFB branch short of the 250 uA row, while the UGB falls to 0.63 of typical at ss_rhigh, 125 C and the low supply.
      - high

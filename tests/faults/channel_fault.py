@@ -1,14 +1,10 @@
-"""Writes a deliberately broken copy of a built channel cell, for a probe run of LVS; nothing in the product reads it.
+"""Deliberate test bug: breaks the channel of a built channel cell in place, for the faults check of signoff.
 
-    python3 doc/tools/channel_probe.py KIT CELL open|short
+    python3 tests/faults/channel_fault.py KIT CELL open|short
 
-The copy goes to build/probe/KIT-FAULT/CELL.gds, with a signoff configuration beside it that
-checks that copy alone against the committed schematic:
-
-    signoff run -j 2 --only drc,lvs build/probe/KIT-FAULT.toml
-
-open cuts a gap of 0.6 um into the middle trunk of the channel, short joins the lowest trunk to
-the trunk one track above it by a bar of the trunk metal.
+open cuts a gap of 0.6 um into the middle trunk of the channel. short joins the lowest trunk to
+the lowest one over it by a bar of the trunk metal. signoff runs this in its own copy of the
+project and the build, where LVS of the cell must then fail.
 """
 
 import sys
@@ -16,17 +12,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from tandemcells.kits import get_kit
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-CONFIG = """include = "signoff/prims_{kit}.limits.toml"
-name = "probe_{kit}_{fault}"
-
-[library]
-cells = ["{cell}"]
-layout = "build/probe/{kit}-{fault}/{{cell}}.gds"
-schematic = "cells/{kit}/{{cell}}.spice"
-parasitics = "rc"
-"""
+from tandemcells.kits import get_kit  # noqa: E402
 
 
 def main(argv):
@@ -34,13 +22,14 @@ def main(argv):
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
         return 2
     kit, cell, fault = get_kit(argv[0]), argv[1], argv[2]
+    path = f"build/gds/{kit.name}/{cell}.gds"
     layout = db.Layout()
-    layout.read(f"build/gds/{kit.name}/{cell}.gds")
+    layout.read(path)
     top = layout.top_cell()
     shapes = top.shapes(layout.layer(*kit.layer("channel")))
     trunks = sorted(shapes.each(), key=lambda shape: (shape.box.center().y, shape.box.left))
     if not trunks:
-        print(f"channel_probe: {cell} has no channel trunk", file=sys.stderr)
+        print(f"channel_fault: {cell} has no channel trunk", file=sys.stderr)
         return 1
 
     if fault == "open":
@@ -55,17 +44,14 @@ def main(argv):
         over = [shape.box for shape in trunks if shape.box.bottom > lowest.top
                 and shape.box.left < lowest.right and shape.box.right > lowest.left]
         if not over:
-            print(f"channel_probe: no trunk of {cell} lies over its lowest one", file=sys.stderr)
+            print(f"channel_fault: no trunk of {cell} lies over its lowest one", file=sys.stderr)
             return 1
         above = min(over, key=lambda box: box.bottom)
         x = max(lowest.left, above.left) + 50
         shapes.insert(db.Box(x, lowest.bottom, x + 300, above.top))
         print(f"short: trunks {lowest} and {above} joined at x = {x * kit.dbu:g} um")
 
-    folder = Path("build/probe") / f"{kit.name}-{fault}"
-    folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(folder / f"{cell}.gds"))
-    (folder.parent / f"{kit.name}-{fault}.toml").write_text(CONFIG.format(kit=kit.name, fault=fault, cell=cell))
+    layout.write(path)
     return 0
 
 
