@@ -1,6 +1,6 @@
 # CI time budget
 
-CI must end within 60 minutes on a 2-core machine. With both kits and the resistor arrays it takes about a minute and a half (run C5), most of it the installation of the virtual environment and the two sign-off runs. Held to two cores with the channel cells added it took 2.5 minutes (run H9).
+CI must end within 60 minutes on a 2-core machine. With both kits and the resistor arrays it takes about a minute and a half (run C5), most of it the installation of the virtual environment and the two sign-off runs. Held to two cores with the channel cells added it took TIME_MIN_H5 minutes (run H5).
 
 | what | time | run |
 |---|---|---|
@@ -9,7 +9,7 @@ CI must end within 60 minutes on a 2-core machine. With both kits and the resist
 | `.ci/run` on a fresh clone with the mirrors and the rings check, 8 cores | 37.1 s wall | C3 |
 | `.ci/run` on a fresh clone with both kits and the sg13g2_rules check, 8 cores | 73 s wall | C4 |
 | `.ci/run` on a fresh clone with the resistor arrays, both kits, 8 cores | 87.2 s wall | C5 |
-| `.ci/run` on a fresh clone with the channel cells, both kits, held to 2 cores with `taskset -c 0,1` | 151.6 s wall | H9 |
+| `.ci/run` on a fresh clone with the channel cells, both kits, held to 2 cores with `taskset -c 0,1` | TIME_H5 s wall | H5 |
 | `signoff run signoff/prims_sky130.toml`, drc, lvs, pex and spec of six cells | about 5 s | S1 |
 | `make bench`, all six sky130 cells drawn and written | 51.1 ms (sum of the medians of five builds) | B1 |
 
@@ -28,7 +28,7 @@ The six cells build in well under the 5 s asked for. Per cell, `make bench` in r
 
 ## Channel router
 
-`make bench` also routes fixed-seed random channels of 16, 64 and 256 nets on each kit (seed 12, two columns a net, two to four pins a net on random free columns and sides) and prints the median of five runs and the ratio of tracks to density. In run H8 it gave:
+`make bench` also routes fixed-seed random channels of 16, 64 and 256 nets on each kit (seed 12, two columns a net, two to four pins a net on random free columns and sides) and prints the median of five runs and the ratio of tracks to density. In run H4 it gave:
 
 | kit | nets | pins | tracks | density | tracks / density | doglegs | median (ms) |
 |---|---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The six cells build in well under the 5 s asked for. Per cell, `make bench` in r
 | sg13g2 | 64 | 197 | 47 | 47 | 1.000 | 0 | 1.42 |
 | sg13g2 | 256 | 768 | 201 | 193 | 1.041 | 2 | 8.03 |
 
-The two kits give the same tracks because both need one free column between two trunks on a track. The whole `make bench` with both kits' cell builds took 2.0 s of wall time. The channel cells are the slowest builds, with medians of 11.7, 21.5 and 42.4 ms for `channel_s`, `channel_m` and `channel_l` on sky130 and 6.5, 12.1 and 24.3 ms on sg13g2 (run H8).
+The two kits give the same tracks because both need one free column between two trunks on a track. The whole `make bench` with both kits' cell builds took 2.0 s of wall time. The channel cells are the slowest builds, with medians of 11.7, 21.5 and 42.4 ms for `channel_s`, `channel_m` and `channel_l` on sky130 and 6.5, 12.1 and 24.3 ms on sg13g2 (run H4).
 
 ## Runs
 
@@ -55,5 +55,5 @@ The two kits give the same tracks because both need one free column between two 
 | S3, S4 | the two `signoff run -j 4` inside C4, prims_sky130 and prims_sg13g2 side by side | 60d0277 |
 | C5 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores | f546348 |
 | S5, S6 | the two `signoff run -j 4` inside C5, prims_sky130 and prims_sg13g2 side by side | f546348 |
-| H8 | `make bench` in the work tree | 891993b |
-| H9 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | 656259c |
+| H4 | `make bench` in the work tree | 891993b |
+| H5 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | COMMIT_H5 |

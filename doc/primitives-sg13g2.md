@@ -105,9 +105,9 @@ The channel cells are those of the sky130 datasheet, with the same nets and devi
 | `channel_m` | 4 | 8 | 5 | 5 | 0 | 3.16 | 97.44 | 19.28 (net6) | 27.20 x 13.23 | 359.86 | 61.18 |
 | `channel_l` | 8 | 16 | 7 | 6 | 2 (net9, net11) | 4.12 | 250.56 | 22.16 (net3) | 54.08 x 14.19 | 767.40 | 127.75 |
 
-The router's report and the sizes are from the build of run H1, and areas and wiring capacitance from run H3. The channel is lower than on sky130 because the track pitch is 0.48 um against 0.68 um, and the cells are wider because the column pitch is 0.48 um against 0.46 um and the rings are wider. As on sky130 the cells are extracted with wiring resistance, and `drc`, `lvs` and `pex` pass on all three in run H3. The `sg13g2_rules` check finds no LU.b distance over 2.018 um and no wide Metal1 spaced too close in any of them (run H9).
+The router's report and the sizes are from the build of run H1, and areas and wiring capacitance from run H3. The channel is lower than on sky130 because the track pitch is 0.48 um against 0.68 um, and the cells are wider because the column pitch is 0.48 um against 0.46 um and the rings are wider. As on sky130 the cells are extracted with wiring resistance, and `drc`, `lvs` and `pex` pass on all three in run H3. The `sg13g2_rules` check finds no LU.b distance over 2.018 um and no wide Metal1 spaced too close in any of them (run H5).
 
-The probe runs of the sky130 datasheet were repeated here. A gap cut into the middle trunk of `channel_l` leaves net4 in two pieces and fails LVS (run H6), and a bar between the two lowest overlapping trunks shorts net3 to net6 and fails LVS (run H7). Both copies are DRC clean.
+The two channel faults of the sky130 datasheet are planted here too, from `signoff/prims_sg13g2.toml`. The gap in the middle trunk of `channel_l` leaves net4 in two pieces, the bar between the two lowest overlapping trunks shorts net3 to net6, and LVS fails on each, so the `faults` check passes on both (run H3).
 
 ## The two kits side by side
 
@@ -153,8 +153,6 @@ The worst is taken over tt, ss_hot and ff_cold, and for the resistor arrays it i
 | C5 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | f546348 |
 | S5 | `signoff run -j 4 signoff/prims_sky130.toml`, as called by `.ci/run` in run C5 | f546348 |
 | S6 | `signoff run -j 4 signoff/prims_sg13g2.toml`, beside S5 in run C5 | f546348 |
-| H1 | `make built`, then `python3 -m tandemcells build --kit sky130` and `--kit sg13g2`, which print the build tables and the router's reports | adbde76 |
-| H3 | `signoff run -j 2 signoff/prims_sg13g2.toml`, after H2 | adbde76 |
-| H6 | `python3 doc/tools/channel_probe.py sg13g2 channel_l open`, then `signoff run -j 2 --only drc,lvs build/probe/sg13g2-open.toml` | adbde76 |
-| H7 | the same with `short` | adbde76 |
-| H9 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | 656259c |
+| H1 | `make built`, then `python3 -m tandemcells build --kit sky130` and `--kit sg13g2`, which print the build tables and the router's reports | af62917 |
+| H3 | `signoff run -j 2 signoff/prims_sg13g2.toml`, after H2 | af62917 |
+| H5 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | COMMIT_H5 |

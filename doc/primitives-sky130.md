@@ -118,9 +118,9 @@ The cell table gives each device by its drain, gate and source nets, and `cells/
 
 Tracks, density, doglegs, channel height and wire lengths are the router's report, and sizes the build table, both printed by the build of run H1. Areas and wiring capacitance are from run H2. The density counts, at each column, the trunks that can't share a track there, with the spacing a trunk keeps past its end, so no router on this grid can use fewer tracks. The split in `channel_l` costs one track over its density.
 
-These cells hold transistors, so unlike the resistor arrays they are extracted with wiring resistance (`parasitics = "rc"`), and `pex` passes on all three in run H2. They pass `drc` and `lvs` in the same run, and the `rings` check finds all 24 NMOS and 24 PMOS active areas of `channel_l` inside rings of their own ties, at most 1.618 um from them (run H9). No bench measures a channel cell.
+These cells hold transistors, so unlike the resistor arrays they are extracted with wiring resistance (`parasitics = "rc"`), and `pex` passes on all three in run H2. They pass `drc` and `lvs` in the same run, and the `rings` check finds all 24 NMOS and 24 PMOS active areas of `channel_l` inside rings of their own ties, at most 1.618 um from them (run H5). No bench measures a channel cell.
 
-Two probe runs show that LVS sees the channel. `doc/tools/channel_probe.py` writes a copy of the built `channel_l` with one fault and a configuration for that copy alone. A gap of 0.6 um cut into the middle trunk leaves net4 in two pieces, and LVS fails with 19 nets in the layout against 18 in the schematic (run H4). A bar that joins the lowest trunk to the one above shorts net3 to net6, and LVS fails on the shorted ports (run H5). Both copies are DRC clean in the same runs.
+Two faults in `signoff/prims_sky130.toml` show that LVS sees the channel. `tests/faults/channel_fault.py` breaks the built `channel_l` in signoff's copy of the project. A gap of 0.6 um cut into the middle trunk leaves net4 in two pieces, and LVS finds 19 nets in the layout against 18 in the schematic. A bar that joins the lowest trunk to the one above shorts net3 to net6, and LVS fails on the shorted ports. The `faults` check passes on both in run H2, so every sign-off run plants them again.
 
 ## Limits of the generator
 
@@ -142,8 +142,6 @@ Two probe runs show that LVS sees the channel. `doc/tools/channel_probe.py` writ
 | C3 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | 0b4aa3f |
 | C5 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | f546348 |
 | S5 | `signoff run -j 4 signoff/prims_sky130.toml`, as called by `.ci/run` in run C5 | f546348 |
-| H1 | `make built`, then `python3 -m tandemcells build --kit sky130` and `--kit sg13g2`, which print the build tables and the router's reports | adbde76 |
-| H2 | `signoff run -j 2 signoff/prims_sky130.toml` | adbde76 |
-| H4 | `python3 doc/tools/channel_probe.py sky130 channel_l open`, then `signoff run -j 2 --only drc,lvs build/probe/sky130-open.toml` | adbde76 |
-| H5 | the same with `short` | adbde76 |
-| H9 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | 656259c |
+| H1 | `make built`, then `python3 -m tandemcells build --kit sky130` and `--kit sg13g2`, which print the build tables and the router's reports | af62917 |
+| H2 | `signoff run -j 2 signoff/prims_sky130.toml` | af62917 |
+| H5 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | COMMIT_H5 |
