@@ -1,6 +1,6 @@
 # CI time budget
 
-CI must end within 60 minutes on a 2-core machine. With both kits and the resistor arrays it takes about a minute and a half (run C5), most of it the installation of the virtual environment and the two sign-off runs. Held to two cores with the channel cells added it took TIME_MIN_H5 minutes (run H5).
+CI must end within 60 minutes on a 2-core machine. With both kits and the resistor arrays it takes about a minute and a half (run C5), most of it the installation of the virtual environment and the two sign-off runs. Held to two cores, with the channel cells and their faults added, it took 2 minutes 45 s (run H5).
 
 | what | time | run |
 |---|---|---|
@@ -9,7 +9,7 @@ CI must end within 60 minutes on a 2-core machine. With both kits and the resist
 | `.ci/run` on a fresh clone with the mirrors and the rings check, 8 cores | 37.1 s wall | C3 |
 | `.ci/run` on a fresh clone with both kits and the sg13g2_rules check, 8 cores | 73 s wall | C4 |
 | `.ci/run` on a fresh clone with the resistor arrays, both kits, 8 cores | 87.2 s wall | C5 |
-| `.ci/run` on a fresh clone with the channel cells, both kits, held to 2 cores with `taskset -c 0,1` | TIME_H5 s wall | H5 |
+| `.ci/run` on a fresh clone with the channel cells and their faults, both kits, held to 2 cores with `taskset -c 0,1` | 165.2 s wall | H5 |
 | `signoff run signoff/prims_sky130.toml`, drc, lvs, pex and spec of six cells | about 5 s | S1 |
 | `make bench`, all six sky130 cells drawn and written | 51.1 ms (sum of the medians of five builds) | B1 |
 
@@ -56,4 +56,4 @@ The two kits give the same tracks because both need one free column between two 
 | C5 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores | f546348 |
 | S5, S6 | the two `signoff run -j 4` inside C5, prims_sky130 and prims_sg13g2 side by side | f546348 |
 | H4 | `make bench` in the work tree | 891993b |
-| H5 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | COMMIT_H5 |
+| H5 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | 3fb55cb |

@@ -155,4 +155,4 @@ The worst is taken over tt, ss_hot and ff_cold, and for the resistor arrays it i
 | S6 | `signoff run -j 4 signoff/prims_sg13g2.toml`, beside S5 in run C5 | f546348 |
 | H1 | `make built`, then `python3 -m tandemcells build --kit sky130` and `--kit sg13g2`, which print the build tables and the router's reports | af62917 |
 | H3 | `signoff run -j 2 signoff/prims_sg13g2.toml`, after H2 | af62917 |
-| H5 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | COMMIT_H5 |
+| H5 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | 3fb55cb |

@@ -104,7 +104,7 @@ The rings check finds the resistor bodies of all three cells inside their p-tap 
 
 A channel cell tries the router on real pins before any block relies on it. It holds a row of NMOS devices below and a row of PMOS devices above, each device one finger of W = 2 um and L = 0.5 um between two dummies in a ring of its own ties, with its drain, gate and source trunks in three neighbouring columns of the 0.46 um grid. NMOS k and PMOS k share a slot, so their trunks stand in the same three columns, and the columns between slots are free. Neighbouring rings in a row are merged into one band of ties. The router joins the trunk ends that face the channel with met2 branches and met3 trunks on tracks 0.68 um apart and grows the channel by one track pitch for each track. Each net is labelled once, on a trunk end at the outer edge of a row, and its terminals on different devices meet only in the channel, so an open or a short in the channel fails LVS.
 
-The cell table gives each device by its drain, gate and source nets, and `cells/netlists.py` types out the schematic from the same lists with one instance per finger. In `channel_s` the nets net1 and net3 face each other in one column and get a straight branch with no track. `channel_s` and `channel_m` have no cycle in their vertical constraint graph. In `channel_l`, net10 must lie above net9, net9 above net7 and net7 above net10 in three columns, and net9 and net11 each lie above the other in two more, so the graph has two cycles. The router breaks them with a dogleg of net9 and one of net11, each in a free column between two slots.
+The cell table gives each device by its drain, gate and source nets, and `cells/netlists.py` types out the schematic from the same lists with one instance per finger. In `channel_s`, net1 and net3 each have an NMOS and a PMOS terminal in one column, so each gets a straight branch with no track. `channel_s` and `channel_m` have no cycle in their vertical constraint graph. In `channel_l`, net10 must lie above net9, net9 above net7 and net7 above net10 in three columns, and net9 and net11 each lie above the other in two more, so the graph has two cycles. The router breaks them with a dogleg of net9 and one of net11, each in a free column between two slots.
 
 ![channel_l on sky130](channel_l-sky130.png)
 
@@ -144,4 +144,4 @@ Two faults in `signoff/prims_sky130.toml` show that LVS sees the channel. `tests
 | S5 | `signoff run -j 4 signoff/prims_sky130.toml`, as called by `.ci/run` in run C5 | f546348 |
 | H1 | `make built`, then `python3 -m tandemcells build --kit sky130` and `--kit sg13g2`, which print the build tables and the router's reports | af62917 |
 | H2 | `signoff run -j 2 signoff/prims_sky130.toml` | af62917 |
-| H5 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | COMMIT_H5 |
+| H5 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | 3fb55cb |
