@@ -56,7 +56,7 @@ checks: built
 	  for cell in $$matched; do \
 	    $(PYTHON) -m tandemcells.checks.centroid $(BUILD)/gds/$$kit/$$cell.gds $(BUILD)/gds/$$kit/$$cell.units.json || exit 1; \
 	  done; \
-	  ringed=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive ring pair mirror resarray) || exit 1; \
+	  ringed=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive ring pair mirror resarray bias) || exit 1; \
 	  $(PYTHON) -m tandemcells.checks.rings $$kit $$(for cell in $$ringed; do echo $(BUILD)/gds/$$kit/$$cell.gds; done) || exit 1; \
 	done
 	@$(PYTHON) -m tandemcells.checks.sg13g2_rules $(BUILD)/gds/sg13g2/*.gds

@@ -96,7 +96,33 @@ def resarray(kit, name, entry):
     return lines
 
 
-WRITERS = {"pair": pair, "ring": ring, "mirror": mirror, "resarray": resarray}
+def series(kit, name, prefix, top, bottom, bulk, w, l, segments):
+    """segments resistors in series from top to bottom, as one array joins its A and B."""
+    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 2 or segments % 2:
+        raise TableError(f"{name}: a resistor array needs an even number of segments, 2 or more, not {segments!r}")
+    nets = [top, *(f"x{prefix}{index}" for index in range(1, segments)), bottom]
+    return [kit.spice_resistor(f"{prefix}{index}", plus, minus, bulk, w, l) for index, (plus, minus) in enumerate(zip(nets, nets[1:]), 1)]
+
+
+def bias(kit, name, entry):
+    """The array from vdd to ref into a diode unit, or a divider with a second array to the rail; the copy unit gives iout."""
+    kind, w, l = entry["mos"], entry["w"], entry["l"]
+    if kind != "nmos":
+        raise TableError(f"{name}: the bias reference is an NMOS diode fed from vdd, not {kind}")
+    upper = need(name, entry, "resistor", dict)
+    bulk = kit.device(kind)["bulk"]
+    lines = [f".subckt {name} vdd ref iout {bulk}"]
+    lines += series(kit, name, "ru", "vdd", "ref", bulk, need(name, upper, "w", float), need(name, upper, "l", float), upper.get("segments"))
+    if "divider" in entry:
+        lower = need(name, entry, "divider", dict)
+        lines += series(kit, name, "rl", "ref", bulk, bulk, upper["w"], need(name, lower, "l", float), lower.get("segments"))
+    else:
+        lines.append(kit.spice_mos("d", "ref", "ref", bulk, bulk, kind, w, l))
+    lines.append(kit.spice_mos("c", "iout", "ref", bulk, bulk, kind, w, l))
+    return lines
+
+
+WRITERS = {"pair": pair, "ring": ring, "mirror": mirror, "resarray": resarray, "bias": bias}
 
 
 def netlist(kit, name, entry):

@@ -16,8 +16,9 @@ from .primitives import PRIMITIVES
 PARAMETERS = {"pair": ("w", "l", "units", "rings", "ties", "straps"),
               "ring": ("w", "l", "fingers", "rings", "ties", "straps"),
               "mirror": ("w", "l", "ratio", "units", "diode", "rings", "ties", "straps"),
-              "resarray": ("w", "l", "segments")}
-MOS = ("pair", "ring", "mirror")
+              "resarray": ("w", "l", "segments"),
+              "bias": ("w", "l", "resistor", "divider")}
+MOS = ("pair", "ring", "mirror", "bias")
 
 
 def generate(kit, name, entry):

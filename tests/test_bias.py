@@ -1,0 +1,77 @@
+import klayout.db as db
+import pytest
+
+from tandemcells import table
+from tandemcells.checks.rings import check
+from tandemcells.cli import generate, write
+from tandemcells.draw import ParameterError
+from tandemcells.kits import get_kit
+from tandemcells.primitives import bias
+
+KITS = ("sky130", "sg13g2")
+CELLS = [(kit, name) for kit in KITS for name, entry in table.read(kit).items() if entry["primitive"] == "bias"]
+IDS = [f"{kit}-{name}" for kit, name in CELLS]
+
+
+def built(kit, name):
+    return generate(get_kit(kit), name, table.read(kit)[name])
+
+
+def owners(cell):
+    return [owner for owner, _ in cell.units]
+
+
+def test_both_cells_on_both_kits():
+    assert sorted(CELLS) == sorted((kit, name) for kit in KITS for name in ("bias_track", "bias_divider"))
+
+
+# the diode is a unit of its own, of the copy's shape, and the row ends in dummies
+@pytest.mark.parametrize("kit", KITS)
+def test_diode_and_copy_are_units_of_one_shape(kit):
+    cell = built(kit, "bias_track")
+    assert owners(cell) == [None, "d", "c", None]
+    sizes = {(box[2] - box[0], box[3] - box[1]) for _, box in cell.units}
+    entry = table.read(kit)["bias_track"]
+    assert sizes == {(round(entry["l"] * 1000), round(entry["w"] * 1000))}
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_divider_has_the_copy_alone(kit):
+    assert owners(built(kit, "bias_divider")) == [None, "c", None]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_peer_keeps_the_tracking_unit_and_array(kit):
+    cells = table.read(kit)
+    track, divider = cells["bias_track"], cells["bias_divider"]
+    assert (track["w"], track["l"], track["resistor"]) == (divider["w"], divider["l"], divider["resistor"])
+
+
+@pytest.mark.parametrize("kit, name", CELLS, ids=IDS)
+def test_pins_on_the_cell_edges(kit, name):
+    cell = built(kit, name)
+    kit = get_kit(kit)
+    box = cell.cell.bbox()
+    index = cell.layout.find_layer(*kit.layer("pin.label"))
+    edges = {}
+    for shape in cell.cell.shapes(index).each(db.Shapes.STexts):
+        edges.setdefault(shape.text.string, set()).add("bottom" if shape.text.y < box.center().y else "top")
+    assert edges == {"vdd": {"bottom"}, "ref": {"bottom", "top"}, "iout": {"top"}}
+
+
+@pytest.mark.parametrize("kit, name", CELLS, ids=IDS)
+def test_rings_check_passes(tmp_path, kit, name):
+    write(get_kit(kit), name, built(kit, name), tmp_path)
+    ok, message, _ = check(kit, tmp_path / f"{name}.gds")
+    assert ok, message
+
+
+@pytest.mark.parametrize("kind, resistor, divider, message", [
+    ("pmos", {"w": 0.35, "l": 8.0, "segments": 8}, None, "an NMOS diode fed from vdd, not pmos"),
+    ("nmos", {"w": 0.35, "l": 8.0}, None, "resistor is a table of w, l, segments"),
+    ("nmos", {"w": 0.35, "l": 8.0, "segments": 8.0}, None, "segments = 8.0 is not a whole number"),
+    ("nmos", {"w": 0.35, "l": 8.0, "segments": 8}, {"l": 9.0}, "divider is a table of l, segments"),
+])
+def test_refusals(kind, resistor, divider, message):
+    with pytest.raises(ParameterError, match=message):
+        bias(get_kit("sky130"), "b", kind, 2.5, 1.0, resistor, divider)

@@ -1,0 +1,95 @@
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "studies" / "bias" / "study.py"
+
+spec = importlib.util.spec_from_file_location("bias_study", SCRIPT)
+study = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(study)
+
+# gm/Id of one copy unit at the drain voltage of the bias bench, from a dc sweep of its gate at tt
+# and 27 C (probe B1 of the bias study): (drain current in uA, gm/Id in 1/V) either side of the copy's
+GM_PER_AMP = {
+    "sky130": ((2.490, 16.68), (3.003, 15.94)),
+    "sg13g2": ((3.003, 13.67), (3.499, 12.93)),
+}
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="can't read"):
+        study.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("bias_values_header.csv", "no values file of signoff"),
+    ("bias_values_text.csv", "line 3: the value 'forty' is not a number"),
+    ("bias_values_short.csv", "line 3 has 2 fields, not 5"),
+])
+def test_garbled_file_fails(case, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.read_values(CASES / case)
+
+
+@pytest.mark.parametrize("case", ["bias_values_rising.csv", "bias_values_falling.csv"])
+def test_extremes_in_both_orders(case):
+    points = study.read_values(CASES / case)["track_gm"]
+    typical = points[study.Point("tt", 27, 1.8)]
+    (low, low_at), (high, high_at) = study.extremes(points, typical)
+    assert (low, str(low_at)) == (pytest.approx(0.75), "ss, 125 C, 1.8 V")
+    assert (high, str(high_at)) == (pytest.approx(1.5), "sf, 27 C, 1.98 V")
+
+
+@pytest.mark.parametrize("case", ["bias_values_rising.csv", "bias_values_falling.csv"])
+def test_spread_set_leaves_out_other_supplies(case):
+    points = study.read_values(CASES / case)["track_gm"]
+    _, (high, high_at) = study.extremes(points, 40, study.in_spread_set("sky130"))
+    assert (high, str(high_at)) == (pytest.approx(55 / 40), "ff, -40 C, 1.8 V")
+
+
+def test_rows_without_conditions_are_left_out():
+    values = study.read_values(CASES / "bias_values_rising.csv")
+    assert "pair_imbalance" not in values
+    assert study.parse_where("ss_hot, sigma of 20 samples") is None
+    assert study.parse_where("ss_hot temp=-40 vdd=1.62") == study.Point("ss_hot", -40, 1.62)
+
+
+def test_missing_points_fail():
+    values = study.read_values(CASES / "bias_values_rising.csv")
+    with pytest.raises(study.StudyError, match="lacks 59 of its 63 points"):
+        study.figure(values, "sky130", "track_gm")
+    with pytest.raises(study.StudyError, match="no row divider_gm"):
+        study.figure(values, "sky130", "divider_gm")
+
+
+# the study's gm at tt against the current times the unit's gm/Id, close enough to catch a factor of 2
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_typical_gm_by_hand(kit):
+    values = study.read_values(CASES / f"bias_values_{kit}_tt.csv")
+    typical = study.Point("tt", 27, study.NOMINAL[kit])
+    current, gm = values["track_iout"][typical], values["track_gm"][typical]
+    (low, low_ratio), (high, high_ratio) = GM_PER_AMP[kit]
+    assert low <= current <= high
+    ratio = low_ratio + (current - low) / (high - low) * (high_ratio - low_ratio)
+    assert gm == pytest.approx(current * ratio, rel=0.1)
+
+
+def test_command_line_fails_on_a_missing_file(tmp_path):
+    done = subprocess.run([sys.executable, str(SCRIPT), "--sky130", str(tmp_path / "absent.csv"), "--label", "sky130=run A",
+                           "--label", "sg13g2=run B", "--out", str(tmp_path / "study.md"), "--plot", str(tmp_path / "gm.svg")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "study: can't read" in done.stderr
+    assert not (tmp_path / "study.md").exists()
+
+
+def test_command_line_wants_the_runs_named(tmp_path):
+    done = subprocess.run([sys.executable, str(SCRIPT), "--label", "sky130=run A", "--out", str(tmp_path / "study.md")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "--label sg13g2=TEXT" in done.stderr
