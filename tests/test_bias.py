@@ -59,6 +59,23 @@ def test_pins_on_the_cell_edges(kit, name):
     assert edges == {"vdd": {"bottom"}, "ref": {"bottom", "top"}, "iout": {"top"}}
 
 
+# the series bridge sits midway up its array, which is an odd number of grid steps high for some lengths
+@pytest.mark.parametrize("kit, name", CELLS, ids=IDS)
+def test_every_vertex_on_the_grid(kit, name):
+    cell = built(kit, name)
+    step = get_kit(kit).step
+    off = set()
+    for index in cell.layout.layer_indexes():
+        shapes = cell.cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_box() or shape.is_polygon() or shape.is_path():
+                off |= {(point.x, point.y) for point in shape.polygon.transformed(shapes.trans()).each_point_hull()
+                        if point.x % step or point.y % step}
+            shapes.next()
+    assert not off
+
+
 @pytest.mark.parametrize("kit, name", CELLS, ids=IDS)
 def test_rings_check_passes(tmp_path, kit, name):
     write(get_kit(kit), name, built(kit, name), tmp_path)

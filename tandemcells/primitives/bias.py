@@ -53,7 +53,7 @@ def bias(kit, name, kind, w, l, resistor, divider=None, layout=None):
     for part in parts:
         if part.joined:
             left, right = sorted(part.x[pin] for pin in part.joined)
-            middle = (part.tap[1] + part.tap[3]) // 2
+            middle = kit.down((part.tap[1] + part.tap[3]) // 2)
             canvas.box("trunk", left - style.width // 2, middle - style.width // 2, right + style.width - style.width // 2,
                        middle + style.width - style.width // 2)
     if divider is not None:
