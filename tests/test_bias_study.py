@@ -13,12 +13,8 @@ spec = importlib.util.spec_from_file_location("bias_study", SCRIPT)
 study = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(study)
 
-# gm/Id of one copy unit at the drain voltage of the bias bench, from a dc sweep of its gate at tt
-# and 27 C (probe B1 of the bias study): (drain current in uA, gm/Id in 1/V) either side of the copy's
-GM_PER_AMP = {
-    "sky130": ((2.490, 16.68), (3.003, 15.94)),
-    "sg13g2": ((3.003, 13.67), (3.499, 12.93)),
-}
+# the unit's gm/Id at the copy's current at tt, printed by studies/bias/gm_id.py on the tt decks of the runs in the cases
+GM_PER_AMP = {"sky130": 15.628, "sg13g2": 12.592}
 
 
 def test_missing_file_fails(tmp_path):
@@ -73,10 +69,19 @@ def test_typical_gm_by_hand(kit):
     values = study.read_values(CASES / f"bias_values_{kit}_tt.csv")
     typical = study.Point("tt", 27, study.NOMINAL[kit])
     current, gm = values["track_iout"][typical], values["track_gm"][typical]
-    (low, low_ratio), (high, high_ratio) = GM_PER_AMP[kit]
-    assert low <= current <= high
-    ratio = low_ratio + (current - low) / (high - low) * (high_ratio - low_ratio)
-    assert gm == pytest.approx(current * ratio, rel=0.1)
+    hand = study.hand_check(kit, current, gm, GM_PER_AMP[kit])
+    assert hand == pytest.approx(gm, rel=0.03)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, 1.16, 0.84])
+def test_hand_check_fails_past_its_tolerance(scale):
+    with pytest.raises(study.StudyError, match="of the hand figure"):
+        study.hand_check("sky130", 3.0, 3.0 * 15.0 * scale, 15.0)
+
+
+@pytest.mark.parametrize("scale", [1.14, 0.86])
+def test_hand_check_passes_inside_its_tolerance(scale):
+    assert study.hand_check("sky130", 3.0, 3.0 * 15.0 * scale, 15.0) == pytest.approx(45.0)
 
 
 def test_command_line_fails_on_a_missing_file(tmp_path):

@@ -12,10 +12,10 @@ vtrack outt 0 pwl(0 0 10u {vfold})
 .control
 tran 10n 40u uic
 let iout = -i(vtrack)*1e6
-meas tran track_start_ua find iout at=40u
-let settled = 0.9*track_start_ua
-meas tran start when iout=$&settled rise=1
-let start = start*1e6
+meas tran track_end_ua find iout at=40u
+let settled = 0.9*track_end_ua
+meas tran start_s when iout=$&settled rise=1
+let start = start_s*1e6
 echo track_start_us = $&start
 .endc
 .end

@@ -5,15 +5,15 @@ bias: reference current and gm of the tracking bias and its divider peer on sky1
 * gm is the copy current over that gate voltage.
 .param vfold={vdd-0.3}
 
-vsup sup 0 {vdd}
-
 * tracking bias: resistor array into a diode unit, copy unit to iout
-xtrack sup reft outt 0 bias_track
+vsuptrack supt 0 {vdd}
+xtrack supt reft outt 0 bias_track
 vtrack outt 0 {vfold}
 iactrack 0 reft dc 0 ac 1u
 
 * divider peer: the same copy unit with its gate on a resistor divider
-xdivider sup refd outd 0 bias_divider
+vsupdivider supd 0 {vdd}
+xdivider supd refd outd 0 bias_divider
 vdivider outd 0 {vfold}
 iacdivider 0 refd dc 0 ac 1u
 
@@ -21,6 +21,8 @@ iacdivider 0 refd dc 0 ac 1u
 op
 let iout = -i(vtrack)*1e6
 echo track_iout_ua = $&iout
+let iref = -i(vsuptrack)*1e6
+echo track_ref_ua = $&iref
 let iout = -i(vdivider)*1e6
 echo divider_iout_ua = $&iout
 

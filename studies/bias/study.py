@@ -13,6 +13,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import gm_id  # noqa: E402
+from tandemcells.kits import get_kit  # noqa: E402
 
 NOMINAL = {"sky130": 1.8, "sg13g2": 1.2}
 CONFIG = {"sky130": "prims_sky130", "sg13g2": "prims_sg13g2"}
@@ -25,6 +29,8 @@ PASSIVES = {"ss_hot": "ss_rhigh", "ff_cold": "ff_rlow"}
 ORDER = (*PROCESSES, *PASSIVES)
 TEMPERATURES = (-40, 27, 125)
 WINDOW = (0.7, 1.3)
+# the bench's gm at tt may differ this much from the current times the bare unit's gm/Id
+HAND_TOLERANCE = 0.15
 
 
 class StudyError(Exception):
@@ -123,16 +129,36 @@ class Kit:
     label: str
     shape: dict
     plain: dict  # (cell, quantity) -> (points, typical)
+    reference: tuple = None  # (points, typical) of the array's current into the diode
     tc: dict = dataclasses.field(default_factory=dict)
+    hand: tuple = None  # (gate volts, gm/Id, hand gm in uS)
 
 
-def load(kit, path, label):
+def load(kit, path, label, hand=True):
     values = read_values(path)
     plain = {(cell, quantity): figure(values, kit, f"{cell}_{quantity}") for cell in CELLS for quantity in QUANTITIES}
     tc = {}
     if kit == "sky130":
         tc = {(cell, quantity): figure(values, kit, f"{cell}_{quantity}_tc") for cell in CELLS for quantity in QUANTITIES}
-    return Kit(kit, label, unit_shape(kit), plain, tc)
+    found = Kit(kit, label, unit_shape(kit), plain, figure(values, kit, "track_ref"), tc)
+    if hand:
+        deck = Path(path).parent / "bias" / f"tt_temp_27_vdd_{NOMINAL[kit]:g}" / "run.sp"
+        current = plain[("track", "iout")][1]
+        try:
+            gate, gm_per_amp = gm_id.at_current(gm_id.sweep(kit, gm_id.header(deck), found.shape["w"], found.shape["l"]), current * 1e-6)
+        except gm_id.ProbeError as error:
+            raise StudyError(f"{kit}: {error}") from None
+        found.hand = (gate, gm_per_amp, hand_check(kit, current, plain[("track", "gm")][1], gm_per_amp))
+    return found
+
+
+def hand_check(kit, current, gm, gm_per_amp):
+    """The hand gm in uS, current in uA times gm/Id; fails where the bench's gm is further off than HAND_TOLERANCE."""
+    hand = current * gm_per_amp
+    if not abs(gm / hand - 1) <= HAND_TOLERANCE:
+        raise StudyError(f"{kit}: the bench's gm at tt, {gm:.4g} uS, is {gm / hand:.3f} of the hand figure {hand:.4g} uS "
+                         f"({current:.4g} uA at {gm_per_amp:.4g} per V)")
+    return hand
 
 
 def unit_shape(kit):
@@ -146,7 +172,7 @@ def unit_shape(kit):
 
 
 def ratio(value):
-    return f"{value:.2f}"
+    return f"{value:.3f}"
 
 
 def summary(kit, table):
@@ -188,61 +214,113 @@ def verdict(kit, table):
     for cell in CELLS:
         ok, low, high = kept[cell]
         name = "tracking cell" if cell == "track" else "divider"
-        words.append(f"the {name} {'keeps' if ok else 'does not keep'} gm within the window ({low:.2f} to {high:.2f} of typical)")
+        words.append(f"the {name} {'keeps' if ok else 'does not keep'} gm within the window ({low:.3f} to {high:.3f} of typical)")
     return words[0][0].upper() + words[0][1:] + ", and " + words[1] + "."
 
 
 def document(kits, plot):
-    lines = ["# Bias study", ""]
-    lines += [
-        "Every current of the OTA comes from one reference, a resistor array from `vdd` into a diode-connected unit of the OTA's NMOS unit shape, "
-        "so the reference moves with the threshold voltage and the gm of a copy follows the process (Bias That Follows the Process, section Hints). "
-        "The cell `bias_track` holds that array and diode with one copy unit, which delivers the reference current at the pin `iout`. "
-        "Its peer `bias_divider` sets the gate of the same copy unit from a resistor divider tuned at typical (section Examples of the same document), "
-        "so that both deliver the same current at tt, 27 C and the nominal supply.",
+    lines = [
+        "# Bias study", "",
+        "Every current of the OTA is a copy of one reference, a resistor array from `vdd` into a diode-connected NMOS unit of the OTA's own "
+        "unit shape (Bias That Follows the Process, section Hints). The diode's gate voltage moves with the threshold voltage, so the reference "
+        "holds the unit near one current density at every corner and the gm of each copy follows the process. The cell `bias_track` holds that "
+        "array and diode and one copy unit, whose drain is the pin `iout`. Its peer `bias_divider` is where the same document starts (section "
+        "Examples): the same array and copy unit, with the diode replaced by a second array to `vss`, so the copy's gate sits at a fixed fraction "
+        "of the supply. The divider is tuned so that both cells deliver the same current at tt, 27 C and the nominal supply.",
         "",
-        "| kit | unit W (um) | unit L (um) | reference at tt, 27 C (uA) | copy gm at tt (uS) | gm/Id (1/V) |",
-        "|---|---|---|---|---|---|",
+        "## Unit shape and reference current",
+        "",
+        "| kit | unit W x L (um) | array from vdd | diode current at tt (uA) | copy current at tt (uA) | copy gm at tt (uS) | gm/Id (1/V) | units for 500 uS |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for kit in kits:
         current, gm = kit.plain[("track", "iout")][1], kit.plain[("track", "gm")][1]
-        lines.append(f"| {kit.name} | {kit.shape['w']:g} | {kit.shape['l']:g} | {current:.3g} | {gm:.3g} | {gm / current:.1f} |")
+        resistor = kit.shape["resistor"]
+        lines.append(f"| {kit.name} | {kit.shape['w']:g} x {kit.shape['l']:g} | {resistor['segments']} x {resistor['w']:g} x {resistor['l']:g} um, "
+                     f"{array_kohm(kit.name, resistor):.0f} kohm by hand | {kit.reference[1]:.3g} | {current:.3g} | {gm:.3g} | {gm / current:.1f} "
+                     f"| {units_for(gm, 500)} |")
     lines += [
         "",
-        "The `bias` bench holds the copy drain at the folding-node voltage of the OTA and prints the copy current, and its gm from a small-signal run "
-        "with an AC current into the gate node. Its stretch rows run at the five transistor corners with typical passives and at the two passive corners, "
-        "each at -40, 27 and 125 C and at the nominal supply and 10 % either side. The passive corners are the configurations' `ss_hot` and `ff_cold`, "
-        "whose temperature and supply the rows set, so they stand for ss_rhigh and ff_rlow here.",
+        "Both kits use W = 2.5 um, the finger of the mirrors, which is the narrowest that carries the five straps of a mirror row with its bias "
+        "diode. The length is the one at which the plan's folded-cascode probes met their gain rows, 1 um on sky130 (single-finger units, "
+        "which the sky130 models simulate where some multi-finger shapes stop) and 2 um on sg13g2. Every NMOS unit of the OTA takes this shape.",
         "",
-        "The spread set is that of the OTA's UGB spread goal: the five transistor corners with typical passives, over temperature, at the nominal supply. "
-        f"The goal holds the UGB within {WINDOW[0]} and {WINDOW[1]} of its typical value, and the UGB follows the gm of the input devices, "
-        "which run at the current density of the copy.",
+        "The reference is one unit's current, so every current of the OTA is a whole number of units and the reference branch costs one unit. "
+        "The unit then runs in moderate inversion, where gm per current is high and the gate voltage low. An input device of 500 uS "
+        "(35 MHz into 2.3 pF) takes the number of units in the last column.",
+        "",
+        "The copy's drain sits higher than the diode's, so the copy carries more than the diode: "
+        + " and ".join(f"{kit.plain[('track', 'iout')][1] / kit.reference[1]:.2f} times at tt on {kit.name}" for kit in kits)
+        + ". A copy of the OTA carries the diode's current only where a cascode holds its drain near the diode's gate voltage.",
+        "",
+        "The `bias` bench holds the copy drain at the OTA's folding-node voltage (0.3 V under `vdd` on sky130, 0.25 V on sg13g2) and prints the "
+        "copy current, and its gm from a small-signal run with an AC current into the gate node. Its stretch rows run at the five transistor "
+        "corners with typical passives and at the two passive corners, each at -40, 27 and 125 C and at the nominal supply and 10 % either side. "
+        "The passive corners are the configurations' `ss_hot` and `ff_cold` with the temperature and supply that each row sets, so they stand "
+        "for ss_rhigh and ff_rlow here.",
         "",
         "## Results",
         "",
+        "The spread set is that of the OTA's UGB spread goal: the five transistor corners with typical passives over temperature, at the "
+        f"nominal supply. The goal holds the UGB within {WINDOW[0]} and {WINDOW[1]} of its typical value, and the UGB follows the gm of the "
+        "input devices, which run at the current density of the copy. The tables give the smallest and largest value of each figure over "
+        "its value at tt, 27 C and the nominal supply, over all 63 points and over the spread set.",
+        "",
     ]
     for kit in kits:
-        lines += [f"On {kit.name}, {verdict(kit, kit.plain)[0].lower()}{verdict(kit, kit.plain)[1:]} "
-                  f"The figures are from {kit.label}.", ""]
+        lines += [f"On {kit.name} (run {kit.label}), {lower_first(verdict(kit, kit.plain))} {cause(kit, kit.plain)}", ""]
         lines += summary(kit, kit.plain) + [""]
         if kit.tc:
-            lines += [f"With the res_xhigh_po coefficient applied, {verdict(kit, kit.tc)[0].lower()}{verdict(kit, kit.tc)[1:]}", ""]
+            lines += [f"With the res_xhigh_po coefficient applied (run {kit.label}), {lower_first(verdict(kit, kit.tc))} {cause(kit, kit.tc)}", ""]
             lines += summary(kit, kit.tc) + [""]
     lines += [f"![gm over the corners, both cells and kits]({plot})", "",
-              "The plot gives the gm of both cells over their typical value at every point, grouped by corner, "
-              "with the window of the UGB spread shaded. On sky130 the tracking cell is also shown with the resistor coefficient applied.", ""]
-    lines += ["## Every corner", ""]
+              "The plot gives the gm of both cells over its typical value at every point, grouped by corner, with the window of the UGB spread "
+              "shaded. On sky130 the tracking cell is also shown with the resistor coefficient applied.", ""]
+    lines += [
+        "## Hand check of gm", "",
+        "One bare unit of the copy's shape, with its drain at the bench's voltage, is swept in gate voltage with the models of the tt run. "
+        "Where it carries the copy's current, its gm/Id is the slope of ln Id over 10 mV, and the current times that gm/Id is the hand "
+        f"figure of gm. The study fails where the bench's gm differs from it by more than {HAND_TOLERANCE:.0%}.", "",
+        "| kit | copy current at tt (uA) | unit's gate voltage (V) | gm/Id (1/V) | hand gm (uS) | bench gm (uS) | bench / hand |",
+        "|---|---|---|---|---|---|---|",
+    ]
     for kit in kits:
-        lines += [f"### {kit.name}", "", f"From {kit.label}.", ""] + full_table(kit, kit.plain) + [""]
+        current, gm = kit.plain[("track", "iout")][1], kit.plain[("track", "gm")][1]
+        gate, gm_per_amp, hand = kit.hand
+        lines.append(f"| {kit.name} | {current:.4g} | {gate:.4f} | {gm_per_amp:.2f} | {hand:.4g} | {gm:.4g} | {gm / hand:.3f} |")
+    lines += ["", "## Every corner", ""]
+    for kit in kits:
+        lines += [f"### {kit.name}", "", f"From run {kit.label}.", ""] + full_table(kit, kit.plain) + [""]
         if kit.tc:
             lines += [f"### {kit.name} with the res_xhigh_po coefficient", "",
-                      "The `bias_tc` bench reruns the `bias` deck on a copy of the extracted cells in which every res_xhigh_po body "
-                      "carries tc1 = -1.47e-3 - 5e-7 x rs per K (rs the corner's sheet resistance) and tc2 = 2.7e-6 per K2 about 25 C, "
-                      "applied by scaling each body's length at the run's temperature, since ngspice drops that coefficient. "
-                      "The divider keeps its ratio, so only its own current through the array changes, and its copy current does not.",
-                      "", f"From {kit.label}.", ""] + full_table(kit, kit.tc) + [""]
-    lines.append("This file is written by `studies/bias/study.py` from the values of the two signoff runs named above; edit the script, not the file.")
+                      "ngspice drops the temperature coefficient of the res_xhigh_po body, so the `bias_tc` bench reruns the `bias` deck on a copy "
+                      "of the extracted cells in which every body carries tc1 = -1.47e-3 - 5e-7 x rs per K (rs the corner's sheet resistance) and "
+                      "tc2 = 2.7e-6 per K2 about 25 C, applied by scaling each body's length at the run's temperature. The divider keeps its "
+                      "ratio, so its copy current hardly moves, while the tracking cell's array falls with temperature and its current rises.",
+                      "", f"From run {kit.label}.", ""] + full_table(kit, kit.tc) + [""]
+    lines.append("This file is written by `studies/bias/study.py` from the values of the signoff runs named above.")
     return "\n".join(lines) + "\n"
+
+
+def lower_first(text):
+    return text[0].lower() + text[1:]
+
+
+def cause(kit, table):
+    """Whether the tracking cell's gm spread comes from its current or from gm/Id, over the spread set."""
+    chosen = in_spread_set(kit.name)
+    (current_low, _), (current_high, _) = extremes(*table[("track", "iout")], chosen)
+    (gm_low, _), (gm_high, _) = extremes(*table[("track", "gm")], chosen)
+    return (f"Over the spread set the tracking cell's current stays within {current_low:.3f} to {current_high:.3f} of typical "
+            f"while its gm spans {gm_low:.3f} to {gm_high:.3f}.")
+
+
+def array_kohm(kit, resistor):
+    return resistor["segments"] * get_kit(kit).segment_ohm(resistor["w"], resistor["l"]) / 1000
+
+
+def units_for(gm, target):
+    return math.ceil(target / gm)
 
 
 def svg(kits, path):
@@ -313,7 +391,7 @@ def main(argv=None):
                             help=f"values.csv of the signoff run of {CONFIG[kit]}")
     parser.add_argument("--label", action="append", default=[], metavar="KIT=TEXT", help="the run that made each kit's values")
     parser.add_argument("--out", default=str(ROOT / "doc" / "bias-study.md"))
-    parser.add_argument("--plot", default=str(ROOT / "studies" / "bias" / "gm-corners.svg"))
+    parser.add_argument("--plot", default=str(ROOT / "doc" / "bias-study-gm.svg"))
     args = parser.parse_args(argv)
     labels = dict(entry.split("=", 1) for entry in args.label if "=" in entry)
     try:
