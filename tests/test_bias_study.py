@@ -13,8 +13,8 @@ spec = importlib.util.spec_from_file_location("bias_study", SCRIPT)
 study = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(study)
 
-# the unit's gm/Id at the copy's current at tt, printed by studies/bias/gm_id.py on the tt decks of the runs in the cases
-GM_PER_AMP = {"sky130": 15.628, "sg13g2": 12.592}
+# the unit's gm/Id at the copy's current at tt, printed by studies/bias/gm_id.py on the tt decks of runs T4 and T5, whose values the cases hold
+GM_PER_AMP = {"sky130": 15.632, "sg13g2": 12.592}
 
 
 def test_missing_file_fails(tmp_path):

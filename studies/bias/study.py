@@ -126,12 +126,16 @@ def in_spread_set(kit):
 @dataclasses.dataclass
 class Kit:
     name: str
-    label: str
+    label: str  # "RUN, what was run"
     shape: dict
     plain: dict  # (cell, quantity) -> (points, typical)
     reference: tuple = None  # (points, typical) of the array's current into the diode
     tc: dict = dataclasses.field(default_factory=dict)
     hand: tuple = None  # (gate volts, gm/Id, hand gm in uS)
+
+    @property
+    def run(self):
+        return self.label.split(",")[0].strip()
 
 
 def load(kit, path, label, hand=True):
@@ -268,10 +272,10 @@ def document(kits, plot):
         "",
     ]
     for kit in kits:
-        lines += [f"On {kit.name} (run {kit.label}), {lower_first(verdict(kit, kit.plain))} {cause(kit, kit.plain)}", ""]
+        lines += [f"On {kit.name} (run {kit.run}), {lower_first(verdict(kit, kit.plain))} {cause(kit, kit.plain)}", ""]
         lines += summary(kit, kit.plain) + [""]
         if kit.tc:
-            lines += [f"With the res_xhigh_po coefficient applied (run {kit.label}), {lower_first(verdict(kit, kit.tc))} {cause(kit, kit.tc)}", ""]
+            lines += [f"With the res_xhigh_po coefficient applied (run {kit.run}), {lower_first(verdict(kit, kit.tc))} {cause(kit, kit.tc)}", ""]
             lines += summary(kit, kit.tc) + [""]
     lines += [f"![gm over the corners, both cells and kits]({plot})", "",
               "The plot gives the gm of both cells over its typical value at every point, grouped by corner, with the window of the UGB spread "
@@ -290,15 +294,18 @@ def document(kits, plot):
         lines.append(f"| {kit.name} | {current:.4g} | {gate:.4f} | {gm_per_amp:.2f} | {hand:.4g} | {gm:.4g} | {gm / hand:.3f} |")
     lines += ["", "## Every corner", ""]
     for kit in kits:
-        lines += [f"### {kit.name}", "", f"From run {kit.label}.", ""] + full_table(kit, kit.plain) + [""]
+        lines += [f"### {kit.name}", "", f"From run {kit.run}.", ""] + full_table(kit, kit.plain) + [""]
         if kit.tc:
             lines += [f"### {kit.name} with the res_xhigh_po coefficient", "",
                       "ngspice drops the temperature coefficient of the res_xhigh_po body, so the `bias_tc` bench reruns the `bias` deck on a copy "
                       "of the extracted cells in which every body carries tc1 = -1.47e-3 - 5e-7 x rs per K (rs the corner's sheet resistance) and "
                       "tc2 = 2.7e-6 per K2 about 25 C, applied by scaling each body's length at the run's temperature. The divider keeps its "
                       "ratio, so its copy current hardly moves, while the tracking cell's array falls with temperature and its current rises.",
-                      "", f"From run {kit.label}.", ""] + full_table(kit, kit.tc) + [""]
-    lines.append("This file is written by `studies/bias/study.py` from the values of the signoff runs named above.")
+                      "", f"From run {kit.run}.", ""] + full_table(kit, kit.tc) + [""]
+    lines += ["## Runs", "", "| run | what was run |", "|---|---|"]
+    for kit in kits:
+        lines.append(f"| {kit.run} | {kit.label.partition(',')[2].strip() or kit.name} |")
+    lines += ["", "This file is written by `studies/bias/study.py` from the values of the signoff runs above."]
     return "\n".join(lines) + "\n"
 
 
@@ -389,7 +396,7 @@ def main(argv=None):
     for kit in NOMINAL:
         parser.add_argument(f"--{kit}", default=str(ROOT / "build" / "signoff" / CONFIG[kit] / "spec" / "values.csv"),
                             help=f"values.csv of the signoff run of {CONFIG[kit]}")
-    parser.add_argument("--label", action="append", default=[], metavar="KIT=TEXT", help="the run that made each kit's values")
+    parser.add_argument("--label", action="append", default=[], metavar="KIT=TEXT", help="the run that made each kit's values: its name, a comma and what was run")
     parser.add_argument("--out", default=str(ROOT / "doc" / "bias-study.md"))
     parser.add_argument("--plot", default=str(ROOT / "doc" / "bias-study-gm.svg"))
     args = parser.parse_args(argv)
