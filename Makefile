@@ -92,7 +92,7 @@ bench: $(INSTALLED)
 	@$(PYTHON) -m tandemcells.route.bench
 
 # the datasheets' pictures, KIT:CELL each
-PICTURES := sky130:pair_l sg13g2:pair_l sky130:res_l
+PICTURES := sky130:pair_l sg13g2:pair_l sky130:res_l sky130:bias_track sg13g2:bias_track
 
 picture: layouts
 	@for picture in $(PICTURES); do kit=$${picture%%:*}; cell=$${picture#*:}; \

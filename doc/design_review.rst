@@ -23,7 +23,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - With the bias diode inside a cascoded mirror and the cascode gates fed through those cascodes, a ``.op`` or a supply ramp at ss, -40 C and 1.08 V can settle with every current at zero.
      - high
      - The reference is a plain resistor into a plain diode, and each cascode bias comes from an uncascoded copy of it. The supply ramp of the ``ac`` bench shows a bias that never starts as a large CM error.
-     - ``brief:block:ota_sky130``, ``brief:block:ota_sg13g2`` and issue 13 (supply ramp of the bias cell).
+     - ``bias_track`` is a ``resarray`` from ``vdd`` into a diode unit with nothing in between. The ``bias_ramp`` bench ramps its supply from zero to the low supply in 10 us at ss and ss_hot, both at -40 C, with every node starting at zero. The copy reaches 90 % of its final current at 9.43 us on sky130 (run T4) and 9.37 us on sg13g2 (run T5), and ends at the current of the DC operating point (2.573 and 2.261 uA on sky130, 2.969 and 2.740 uA on sg13g2). The OTA's own ramp, with its cascode biases, is ``brief:block:ota_sky130`` and ``brief:block:ota_sg13g2``.
    * - DR-3
      - At ss, -40 C and 1.08 V on sg13g2 the outputs sit at 0.54 V, and a CMFB sense pair there leaves its tail almost no voltage, so ``cm_error`` fails.
      - high
@@ -73,7 +73,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - ngspice applies nothing of the temperature coefficient that the sky130 res_xhigh_po body carries on a voltage-dependent expression, so the simulated resistance is flat with temperature.
      - medium
      - The binding rows run a second time on a netlist copy whose res_xhigh_po bodies carry the coefficient (DR-15).
-     - Run P1 showed the flat body: 73.52, 73.52 and 73.49 kohm at -40, 27 and 125 C. The rerun with the coefficient is ``review:xhigh_po_tempco``.
+     - Run P1 showed the flat body: 73.52, 73.52 and 73.49 kohm at -40, 27 and 125 C. The ``bias_tc`` bench of ``prims_sky130`` (``benches/sky130/xhigh_tc.py``) reruns the bias bench with the coefficient applied to every body, and with it the tracking cell's current spans 0.813 to 1.326 of typical over the transistor corners and temperature at 1.8 V, against 0.946 to 1.061 without (run T4, ``doc/bias-study.md``). The rerun of the OTA's binding rows is ``review:xhigh_po_tempco``.
    * - DR-13
      - No row measures the common-mode loop. A CM loop crossing at 60 MHz with poles at 35 MHz and 120 MHz has about 4 deg of margin while the differential path shows 74 deg and every row passes.
      - medium
@@ -88,9 +88,9 @@ Severity is high where a binding row of the specification or the sign-off itself
      - With the coefficient applied, the 1.4 times current at ff_rlow, 125 C and 1.98 V on sky130 becomes about 1.75 times. A block at 150 uA typical simulates at 210 uA and passes, yet draws about 260 uA, over the 250 uA row.
      - high
      - The ``ac_tc`` bench reruns the ``ac`` bench on a copy of the extracted netlist with the coefficient at the run's temperature and resistor corner, and the locked ``*_tc`` rows and spread goals hold it to the same limits. The block is sized near 130 uA typical.
-     - ``review:xhigh_po_tempco``, ``brief:block:ota_sky130``.
+     - ``review:xhigh_po_tempco``, ``brief:block:ota_sky130``. The bias study measures the reference copy alone at 1.729 times its typical current at ff_rlow, 125 C and 1.98 V with the coefficient, and 1.407 times without (run T4, ``doc/bias-study.md``).
 
-Runs S3, S4 and C4 are named in the CI time budget (``doc/ci-budget.md``). Run P1 was a probe deck outside the repository: one ``sky130_fd_pr__res_xhigh_po_0p35`` of l = 10 um at 1 V, the tt section of the kit's combined ngspice library, ngspice 45, an operating point at each temperature.
+Runs S3, S4 and C4 are named in the CI time budget (``doc/ci-budget.md``), and runs T4 and T5 in the datasheets and the bias study. Run P1 was a probe deck outside the repository: one ``sky130_fd_pr__res_xhigh_po_0p35`` of l = 10 um at 1 V, the tt section of the kit's combined ngspice library, ngspice 45, an operating point at each temperature.
 
 Own measurement of two sg13g2 rules
 -----------------------------------

@@ -245,8 +245,8 @@ def document(kits, plot):
                      f"| {units_for(gm, 500)} |")
     lines += [
         "",
-        "Both kits use W = 2.5 um, the finger of the mirrors, which is the narrowest that carries the five straps of a mirror row with its bias "
-        "diode. The length is the one at which the plan's folded-cascode probes met their gain rows, 1 um on sky130 (single-finger units, "
+        "Both kits use W = 2.5 um, the finger of the mirrors, which is wide enough for the five straps of a mirror row with its bias "
+        "diode (2.01 um on sky130, 2.29 um on sg13g2). The length is the one at which the plan's folded-cascode probes met their gain rows, 1 um on sky130 (single-finger units, "
         "which the sky130 models simulate where some multi-finger shapes stop) and 2 um on sg13g2. Every NMOS unit of the OTA takes this shape.",
         "",
         "The reference is one unit's current, so every current of the OTA is a whole number of units and the reference branch costs one unit. "

@@ -2,7 +2,7 @@
 
 tandemcells is a Python library that draws analog layout primitives with `klayout.db`, for the SKY130 and IHP SG13G2 process kits. A mixed-signal group that ships the same amplifier on both shuttles calls the same generator on either kit and gets a cell that is DRC and LVS clean and keeps its figures after extraction. The primitives are a common-centroid differential pair, a cascoded current mirror with dummies, resistor and MIM capacitor arrays, guard rings and a routed channel from our own channel router. They are proven on one fully differential OTA with common-mode feedback and a bias that tracks the process, laid out whole on both kits.
 
-The first cells are on both kits: the MOS row, the guard rings (`ring_s`, `ring_m`, `ring_l`), the common-centroid pair (`pair_s`, `pair_m`, `pair_l`) and the cascoded mirror (`mirror_s`, `mirror_m`, `mirror_l`), from the same calls on each. Their sizes, areas and measured figures are in [doc/primitives-sky130.md](doc/primitives-sky130.md) and [doc/primitives-sg13g2.md](doc/primitives-sg13g2.md), and the second also compares the two kits.
+The first cells are on both kits: the MOS row, the guard rings (`ring_s`, `ring_m`, `ring_l`), the common-centroid pair (`pair_s`, `pair_m`, `pair_l`) and the cascoded mirror (`mirror_s`, `mirror_m`, `mirror_l`), from the same calls on each. Their sizes, areas and measured figures are in [doc/primitives-sky130.md](doc/primitives-sky130.md) and [doc/primitives-sg13g2.md](doc/primitives-sg13g2.md), and the second also compares the two kits. The OTA's bias reference (`bias_track`) and its fixed-divider peer (`bias_divider`) are cells of both kits too, and [doc/bias-study.md](doc/bias-study.md) compares the two over every corner.
 
 ## Use
 
@@ -31,8 +31,8 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 | configuration | kit | cells |
 |---|---|---|
-| `signoff/prims_sky130.toml` | sky130 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l |
-| `signoff/prims_sg13g2.toml` | sg13g2 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l |
+| `signoff/prims_sky130.toml` | sky130 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l, res_s, res_m, res_l, bias_track, bias_divider |
+| `signoff/prims_sg13g2.toml` | sg13g2 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l, res_s, res_m, res_l, bias_track, bias_divider |
 
 `make check` runs both configurations side by side, each with half the cores (`signoff run -j`), and fails when either fails.
 
@@ -44,5 +44,6 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `cells/` | cell tables per kit, `netlists.py` and the generated schematics |
 | `benches/<kit>/` | ngspice decks that signoff runs |
 | `signoff/` | configurations, locked limits and the pending list |
+| `studies/bias/` | the bias study: `study.py` writes `doc/bias-study.md` from the values of the two `prims` runs |
 | `tests/` | unit tests, `cases/` for inputs we wrote, `fixtures/` for files from elsewhere, `faults/` for planted patches |
 | `doc/` | datasheets, the design-review table and the CI time budget |

@@ -9,7 +9,7 @@ Every current of the OTA is a copy of one reference, a resistor array from `vdd`
 | sky130 | 2.5 x 1 | 8 x 0.35 x 6.4 um, 376 kohm by hand | 3.01 | 3.24 | 50.1 | 15.5 | 10 |
 | sg13g2 | 2.5 x 2 | 16 x 0.5 x 34 um, 278 kohm by hand | 3.09 | 3.76 | 47.2 | 12.6 | 11 |
 
-Both kits use W = 2.5 um, the finger of the mirrors, which is the narrowest that carries the five straps of a mirror row with its bias diode. The length is the one at which the plan's folded-cascode probes met their gain rows, 1 um on sky130 (single-finger units, which the sky130 models simulate where some multi-finger shapes stop) and 2 um on sg13g2. Every NMOS unit of the OTA takes this shape.
+Both kits use W = 2.5 um, the finger of the mirrors, which is wide enough for the five straps of a mirror row with its bias diode (2.01 um on sky130, 2.29 um on sg13g2). The length is the one at which the plan's folded-cascode probes met their gain rows, 1 um on sky130 (single-finger units, which the sky130 models simulate where some multi-finger shapes stop) and 2 um on sg13g2. Every NMOS unit of the OTA takes this shape.
 
 The reference is one unit's current, so every current of the OTA is a whole number of units and the reference branch costs one unit. The unit then runs in moderate inversion, where gm per current is high and the gate voltage low. An input device of 500 uS (35 MHz into 2.3 pF) takes the number of units in the last column.
 

@@ -90,6 +90,27 @@ The worst is taken over tt, ss_hot and ff_cold. The sky130 column is from run S3
 - A pair with dummies needs four Metal2 straps over its diffusion, so its finger must be at least 1.79 um wide. A ring cell needs three (1.29 um), and a mirror five (2.29 um). A finger of 1.6 um, which holds four straps on sky130, is refused on sg13g2 with a message that says how many straps fit.
 - A finger under 0.15 um is refused with the name of the rule (Act.a), and a gate under 0.13 um with Gat.a1.
 
+## Bias cells
+
+`bias_track` and `bias_divider` are drawn as on sky130: an rppd array from `vdd` into a diode unit with one copy unit, and its peer whose copy gate sits on a second array to `vss`, tuned so that both deliver the same current at tt, 27 C and 1.2 V. The comparison over every corner is in [the bias study](bias-study.md).
+
+| cell | contents | pins | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|
+| `bias_track` | 16 rppd segments, 0.5 x 34 um, in series from `vdd` to `ref`; diode unit `d` and copy unit `c`, W = 2.5 um, L = 2 um | vdd ref iout vss | 14.86 x 44.775 | 665.36 | 121.06 |
+| `bias_divider` | the same array to `ref`, then 8 segments of 26.395 um to `vss`; copy unit `c` | vdd ref iout vss | 14.38 x 76.75 | 1103.66 | 173.23 |
+
+At 260 ohm per square the rppd array takes about twenty times the body area of the sky130 array per ohm, which makes these the largest cells of the library. The series bridge of the array is on Metal3. Sizes are from the build table, and areas and wiring capacitance from run T5.
+
+![bias_track on sg13g2](bias_track-sg13g2.png)
+
+The unit shape is W = 2.5 um and L = 2 um, the length at which the plan's sg13g2 probe held its gain at the ends of the output range. The diode carries 3.09 uA at tt, 27 C and 1.2 V, and the copy, with its drain 0.25 V under `vdd`, carries 3.76 uA at a gm/Id of 12.6 per V (run T5). The copy carries 1.22 times the diode's current because its drain sits 0.6 V higher, so a copy in the OTA carries the diode's current only where a cascode holds its drain near the diode's gate voltage. An input device of 500 uS takes eleven units.
+
+Over the five transistor corners and temperature at 1.2 V, the copy gm of `bias_track` spans 0.718 to 1.305 of its typical value, and that of `bias_divider` 0.533 to 1.487 (run T5). The tracking cell holds its current within 0.937 and 1.058 of typical there, so its spread is the unit's gm/Id over temperature (1.24 at -40 C and 0.75 at 125 C at tt), and it leaves the 0.7 to 1.3 window of the UGB spread at ff and -40 C by 0.005. A schematic probe of the tracking cell over the same set (`studies/bias/shapes.py`, run T3) gave the same spread at every unit shape and current that was tried, from 0.706 to 1.313 at 11.8 uA and L = 2 um to 0.721 to 1.297 at 7.6 uA and L = 1 um. An array of rhigh segments in place of rppd (8 segments of 0.5 x 12 um, 3.42 uA) gave 0.817 to 1.200, because its resistance falls with temperature and the current rises to make up for the falling gm/Id, as the res_xhigh_po array does on sky130. The `resarray` primitive draws rppd only, so this is left for the OTA's issue to decide.
+
+The `bias_ramp` bench ramps the supply from zero to 1.08 V in 10 us at ss and ss_hot, both at -40 C. The copy reaches 90 % of its final current at 9.37 us, while the ramp is still rising, and ends at 2.969 uA (ss) and 2.740 uA (ss_hot), the currents of the DC operating point at those corners (run T5).
+
+The `rings` check and the own `sg13g2_rules` check pass on both cells, with every active area and resistor body at most 2.268 um from a substrate tie (run T6).
+
 ## Runs
 
 | run | what was run | commit |
@@ -99,3 +120,6 @@ The worst is taken over tt, ss_hot and ff_cold. The sky130 column is from run S3
 | S4 | `signoff run -j 4 signoff/prims_sg13g2.toml`, beside S3 in run C4 | 60d0277 |
 | P2 | `signoff sim signoff/prims_sg13g2.toml prims --corner tt --schematic` | 08aaa87 |
 | P3 | the same at `--corner ss_hot` | 08aaa87 |
+| T3 | `python3 studies/bias/shapes.py KIT W L SEGMENTS SEGMENT_L [MODEL]` on the tt to fs decks of run T5 (and T4 for sky130), the shapes named above | 7e20f4c |
+| T5 | `signoff run -j 2 signoff/prims_sg13g2.toml` in the work tree | 0126d96 |
+| T6 | `.ci/run` on a fresh clone, HOME an empty folder | see the bias study |

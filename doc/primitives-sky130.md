@@ -76,6 +76,29 @@ All values are from run S2. The output of `mirror_l` under mismatch (`prims_mc` 
 - A mirror row holds one met1 strap for each of the rail, the source (unless tied), the two mirror drains and the bias diode, and the cascode row one each for the rail, `in`, `out` and the two mirror drains. At five straps the finger must be 2.01 um wide or more, which is why the mirrors use W = 2.5 um.
 - A mirror whose units admit no symmetric order that shares every drain is refused, for example a 1:1 mirror of one unit each.
 
+## Bias cells
+
+The OTA takes every current from one reference, a resistor array from `vdd` into a diode-connected unit of its NMOS unit shape, so that the reference follows the threshold voltage (Bias That Follows the Process, section Hints). `bias_track` is that reference with one copy unit. `bias_divider` is its peer from the same document (section Examples): the same array and copy unit, with the diode replaced by a second array to `vss`, tuned so that both cells deliver the same current at tt, 27 C and 1.8 V. The comparison of the two over every corner is in [the bias study](bias-study.md).
+
+| cell | contents | pins | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|
+| `bias_track` | 8 segments of res_xhigh_po_0p35, 6.4 um, in series from `vdd` to `ref`; diode unit `d` and copy unit `c`, W = 2.5 um, L = 1 um | vdd ref iout vss | 9.25 x 19.565 | 180.98 | 22.51 |
+| `bias_divider` | the same array to `ref`, then 4 segments of 7.565 um to `vss`; copy unit `c` | vdd ref iout vss | 8.33 x 35.09 | 292.30 | 31.74 |
+
+The array is a `resarray` in its own p-tap ring, with its two halves joined in series by a met2 bridge. The MOS row stands above it in a second ring, the diode and the copy between two dummies, and the two rings merge where they meet. `ref` is a pin at both ends of the cell, `vdd` at the bottom and `iout` at the top. In the divider the second array stands between the first and the MOS row, and its far end goes down onto the ring. Sizes are from the build table, and areas and wiring capacitance from run T4.
+
+![bias_track on sky130](bias_track-sky130.png)
+
+`bias_track` above, drawn by `doc/tools/picture.py`: the array of eight segments with a dummy at each end below, and the MOS row with its dummies at the top.
+
+The unit shape is W = 2.5 um and L = 1 um, the shape of the mirrors and of every NMOS unit of the OTA. The reference is one unit's current, 3.01 uA in the diode at tt, 27 C and 1.8 V, and the copy carries 3.24 uA with its drain at 1.5 V, at a gm/Id of 15.5 per V (run T4). An input device of 500 uS then takes ten units. The divider is tuned to the layout: at tt its copy carries 3.238 uA against 3.237 uA from `bias_track` (run T4).
+
+The `bias` bench holds the copy drain 0.3 V under `vdd` and prints the copy current and its gm (stretch rows `track_iout`, `track_gm`, `divider_iout`, `divider_gm`, with the diode current in `track_ref`), at tt, ss, ff, sf and fs with typical passives and at ss_hot and ff_cold, each at -40, 27 and 125 C and at 1.62, 1.8 and 1.98 V. Over the five transistor corners and temperature at 1.8 V, the copy gm of `bias_track` stays within 0.847 and 1.159 of its typical value, and that of `bias_divider` spans 0.368 to 1.510 (run T4). With the res_xhigh_po coefficient applied by the `bias_tc` bench, the tracking cell's gm stays within 0.979 and 1.037, because the array's fall with temperature makes up for the unit's falling gm/Id.
+
+The `bias_ramp` bench ramps the supply from zero to 1.62 V in 10 us at ss and at ss_hot, both at -40 C, with every node starting at zero. The copy reaches 90 % of its final current at 9.43 us, while the ramp is still rising, and ends at 2.573 uA (ss) and 2.261 uA (ss_hot), the currents of the DC operating point at those corners (stretch rows `track_start` and `track_end`, run T4). The reference is a plain resistor into a plain diode, so it has no second operating point at zero current.
+
+The `rings` check finds the three NMOS units and ten resistor bodies of `bias_track`, and the two units and sixteen bodies of `bias_divider`, each in a ring of their own ties, at most 1.868 um from a tie (run T6).
+
 ## Runs
 
 | run | what was run | commit |
@@ -84,3 +107,5 @@ All values are from run S2. The output of `mirror_l` under mismatch (`prims_mc` 
 | C1 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | b16e9d1 |
 | S2 | `signoff run signoff/prims_sky130.toml`, as called by `.ci/run` in run C3 | 0b4aa3f |
 | C3 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | 0b4aa3f |
+| T4 | `signoff run -j 2 signoff/prims_sky130.toml` in the work tree | 0126d96 |
+| T6 | `.ci/run` on a fresh clone, HOME an empty folder | see the bias study |
