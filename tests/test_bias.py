@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -7,6 +10,9 @@ from tandemcells.cli import generate, write
 from tandemcells.draw import ParameterError
 from tandemcells.kits import get_kit
 from tandemcells.primitives import bias
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "cells"))
+import netlists  # noqa: E402
 
 KITS = ("sky130", "sg13g2")
 CELLS = [(kit, name) for kit in KITS for name, entry in table.read(kit).items() if entry["primitive"] == "bias"]
@@ -92,3 +98,44 @@ def test_rings_check_passes(tmp_path, kit, name):
 def test_refusals(kind, resistor, divider, message):
     with pytest.raises(ParameterError, match=message):
         bias(get_kit("sky130"), "b", kind, 2.5, 1.0, resistor, divider)
+
+
+# schematics
+def schematic(kit, name):
+    return netlists.netlist(get_kit(kit), name, table.read(kit)[name]).splitlines()
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_track_schematic_is_a_chain_into_a_diode(kit):
+    lines = schematic(kit, "bias_track")
+    entry = table.read(kit)["bias_track"]
+    chain = [line.split() for line in lines if line.startswith("Xru")]
+    assert len(chain) == entry["resistor"]["segments"]
+    assert chain[0][1] == "vdd" and chain[-1][2] == "ref"
+    assert all(this[2] == after[1] for this, after in zip(chain, chain[1:]))
+    diode = next(line.split() for line in lines if line.startswith("Xd "))
+    copy = next(line.split() for line in lines if line.startswith("Xc "))
+    assert diode[1:3] == ["ref", "ref"] and copy[1:3] == ["iout", "ref"]
+    assert diode[5:] == copy[5:]
+    assert not any(" m=" in line for line in lines)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_divider_schematic_has_no_diode(kit):
+    lines = schematic(kit, "bias_divider")
+    assert not any(line.startswith("Xd ") for line in lines)
+    lower = [line.split() for line in lines if line.startswith("Xrl")]
+    assert lower[0][1] == "ref" and lower[-1][2] == "vss"
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"mos": "pmos"}, "an NMOS diode fed from vdd, not pmos"),
+    ({"resistor": {"w": 0.35, "l": 6.4, "segments": 7}}, "even number of segments"),
+    ({"resistor": None}, "no resistor"),
+])
+def test_garbled_schematic_entry_fails(change, words):
+    entry = {"primitive": "bias", "mos": "nmos", "w": 2.5, "l": 1.0, "resistor": {"w": 0.35, "l": 6.4, "segments": 8}}
+    entry.update(change)
+    entry = {key: value for key, value in entry.items() if value is not None}
+    with pytest.raises(netlists.TableError, match=words):
+        netlists.netlist(get_kit("sky130"), "b", entry)
