@@ -255,7 +255,7 @@ def document(kits, plot):
         "",
         "The copy's drain sits higher than the diode's, so the copy carries more than the diode: "
         + " and ".join(f"{kit.plain[('track', 'iout')][1] / kit.reference[1]:.2f} times at tt on {kit.name}" for kit in kits)
-        + ". A copy of the OTA carries the diode's current only where a cascode holds its drain near the diode's gate voltage.",
+        + ". A copy in the OTA carries the diode's current only where a cascode holds its drain near the diode's gate voltage.",
         "",
         "The `bias` bench holds the copy drain at the OTA's folding-node voltage (0.3 V under `vdd` on sky130, 0.25 V on sg13g2) and prints the "
         "copy current, and its gm from a small-signal run with an AC current into the gate node. Its stretch rows run at the five transistor "
@@ -284,7 +284,7 @@ def document(kits, plot):
         "## Hand check of gm", "",
         "One bare unit of the copy's shape, with its drain at the bench's voltage, is swept in gate voltage with the models of the tt run. "
         "Where it carries the copy's current, its gm/Id is the slope of ln Id over 10 mV, and the current times that gm/Id is the hand "
-        f"figure of gm. The study fails where the bench's gm differs from it by more than {HAND_TOLERANCE:.0%}.", "",
+        f"figure of gm. The study fails where the bench's gm differs from it by more than {HAND_TOLERANCE * 100:.0f} %.", "",
         "| kit | copy current at tt (uA) | unit's gate voltage (V) | gm/Id (1/V) | hand gm (uS) | bench gm (uS) | bench / hand |",
         "|---|---|---|---|---|---|---|",
     ]

@@ -13,7 +13,7 @@ Both kits use W = 2.5 um, the finger of the mirrors, which is wide enough for th
 
 The reference is one unit's current, so every current of the OTA is a whole number of units and the reference branch costs one unit. The unit then runs in moderate inversion, where gm per current is high and the gate voltage low. An input device of 500 uS (35 MHz into 2.3 pF) takes the number of units in the last column.
 
-The copy's drain sits higher than the diode's, so the copy carries more than the diode: 1.08 times at tt on sky130 and 1.22 times at tt on sg13g2. A copy of the OTA carries the diode's current only where a cascode holds its drain near the diode's gate voltage.
+The copy's drain sits higher than the diode's, so the copy carries more than the diode: 1.08 times at tt on sky130 and 1.22 times at tt on sg13g2. A copy in the OTA carries the diode's current only where a cascode holds its drain near the diode's gate voltage.
 
 The `bias` bench holds the copy drain at the OTA's folding-node voltage (0.3 V under `vdd` on sky130, 0.25 V on sg13g2) and prints the copy current, and its gm from a small-signal run with an AC current into the gate node. Its stretch rows run at the five transistor corners with typical passives and at the two passive corners, each at -40, 27 and 125 C and at the nominal supply and 10 % either side. The passive corners are the configurations' `ss_hot` and `ff_cold` with the temperature and supply that each row sets, so they stand for ss_rhigh and ff_rlow here.
 
@@ -54,7 +54,7 @@ The plot gives the gm of both cells over its typical value at every point, group
 
 ## Hand check of gm
 
-One bare unit of the copy's shape, with its drain at the bench's voltage, is swept in gate voltage with the models of the tt run. Where it carries the copy's current, its gm/Id is the slope of ln Id over 10 mV, and the current times that gm/Id is the hand figure of gm. The study fails where the bench's gm differs from it by more than 15%.
+One bare unit of the copy's shape, with its drain at the bench's voltage, is swept in gate voltage with the models of the tt run. Where it carries the copy's current, its gm/Id is the slope of ln Id over 10 mV, and the current times that gm/Id is the hand figure of gm. The study fails where the bench's gm differs from it by more than 15 %.
 
 | kit | copy current at tt (uA) | unit's gate voltage (V) | gm/Id (1/V) | hand gm (uS) | bench gm (uS) | bench / hand |
 |---|---|---|---|---|---|---|

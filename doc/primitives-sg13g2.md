@@ -122,4 +122,4 @@ The `rings` check and the own `sg13g2_rules` check pass on both cells, with ever
 | P3 | the same at `--corner ss_hot` | 08aaa87 |
 | T3 | `python3 studies/bias/shapes.py KIT W L SEGMENTS SEGMENT_L [MODEL]` on the tt to fs decks of run T5 (and T4 for sky130), the shapes named above | 7e20f4c |
 | T5 | `signoff run -j 2 signoff/prims_sg13g2.toml` in the work tree | 0126d96 |
-| T6 | `.ci/run` on a fresh clone, HOME an empty folder | see the bias study |
+| T6 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | aa54503 |

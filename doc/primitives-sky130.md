@@ -108,4 +108,4 @@ The `rings` check finds the three NMOS units and ten resistor bodies of `bias_tr
 | S2 | `signoff run signoff/prims_sky130.toml`, as called by `.ci/run` in run C3 | 0b4aa3f |
 | C3 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores | 0b4aa3f |
 | T4 | `signoff run -j 2 signoff/prims_sky130.toml` in the work tree | 0126d96 |
-| T6 | `.ci/run` on a fresh clone, HOME an empty folder | see the bias study |
+| T6 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | aa54503 |
