@@ -103,7 +103,7 @@ At 260 ohm per square the rppd array takes about twenty times the body area of t
 
 ![bias_track on sg13g2](bias_track-sg13g2.png)
 
-The unit shape is W = 2.5 um and L = 2 um, the length at which the plan's sg13g2 probe held its gain at the ends of the output range. The diode carries 3.09 uA at tt, 27 C and 1.2 V, and the copy, with its drain 0.25 V under `vdd`, carries 3.76 uA at a gm/Id of 12.6 per V (run T5). The copy carries 1.22 times the diode's current because its drain sits 0.6 V higher, so a copy in the OTA carries the diode's current only where a cascode holds its drain near the diode's gate voltage. An input device of 500 uS takes eleven units.
+The unit shape is W = 2.5 um and L = 2 um, the length at which the plan's sg13g2 probe held its gain at the ends of the output range. The diode carries 3.09 uA at tt, 27 C and 1.2 V, and the copy, with its drain 0.25 V under `vdd`, carries 3.76 uA at a gm/Id of 12.6 per V (run T5). The copy carries 1.22 times the diode's current because its drain sits 0.6 V higher, so a copy in the OTA carries the diode's current only where a cascode holds its drain near the diode's gate voltage. An input device of 500 uS takes eleven units. The divider is tuned to the layout: at tt its copy carries 3.763 uA against 3.763 uA from `bias_track` (3.76344 and 3.76267 uA, run T5).
 
 Over the five transistor corners and temperature at 1.2 V, the copy gm of `bias_track` spans 0.718 to 1.305 of its typical value, and that of `bias_divider` 0.533 to 1.487 (run T5). The tracking cell holds its current within 0.937 and 1.058 of typical there, so its spread is the unit's gm/Id over temperature (1.24 at -40 C and 0.75 at 125 C at tt), and it leaves the 0.7 to 1.3 window of the UGB spread at ff and -40 C by 0.005. A schematic probe of the tracking cell over the same set (`studies/bias/shapes.py`, run T3) gave the same spread at every unit shape and current that was tried, from 0.706 to 1.313 at 11.8 uA and L = 2 um to 0.721 to 1.297 at 7.6 uA and L = 1 um. An array of rhigh segments in place of rppd (8 segments of 0.5 x 12 um, 3.42 uA) gave 0.817 to 1.200, because its resistance falls with temperature and the current rises to make up for the falling gm/Id, as the res_xhigh_po array does on sky130. The `resarray` primitive draws rppd only, so this is left for the OTA's issue to decide.
 
