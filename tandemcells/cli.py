@@ -18,8 +18,9 @@ PARAMETERS = {"pair": ("w", "l", "units", "rings", "ties", "straps"),
               "mirror": ("w", "l", "ratio", "units", "diode", "rings", "ties", "straps"),
               "resarray": ("w", "l", "segments"),
               "caparray": ("units", "unit"),
-              "channel": ("w", "l", "below", "above", "fingers")}
-MOS = ("pair", "ring", "mirror")
+              "channel": ("w", "l", "below", "above", "fingers"),
+              "bias": ("w", "l", "resistor", "divider")}
+MOS = ("pair", "ring", "mirror", "bias")
 
 
 def generate(kit, name, entry):

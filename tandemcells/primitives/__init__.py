@@ -1,5 +1,6 @@
 """The library's primitives, by the name that the cell table gives."""
 
+from .bias import bias
 from .caparray import caparray
 from .channel_cell import channel
 from .mirror import mirror
@@ -8,4 +9,4 @@ from .resarray import resarray
 from .ring import ring
 
 PRIMITIVES = {"pair": pair, "ring": ring, "mirror": mirror, "resarray": resarray, "caparray": caparray,
-              "channel": channel}
+              "channel": channel, "bias": bias}

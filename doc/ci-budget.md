@@ -11,6 +11,7 @@ CI must end within 60 minutes on a 2-core machine. With both kits and the resist
 | `.ci/run` on a fresh clone with the resistor arrays, both kits, 8 cores | 87.2 s wall | C5 |
 | `.ci/run` on a fresh clone with the MIM arrays, both kits, held to 2 cores with `taskset -c 0,1` | 187 s wall | K4 |
 | `.ci/run` on a fresh clone with the channel cells and their faults, both kits, held to 2 cores with `taskset -c 0,1` | 165.2 s wall | H5 |
+| `.ci/run` on a fresh clone with the bias cells and their 63-point rows on both kits, held to 2 cores with `taskset -c 0,1` | 212 s wall | T6 |
 | `signoff run signoff/prims_sky130.toml`, drc, lvs, pex and spec of six cells | about 5 s | S1 |
 | `make bench`, all six sky130 cells drawn and written | 51.1 ms (sum of the medians of five builds) | B1 |
 
@@ -59,3 +60,4 @@ The two kits give the same tracks because both need one free column between two 
 | K4 | `env HOME=<empty folder> CI=true bash .ci/run` under `taskset -c 0,1` on a fresh clone with a copy of shared/ beside it | 0207bd3 |
 | H4 | `make bench` in the work tree | 891993b |
 | H5 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | 3fb55cb |
+| T6 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | aa54503 |

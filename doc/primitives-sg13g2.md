@@ -161,12 +161,14 @@ The two channel faults of the sky130 datasheet are planted here too, from `signo
 | `channel_s` | 149.94 | 175.44 | not benched | not benched |
 | `channel_m` | 313.02 | 359.86 | not benched | not benched |
 | `channel_l` | 687.97 | 767.40 | not benched | not benched |
+| `bias_track` | 180.98 | 665.36 | no such row | no such row |
+| `bias_divider` | 292.30 | 1103.66 | no such row | no such row |
 | `res_l` ratio sigma (%) | | | 3.35 | 0.48 |
 | `cap_l` ratio sigma (%) | | | 0.020 | 0.041 |
 | `pair_l` offset sigma (mV) | | | 2.16 | 2.10 |
 | `mirror_l` sigma (%) | | | 1.72 | 1.97 |
 
-The worst is taken over tt, ss_hot and ff_cold, and for the resistor and MIM arrays it is the ratio error. The MOS rows of the sky130 column are from run S3 and those of the sg13g2 column from run S4, the resistor rows from runs S5 and S6, the MIM rows from runs K5 and K6, and the channel rows from runs H2 and H3. An sg13g2 MIM array takes about 1.8 times the area of its sky130 namesake, because the wide TopMetal1 tracks set a pitch of 10.92 um x 15.76 um against 10.05 um x 10.05 um, and its units of the same size hold 27 % less capacitance (97.3 fF against 132.8 fF by hand). The sg13g2 resistor arrays are more than twice as large, because a 40 kohm resistor of 260 ohm/sq needs long segments. The sg13g2 cells are 8 to 36 % larger, and the PMOS cells grow most (22 to 36 %). The cause was not broken down.
+The worst is taken over tt, ss_hot and ff_cold, and for the resistor and MIM arrays it is the ratio error. The MOS rows of the sky130 column are from run S3 and those of the sg13g2 column from run S4, the resistor rows from runs S5 and S6, the MIM rows from runs K5 and K6, the channel rows from runs H2 and H3, and the bias rows from runs T4 and T5. An sg13g2 MIM array takes about 1.8 times the area of its sky130 namesake, because the wide TopMetal1 tracks set a pitch of 10.92 um x 15.76 um against 10.05 um x 10.05 um, and its units of the same size hold 27 % less capacitance (97.3 fF against 132.8 fF by hand). The sg13g2 resistor arrays are more than twice as large, because a 40 kohm resistor of 260 ohm/sq needs long segments. The sg13g2 cells are 8 to 36 % larger, and the PMOS cells grow most (22 to 36 %). The cause was not broken down.
 
 ## Limits of the generator on sg13g2
 
@@ -175,6 +177,27 @@ The worst is taken over tt, ss_hot and ff_cold, and for the resistor and MIM arr
 - A resistor segment under 0.5 um wide or long is refused, as is an odd number of segments.
 - A MIM unit under 1.145 um a side is refused, since a square must hold the 1.3 um2 of MIM.f, which is more than the 1.14 um width of MIM.a asks.
 - A channel cell is refused for the same reasons as on sky130.
+
+## Bias cells
+
+`bias_track` and `bias_divider` are drawn as on sky130: an rppd array from `vdd` into a diode unit with one copy unit, and its peer whose copy gate sits on a second array to `vss`, tuned so that both deliver the same current at tt, 27 C and 1.2 V. The comparison over every corner is in [the bias study](bias-study.md).
+
+| cell | contents | pins | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|
+| `bias_track` | 16 rppd segments, 0.5 x 34 um, in series from `vdd` to `ref`; diode unit `d` and copy unit `c`, W = 2.5 um, L = 2 um | vdd ref iout vss | 14.86 x 44.775 | 665.36 | 121.06 |
+| `bias_divider` | the same array to `ref`, then 8 segments of 26.395 um to `vss`; copy unit `c` | vdd ref iout vss | 14.38 x 76.75 | 1103.66 | 173.23 |
+
+At 260 ohm per square the rppd array takes about twenty times the body area of the sky130 array per ohm, which makes these the largest cells of the library. The series bridge of the array is on Metal3. Sizes are from the build table, and areas and wiring capacitance from run T5.
+
+![bias_track on sg13g2](bias_track-sg13g2.png)
+
+The unit shape is W = 2.5 um and L = 2 um, the length at which the plan's sg13g2 probe held its gain at the ends of the output range. The diode carries 3.09 uA at tt, 27 C and 1.2 V, and the copy, with its drain 0.25 V under `vdd`, carries 3.76 uA at a gm/Id of 12.6 per V (run T5). The copy carries 1.22 times the diode's current because its drain sits 0.6 V higher, so a copy in the OTA carries the diode's current only where a cascode holds its drain near the diode's gate voltage. An input device of 500 uS takes eleven units. The divider is tuned to the layout: at tt its copy carries 3.763 uA against 3.763 uA from `bias_track` (3.76344 and 3.76267 uA, run T5).
+
+Over the five transistor corners and temperature at 1.2 V, the copy gm of `bias_track` spans 0.718 to 1.305 of its typical value, and that of `bias_divider` 0.533 to 1.487 (run T5). The tracking cell holds its current within 0.937 and 1.058 of typical there, so its spread is the unit's gm/Id over temperature (1.24 at -40 C and 0.75 at 125 C at tt), and it leaves the 0.7 to 1.3 window of the UGB spread at ff and -40 C by 0.005. A schematic probe of the tracking cell over the same set (`studies/bias/shapes.py`, run T3) gave the same spread at every unit shape and current that was tried, from 0.706 to 1.313 at 11.8 uA and L = 2 um to 0.721 to 1.297 at 7.6 uA and L = 1 um. An array of rhigh segments in place of rppd (8 segments of 0.5 x 12 um, 3.42 uA) gave 0.817 to 1.200, because its resistance falls with temperature and the current rises to make up for the falling gm/Id, as the res_xhigh_po array does on sky130. The `resarray` primitive draws rppd only, so this is left for the OTA's issue to decide.
+
+The `bias_ramp` bench ramps the supply from zero to 1.08 V in 10 us at ss and ss_hot, both at -40 C. The copy reaches 90 % of its final current at 9.37 us, while the ramp is still rising, and ends at 2.969 uA (ss) and 2.740 uA (ss_hot), the currents of the DC operating point at those corners (run T5).
+
+The `rings` check and the own `sg13g2_rules` check pass on both cells, with every active area and resistor body at most 2.268 um from a substrate tie (run T6).
 
 ## Runs
 
@@ -193,3 +216,6 @@ The worst is taken over tt, ss_hot and ff_cold, and for the resistor and MIM arr
 | H1 | `make built`, then `python3 -m tandemcells build --kit sky130` and `--kit sg13g2`, which print the build tables and the router's reports | af62917 |
 | H3 | `signoff run -j 2 signoff/prims_sg13g2.toml`, after H2 | af62917 |
 | H5 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | 3fb55cb |
+| T3 | `python3 studies/bias/shapes.py KIT W L SEGMENTS SEGMENT_L [MODEL]` on the tt to fs decks of run T5 (and T4 for sky130), the shapes named above | 7e20f4c |
+| T5 | `signoff run -j 2 signoff/prims_sg13g2.toml` in the work tree | 0126d96 |
+| T6 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | aa54503 |

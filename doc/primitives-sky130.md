@@ -173,6 +173,29 @@ Two faults in `signoff/prims_sky130.toml` show that LVS sees the channel. `tests
 - A MIM array is refused for an odd number of units a side, since such a grid can't give A and B equal counts on one centroid, for a unit under the 1 um of capm.1, and for a unit off the 5 nm grid.
 - A channel cell is refused, with one line, for rows of unequal length, a device with two terminals on one net, a supply net in a row, a net with a single terminal, and a constraint cycle that no dogleg breaks. The last happens when the two columns of a cycle lie in one slot, because the column between them holds pins on both sides and the router does not try a jog between two other nets' branches (the listed miss in `tests/test_channel.py`).
 
+## Bias cells
+
+The OTA takes every current from one reference, a resistor array from `vdd` into a diode-connected unit of its NMOS unit shape, so that the reference follows the threshold voltage (Bias That Follows the Process, section Hints). `bias_track` is that reference with one copy unit. `bias_divider` is its peer from the same document (section Examples): the same array and copy unit, with the diode replaced by a second array to `vss`, tuned so that both cells deliver the same current at tt, 27 C and 1.8 V. The comparison of the two over every corner is in [the bias study](bias-study.md).
+
+| cell | contents | pins | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|
+| `bias_track` | 8 segments of res_xhigh_po_0p35, 6.4 um, in series from `vdd` to `ref`; diode unit `d` and copy unit `c`, W = 2.5 um, L = 1 um | vdd ref iout vss | 9.25 x 19.565 | 180.98 | 22.51 |
+| `bias_divider` | the same array to `ref`, then 4 segments of 7.565 um to `vss`; copy unit `c` | vdd ref iout vss | 8.33 x 35.09 | 292.30 | 31.74 |
+
+The array is a `resarray` in its own p-tap ring, with its two halves joined in series by a met2 bridge. The MOS row stands above it in a second ring, the diode and the copy between two dummies, and the two rings merge where they meet. `ref` is a pin at both ends of the cell, `vdd` at the bottom and `iout` at the top. In the divider the second array stands between the first and the MOS row, and its far end goes down onto the ring. Sizes are from the build table, and areas and wiring capacitance from run T4.
+
+![bias_track on sky130](bias_track-sky130.png)
+
+`bias_track` above, drawn by `doc/tools/picture.py`: the array of eight segments with a dummy at each end below, and the MOS row with its dummies at the top.
+
+The unit shape is W = 2.5 um and L = 1 um, the shape of the mirrors and of every NMOS unit of the OTA. The reference is one unit's current, 3.01 uA in the diode at tt, 27 C and 1.8 V, and the copy carries 3.24 uA with its drain at 1.5 V, at a gm/Id of 15.5 per V (run T4). An input device of 500 uS then takes ten units. The divider is tuned to the layout: at tt its copy carries 3.238 uA against 3.237 uA from `bias_track` (run T4).
+
+The `bias` bench holds the copy drain 0.3 V under `vdd` and prints the copy current and its gm (stretch rows `track_iout`, `track_gm`, `divider_iout`, `divider_gm`, with the diode current in `track_ref`), at tt, ss, ff, sf and fs with typical passives and at ss_hot and ff_cold, each at -40, 27 and 125 C and at 1.62, 1.8 and 1.98 V. Over the five transistor corners and temperature at 1.8 V, the copy gm of `bias_track` stays within 0.847 and 1.159 of its typical value, and that of `bias_divider` spans 0.368 to 1.510 (run T4). With the res_xhigh_po coefficient applied by the `bias_tc` bench, the tracking cell's gm stays within 0.979 and 1.037, because the array's fall with temperature makes up for the unit's falling gm/Id.
+
+The `bias_ramp` bench ramps the supply from zero to 1.62 V in 10 us at ss and at ss_hot, both at -40 C, with every node starting at zero. The copy reaches 90 % of its final current at 9.43 us, while the ramp is still rising, and ends at 2.573 uA (ss) and 2.261 uA (ss_hot), the currents of the DC operating point at those corners (stretch rows `track_start` and `track_end`, run T4). The reference is a plain resistor into a plain diode, so it has no second operating point at zero current.
+
+The `rings` check finds the three NMOS units and ten resistor bodies of `bias_track`, and the two units and sixteen bodies of `bias_divider`, each in a ring of their own ties, at most 1.868 um from a tie (run T6).
+
 ## Runs
 
 | run | what was run | commit |
@@ -189,3 +212,5 @@ Two faults in `signoff/prims_sky130.toml` show that LVS sees the channel. `tests
 | H1 | `make built`, then `python3 -m tandemcells build --kit sky130` and `--kit sg13g2`, which print the build tables and the router's reports | af62917 |
 | H2 | `signoff run -j 2 signoff/prims_sky130.toml` | af62917 |
 | H5 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | 3fb55cb |
+| T4 | `signoff run -j 2 signoff/prims_sky130.toml` in the work tree | 0126d96 |
+| T6 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | aa54503 |
