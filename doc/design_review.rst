@@ -63,7 +63,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - Magic's resistance extraction can fail on cells with no transistor, which would leave ``pex`` open for good.
      - high
      - The resistor and capacitor cells keep ``parasitics = "c"``, and a hand figure bounds their wiring resistance. The channel cells hold a row of MOS devices on each side of the channel, so they are extracted with ``"rc"`` like the MOS cells.
-     - The MOS cells use ``"rc"`` and ``pex`` passes on all nine cells of each kit in runs S3 and S4, and on the three channel cells of each kit in runs H2 and H3. The others: ``brief:cell:res_*``, ``brief:cell:cap_*``.
+     - The MOS cells use ``"rc"`` and ``pex`` passes on all nine cells of each kit in runs S3 and S4, and on the three channel cells of each kit in runs H2 and H3. The resistor arrays pass ``pex`` with ``"c"`` in runs S5 and S6 and the MIM arrays in runs K5 and K6, and each datasheet bounds their wiring resistance by hand.
    * - DR-11
      - Removing a floorplan ring around a row of pairs is caught by nothing, since each pair keeps its own ring and the kit's LU.b is met by rings within 20 um.
      - high

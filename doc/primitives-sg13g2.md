@@ -1,6 +1,6 @@
 # Primitives on sg13g2
 
-These are the MOS cells of the library on IHP SG13G2, drawn by the same calls as on sky130: three guard-ring cells, three common-centroid pairs and three cascoded mirrors with `sg13_lv_nmos` and `sg13_lv_pmos` fingers. Every cell has the sizes, device types and pins of its sky130 namesake, so a block written against one kit's cells takes the other's unchanged. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um. Every cell is DRC clean in the kit's KLayout decks (front end, back end and the extra rules, as the sign-off runs them), matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The resistor and MIM capacitor arrays in their own sections below are the exceptions and are extracted with capacitance only. The runs named below are listed at the end.
+This datasheet covers the library's cells on IHP SG13G2, drawn by the same calls as on sky130. The MOS cells are three guard-ring cells, three common-centroid pairs and three cascoded mirrors with `sg13_lv_nmos` and `sg13_lv_pmos` fingers. Every cell has the sizes, device types and pins of its sky130 namesake, so a block written against one kit's cells takes the other's unchanged. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um. Every cell is DRC clean in the kit's KLayout decks (front end, back end and the extra rules, as the sign-off runs them), matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The resistor arrays, MIM capacitor arrays, routed channels and bias cells have their own sections below, and the resistor and MIM arrays are the exceptions that are extracted with capacitance only. The runs named below are listed at the end.
 
 ## How a cell is drawn
 
@@ -113,6 +113,8 @@ All values are from run K6, with the bench of the sky130 datasheet. The slow and
 
 The hand value of one unit is 1.5 fF/um2 x 64 um2 plus 0.04 fF/um x 32 um, 97.28 fF, from the typical cmim_core model of the kit. The `cap_value` check finds A +1.72 %, +1.67 % and +1.66 % above it times the number of A units (run K4), against a tolerance of 5 %. The excess is again the wiring between each top plate and its own bottom plate.
 
+The wiring resistance is bounded by hand as on sky130. In `cap_l` the longest path from a pin to a unit runs along a TopMetal1 bus of 110.27 um and a track of 88.87 um, both 1.64 um wide, and along a Metal4 feed track of 124.02 um at 0.29 um and its bus of 65.81 um at 1.64 um (lengths read off the GDS built in run C7). At the highest sheet resistances of the kit's Magic extraction styles, 21 mohm/sq on TopMetal1 and 103 mohm/sq on Metal4, that is at most 2.6 ohm and 48.2 ohm. With A at 1.78 pF, 2 pi f R C at 1 MHz is 5.7e-4, which lowers the measured A by a relative 1.6e-7 at most.
+
 | cell | ta to tb (fF) | ba to bb (fF) | ta to bb and tb to ba (fF) | all wiring (fF) |
 |---|---|---|---|---|
 | `cap_s` | 13.3 | 39.4 | 1.6 | 170.7 |
@@ -219,3 +221,4 @@ The `rings` check and the own `sg13g2_rules` check pass on both cells, with ever
 | T3 | `python3 studies/bias/shapes.py KIT W L SEGMENTS SEGMENT_L [MODEL]` on the tt to fs decks of run T5 (and T4 for sky130), the shapes named above | 7e20f4c |
 | T5 | `signoff run -j 2 signoff/prims_sg13g2.toml` in the work tree | 0126d96 |
 | T6 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | aa54503 |
+| C7 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores, after the three branches were merged | a765aaa |

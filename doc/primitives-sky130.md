@@ -1,6 +1,6 @@
 # Primitives on sky130
 
-These are the MOS cells of the library on sky130: three guard-ring cells, three common-centroid pairs and three cascoded mirrors, all built from one MOS row generator with `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` fingers. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um. Every cell is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The resistor and MIM capacitor arrays in their own sections below are the exceptions and are extracted with capacitance only. The runs named below are listed at the end.
+This datasheet covers the library's cells on sky130. The MOS cells are three guard-ring cells, three common-centroid pairs and three cascoded mirrors, all built from one MOS row generator with `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` fingers. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um. Every cell is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The resistor arrays, MIM capacitor arrays, routed channels and bias cells have their own sections below, and the resistor and MIM arrays are the exceptions that are extracted with capacitance only. The runs named below are listed at the end.
 
 ## How a cell is drawn
 
@@ -130,6 +130,8 @@ All values are from run K5, and the unit is A over its number of units. The rati
 
 The hand value of one unit is ca (w + dw) (l + dw) = 2 fF/um2 x 8.15 um x 8.15 um = 132.85 fF, from the nominal parameters of the kit's MIM model: an area term of 128 fF, a perimeter term of 0.15 fF/um x 32 um and a corner term of 0.045 fF. The `cap_value` check holds A at tt to this value times the number of A units, within 5 %, and finds it +1.29 %, +1.28 % and +1.27 % above in `cap_s`, `cap_m` and `cap_l` (run K4). The excess is the wiring between each top plate and its own bottom plate (3.4 fF in `cap_s`, 13.6 fF in `cap_m` and 30.4 fF in `cap_l`). `tests/test_cap_value.py` runs the bench on a copy of the project with every unit drawn at half its area and shows that the check fails it, and `tests/test_caparray.py` simulates the generated schematic of `cap_s` and finds the unit terms of the kit module within 0.01 % of the model.
 
+With capacitance-only extraction the wiring resistance is bounded by hand. In `cap_l` the longest path from a pin to a unit runs along a met4 bus of 71.59 um and a top plate track of 76.02 um, both 0.3 um wide, and along a met2 feed track of 81.23 um at 0.37 um and its bus of 60.67 um at 0.83 um (lengths read off the GDS built in run C7). At the highest sheet resistances of the kit's Magic extraction styles, 56 mohm/sq on met4 and 145 mohm/sq on met2, that is at most 27.6 ohm and 42.4 ohm, 70 ohm in all. With A at 2.42 pF, 2 pi f R C at the bench's 1 MHz is 1.1e-3, which lowers the measured A by a relative 6e-7 at most. B's path is A's turned, so the ratio does not move at all.
+
 The two capacitors couple through their tracks, which run side by side at the minimum space. A circuit that needs A and B apart should count these capacitances (run K5):
 
 | cell | ta to tb (fF) | ba to bb (fF) | ta to bb and tb to ba (fF) | all wiring (fF) |
@@ -214,3 +216,4 @@ The `rings` check finds the three NMOS units and ten resistor bodies of `bias_tr
 | H5 | `.ci/run` on a fresh clone, HOME an empty folder, held to 2 cores with `taskset -c 0,1` | 3fb55cb |
 | T4 | `signoff run -j 2 signoff/prims_sky130.toml` in the work tree | 0126d96 |
 | T6 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | aa54503 |
+| C7 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores, after the three branches were merged | a765aaa |
