@@ -341,6 +341,7 @@ def svg(kits, path):
                         if key[1] == "gm" for value in points.values()))
     ceiling = math.ceil(ceiling * 2) / 2
     parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" font-size="11">',
+             "<!-- written by studies/bias/study.py from the values of the signoff runs -->",
              f'<rect width="{width}" height="{height}" fill="white"/>']
     series = [("track", "plain", "#1f4e9c", "circle", "tracking"), ("divider", "plain", "#c0392b", "square", "divider"),
               ("track", "tc", "#2e8b57", "triangle", "tracking, res_xhigh_po coefficient")]
