@@ -12,6 +12,7 @@ CI must end within 60 minutes on a 2-core machine. With both kits and the resist
 | `.ci/run` on a fresh clone with the MIM arrays, both kits, held to 2 cores with `taskset -c 0,1` | 187 s wall | K4 |
 | `.ci/run` on a fresh clone with the channel cells and their faults, both kits, held to 2 cores with `taskset -c 0,1` | 165.2 s wall | H5 |
 | `.ci/run` on a fresh clone with the bias cells and their 63-point rows on both kits, held to 2 cores with `taskset -c 0,1` | 212 s wall | T6 |
+| `.ci/run` on a fresh clone with all twenty cells of each kit, 8 cores | 134.1 s wall | C8 |
 | `signoff run signoff/prims_sky130.toml`, drc, lvs, pex and spec of six cells | about 5 s | S1 |
 | `make bench`, all six sky130 cells drawn and written | 51.1 ms (sum of the medians of five builds) | B1 |
 
@@ -61,3 +62,4 @@ The two kits give the same tracks because both need one free column between two 
 | H4 | `make bench` in the work tree | 891993b |
 | H5 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | 3fb55cb |
 | T6 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | aa54503 |
+| C8 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores, after the three branches were merged | 1cdfbba |
