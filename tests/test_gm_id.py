@@ -73,3 +73,10 @@ def test_header_stops_at_the_cells(tmp_path):
 def test_fold_is_the_bench_s(kit):
     deck = (ROOT / "benches" / kit / "bias.sp").read_text()
     assert float(re.search(r"vfold=\{vdd-([0-9.]+)\}", deck)[1]) == gm_id.FOLD[kit]
+
+
+def test_kit_init_needs_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(gm_id.ProbeError, match="PDK_ROOT is not set"):
+        gm_id.osdi(tmp_path)
+    assert not (tmp_path / ".spiceinit").exists()

@@ -66,7 +66,9 @@ def sweep(kit, lines, w, l):
 
 def osdi(folder):
     """The kit's own .spiceinit, which loads the PSP and resistor models."""
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise ProbeError("PDK_ROOT is not set, so the kit's .spiceinit can't be found")
     source = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     try:
         text = source.read_text()
