@@ -16,7 +16,6 @@ from tandemcells.kits import KitError, get_kit
 from tandemcells.primitives.caparray import caparray
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "cells"))
 
 import netlists  # noqa: E402
@@ -24,10 +23,6 @@ import netlists  # noqa: E402
 KITS = ("sky130", "sg13g2")
 SIZES = {"cap_s": 2, "cap_m": 4, "cap_l": 6}
 CELLS = [(kit, name) for kit in KITS for name in SIZES]
-
-
-def cli(*args):
-    return subprocess.run([sys.executable, "-m", "tandemcells", *args], cwd=ROOT, capture_output=True, text=True)
 
 
 def region(built, kit, role):
@@ -149,22 +144,6 @@ def test_off_grid_unit_refused():
 def test_unknown_kit_refused():
     with pytest.raises(KitError, match="unknown kit 'nokit'"):
         caparray("nokit", "c", 2, 8.0)
-
-
-# the command line: one line on stderr, exit 2, nothing written
-@pytest.mark.parametrize("args, words", [
-    (["--kit", "sky130", "--table", str(CASES / "cap_small_unit.toml")], "below the sky130 minimum MIM size of 1 um (capm.1)"),
-    (["--kit", "sg13g2", "--table", str(CASES / "cap_small_unit_sg13g2.toml")], "below the sg13g2 minimum MIM size of 1.145 um (MIM.f, 1.3 um2)"),
-    (["--kit", "sky130", "--table", str(CASES / "cap_odd_units.toml")], "even number of units a side"),
-    (["--kit", "nokit", "--table", str(CASES / "cap_nokit.toml")], "unknown kit 'nokit'"),
-    (["--kit", "sky130", "--table", str(CASES / "cap_nokit.toml")], "is the table of kit 'nokit', not sky130"),
-])
-def test_build_refuses(tmp_path, args, words):
-    result = cli("build", "--out", str(tmp_path / "out"), *args)
-    assert result.returncode == 2
-    assert words in result.stderr
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert not (tmp_path / "out").exists() or not any((tmp_path / "out").rglob("*"))
 
 
 @pytest.mark.parametrize("kit", KITS)

@@ -142,6 +142,11 @@ def test_row_too_narrow_for_straps():
     (["--kit", "sg13g2", "--table", str(CASES / "res_short_sg13g2.toml")], "segment length 0.4 um is below the sg13g2 minimum of 0.5 um for rppd"),
     (["--kit", "nokit", "--table", str(CASES / "res_odd.toml")], "unknown kit 'nokit'"),
     (["--kit", "sky130", "--table", str(CASES / "channel_cell_fingers.toml")], "channel_bad: the table gives no above"),
+    (["--kit", "sky130", "--table", str(CASES / "cap_small_unit.toml")], "below the sky130 minimum MIM size of 1 um (capm.1)"),
+    (["--kit", "sg13g2", "--table", str(CASES / "cap_small_unit_sg13g2.toml")], "below the sg13g2 minimum MIM size of 1.145 um (MIM.f, 1.3 um2)"),
+    (["--kit", "sky130", "--table", str(CASES / "cap_odd_units.toml")], "even number of units a side"),
+    (["--kit", "nokit", "--table", str(CASES / "cap_nokit.toml")], "unknown kit 'nokit'"),
+    (["--kit", "sky130", "--table", str(CASES / "cap_nokit.toml")], "is the table of kit 'nokit', not sky130"),
 ])
 def test_build_refuses(tmp_path, args, words):
     result = cli("build", "--out", str(tmp_path / "out"), *args)

@@ -10,20 +10,12 @@ from pathlib import Path
 import klayout.db as db
 
 from ..kits import KitError, get_kit
+from .common import Failure, first_line, read_gds
 
 USAGE = "usage: python3 -m tandemcells.checks.centroid GDS UNITS_JSON"
 KEYS = ("cell", "kit", "grid_um", "units")
 # the layer roles whose AND marks a unit, where the placement names none
 GATE = ["poly", "diff"]
-
-
-class Failure(Exception):
-    pass
-
-
-def first_line(error):
-    lines = str(error).strip().splitlines()
-    return lines[0] if lines else type(error).__name__
 
 
 def is_number(value):
@@ -132,19 +124,10 @@ def read_groups(path, data, units):
 
 def read_marked(path, cell_name, kit, marker=GATE):
     """Unit areas, the AND of the marker's layers over the flattened cell, as polygons in database units."""
-    path = Path(path)
-    if not path.is_file():
-        raise Failure(f"no GDS file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except (RuntimeError, OSError) as error:
-        raise Failure(f"{path} is not a readable GDS: {first_line(error)}") from None
+    layout = read_gds(path, kit)
     cell = layout.cell(cell_name)
     if cell is None:
         raise Failure(f"{path} has no cell {cell_name}")
-    if abs(layout.dbu - kit.dbu) > 1e-12:
-        raise Failure(f"{path} is drawn in {layout.dbu:g} um units, {kit.name} in {kit.dbu:g} um")
 
     def region(name):
         index = layout.find_layer(*kit.layer(name))

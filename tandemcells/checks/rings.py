@@ -3,12 +3,11 @@
 import functools
 import math
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from ..kits import KitError, get_kit
-from .centroid import Failure, first_line
+from .common import Failure, read_gds, single_top
 
 USAGE = "usage: python3 -m tandemcells.checks.rings KIT GDS [GDS ...]"
 
@@ -18,23 +17,8 @@ LATCHUP = (("N-diff", "p-tap", "latchup.ndiff_to_ptap"), ("P-diff", "n-tap", "la
 
 def read_layers(path, kit):
     """Returns the name of the single top cell and its layers, flattened, as Regions by kit layer name."""
-    path = Path(path)
-    if not path.is_file():
-        raise Failure(f"no GDS file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except (RuntimeError, OSError) as error:
-        raise Failure(f"{path} is not a readable GDS: {first_line(error)}") from None
-    if abs(layout.dbu - kit.dbu) > 1e-12:
-        raise Failure(f"{path} is drawn in {layout.dbu:g} um units, {kit.name} in {kit.dbu:g} um")
-    tops = layout.top_cells()
-    if not tops:
-        raise Failure(f"{path} holds no cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise Failure(f"{path} has {len(tops)} top cells ({names}), the check takes one")
-    top = tops[0]
+    layout = read_gds(path, kit)
+    top = single_top(layout, path)
 
     # every layer with a shape must be one of the kit's
     known = {tuple(pair) for pair in kit.layers.values() if pair is not None}

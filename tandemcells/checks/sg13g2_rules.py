@@ -2,13 +2,12 @@
 
 import math
 import sys
-from pathlib import Path
 from typing import NamedTuple
 
 import klayout.db as db
 
 from ..kits import get_kit
-from .centroid import Failure, first_line
+from .common import Failure, read_gds, single_top
 from .rings import grow, reach
 
 USAGE = "usage: python3 -m tandemcells.checks.sg13g2_rules GDS [GDS ...]"
@@ -53,22 +52,8 @@ def centre(box, um):
 
 def read_layers(path, kit):
     """Returns the flattened layers of the single top cell as merged Regions, by role or metal name."""
-    path = Path(path)
-    if not path.is_file():
-        raise Failure(f"no GDS file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except (RuntimeError, OSError) as error:
-        raise Failure(f"{path} is not a readable GDS: {first_line(error)}") from None
-    if abs(layout.dbu - kit.dbu) > 1e-12:
-        raise Failure(f"{path} is drawn in {layout.dbu:g} um units, {kit.name} in {kit.dbu:g} um")
-    tops = layout.top_cells()
-    if not tops:
-        raise Failure(f"{path} holds no cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise Failure(f"{path} has {len(tops)} top cells ({names}), the check takes one")
+    layout = read_gds(path, kit)
+    top = single_top(layout, path)
 
     wanted = {role: kit.layer(role) for role in FRONT} | kit.rule_layers
     regions = {}
@@ -76,7 +61,7 @@ def read_layers(path, kit):
         regions[name] = db.Region()
         index = layout.find_layer(number, datatype)
         if index is not None:
-            regions[name].insert(tops[0].begin_shapes_rec(index))
+            regions[name].insert(top.begin_shapes_rec(index))
         regions[name] = regions[name].merged()
 
     measured = {"Activ": kit.layer("diff"), **kit.rule_layers}
