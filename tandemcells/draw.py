@@ -68,3 +68,12 @@ def write_gds(cell, path):
     options.format = "GDS2"
     options.write_context_info = False
     cell.write(str(path), options)
+
+
+def strip_labels(kit, layout, cell):
+    """Takes the labels and pin shapes out of a cell, which is then labelled anew by the cell that holds it."""
+    for role, pair in kit.layers.items():
+        if pair is not None and role.endswith((".label", ".pin")):
+            index = layout.find_layer(*pair)
+            if index is not None:
+                cell.shapes(index).clear()

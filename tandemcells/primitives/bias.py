@@ -3,8 +3,9 @@
 import klayout.db as db
 
 from ..devices.mos import Finger
-from ..draw import Canvas, ParameterError, new_layout
+from ..draw import Canvas, ParameterError, new_layout, strip_labels
 from . import stack, trunks
+from .guard import band_width
 from .resarray import resarray
 
 
@@ -44,9 +45,9 @@ def bias(kit, name, kind, w, l, resistor, divider=None, layout=None):
     canvas = Canvas(kit, name, layout)
     place(kit, canvas, parts)
     canvas.cell.flatten(True)
-    strip_labels(kit, canvas)
+    strip_labels(kit, layout, canvas.cell)
     for above in parts[1:]:
-        clear_band_cuts(kit, canvas, above.tap[1], above.tap[1] + tap_width(kit))
+        clear_band_cuts(kit, canvas, above.tap[1], above.tap[1] + band_width(kit))
 
     # series joins on the trunk metal, and the divider's far end onto the ring
     style = trunks.sizes(kit)
@@ -58,8 +59,8 @@ def bias(kit, name, kind, w, l, resistor, divider=None, layout=None):
                        middle + style.width - style.width // 2)
     if divider is not None:
         lower = parts[1]
-        for y in (lower.tap[1], lower.tap[3] - tap_width(kit)):
-            onto_ring(kit, canvas, style, lower.x[lower.far], y + tap_width(kit) // 2)
+        for y in (lower.tap[1], lower.tap[3] - band_width(kit)):
+            onto_ring(kit, canvas, style, lower.x[lower.far], y + band_width(kit) // 2)
 
     # origin at the lower left corner
     full = canvas.cell.bbox()
@@ -79,7 +80,7 @@ def bias(kit, name, kind, w, l, resistor, divider=None, layout=None):
     pin("iout", last.x["iout"], True)
     ring_top = kit.ring["metals"][-1]
     corner_x, corner_y = first.tap[0] - full.left, first.tap[1] - full.bottom
-    band = tap_width(kit)
+    band = band_width(kit)
     canvas.label(ring_top, rail, corner_x + band // 2, corner_y + band // 2, (corner_x, corner_y, corner_x + band, corner_y + band))
 
     units = [(owner, (box[0] + last.dx - full.left, box[1] + last.dy - full.bottom, box[2] + last.dx - full.left, box[3] + last.dy - full.bottom))
@@ -133,10 +134,6 @@ def labels_of(built):
     return found
 
 
-def tap_width(kit):
-    return kit.nm(kit.rule("contact.size")) + 2 * kit.nm(kit.rule("tap.enclose_contact"))
-
-
 def place(kit, canvas, parts):
     """Stacks the parts so that each ring's tap meets the one below it, with every ref trunk on one line."""
     tap_index = canvas.layout.find_layer(*kit.layer("tap"))
@@ -153,15 +150,6 @@ def place(kit, canvas, parts):
         part.tap = (box.left + part.dx, box.bottom + part.dy, box.right + part.dx, box.top + part.dy)
         top = part.tap[3]
         canvas.cell.insert(db.CellInstArray(part.built.cell.cell_index(), db.Trans(part.dx, part.dy)))
-
-
-def strip_labels(kit, canvas):
-    """The parts' own labels and pin shapes go; the cell is labelled anew."""
-    for role, pair in kit.layers.items():
-        if pair is not None and role.endswith((".label", ".pin")):
-            index = canvas.layout.find_layer(*pair)
-            if index is not None:
-                canvas.cell.shapes(index).clear()
 
 
 def clear_band_cuts(kit, canvas, bottom, top):

@@ -12,10 +12,10 @@ import dataclasses
 import klayout.db as db
 
 from ..devices.mos import Finger
-from ..draw import Canvas, ParameterError, new_layout
+from ..draw import Canvas, ParameterError, new_layout, strip_labels
 from ..route.channel import RouteError, draw, route
 from . import stack
-from .guard import grow
+from .guard import band_width, grow
 
 ROWS = (("below", "nmos", "n"), ("above", "pmos", "p"))
 
@@ -61,9 +61,7 @@ def take_labels(kit, built):
             point = text.trans.disp
             (box,) = [box for box in boxes if box.contains(db.Point(point.x, point.y))]
             found.setdefault(role, []).append((text.string, point.x, point.y, box))
-    for role, pair in kit.layers.items():
-        if pair is not None and role.endswith((".pin", ".label")):
-            cell.shapes(layout.layer(*pair)).clear()
+    strip_labels(kit, layout, cell)
     (rail,) = found[kit.ring["metals"][-1]]
     return found["pin"], rail
 
@@ -71,7 +69,7 @@ def take_labels(kit, built):
 def bridge(canvas, kind, left, right):
     """Merges the facing sides of two tie rings into one band of ties."""
     kit, nm = canvas.kit, canvas.kit.nm
-    tap_w = nm(kit.rule("contact.size")) + 2 * nm(kit.rule("tap.enclose_contact"))
+    tap_w = band_width(kit)
     band = (left[2] - tap_w, left[1], right[0] + tap_w, left[3])
     canvas.box("tap", *band)
     for metal in kit.ring["metals"]:

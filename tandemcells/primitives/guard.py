@@ -1,6 +1,11 @@
 """Guard rings of substrate or well ties."""
 
 
+def band_width(kit):
+    """Width of a ring's tap band: one contact and its enclosure on both sides."""
+    return kit.nm(kit.rule("contact.size")) + 2 * kit.nm(kit.rule("tap.enclose_contact"))
+
+
 def tie_ring(canvas, around, tie, clearance):
     """A closed ring of ties (ptap or ntap) whose inner edge lies clearance outside the box around.
 
@@ -10,7 +15,7 @@ def tie_ring(canvas, around, tie, clearance):
     kit, nm = canvas.kit, canvas.kit.nm
     cuts = {name: nm(kit.rule(f"{name}.size")) for name in kit.ring["cuts"]}
     licon = cuts["contact"]
-    tap_w = licon + 2 * nm(kit.rule("tap.enclose_contact"))
+    tap_w = band_width(kit)
     inner = (around[0] - clearance, around[1] - clearance, around[2] + clearance, around[3] + clearance)
     outer = (inner[0] - tap_w, inner[1] - tap_w, inner[2] + tap_w, inner[3] + tap_w)
     canvas.frame("tap", outer, inner)

@@ -12,7 +12,7 @@ import klayout.db as db
 
 from ..draw import Canvas, ParameterError, new_layout
 from . import trunks
-from .guard import grow, tie_ring
+from .guard import band_width, grow, tie_ring
 from .pair import pattern
 from .stack import Built
 
@@ -148,7 +148,7 @@ def resarray(kit, name, w, l, segments, layout=None):
     # The wires lie within the segments' width, so a ring drawn apart around what is there now
     # gives the cell's left edge, and with it the router grid of the trunks.
     style = trunks.sizes(kit)
-    tap_w = nm(kit.rule("contact.size")) + 2 * nm(kit.rule("tap.enclose_contact"))
+    tap_w = band_width(kit)
     clearance = max(nm(kit.rule("implant.space")) + nm(kit.rule("implant.enclose_tap")),
                     space if "strap" in kit.ring["metals"] else 0,
                     trunks.clearance(kit, style, tap_w))

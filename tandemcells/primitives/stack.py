@@ -7,7 +7,7 @@ import klayout.db as db
 from ..devices.mos import Finger, draw_row
 from ..draw import Canvas, ParameterError, new_layout
 from . import trunks
-from .guard import grow, tie_ring
+from .guard import band_width, grow, tie_ring
 
 
 @dataclasses.dataclass
@@ -79,7 +79,7 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None, hidden=
     # the rows keep clear of any pin stubs at the edges of the cell
     style = trunks.sizes(kit)
     via = style.via
-    tap_w = nm(kit.rule("contact.size")) + 2 * nm(kit.rule("tap.enclose_contact"))
+    tap_w = band_width(kit)
     clearance = max(nm(0.3), trunks.clearance(kit, style, tap_w))
 
     # guard rings and wells
