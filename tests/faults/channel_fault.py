@@ -36,8 +36,8 @@ def main(argv):
         shape = trunks[len(trunks) // 2]
         box, middle = shape.box, shape.box.center().x
         shapes.erase(shape)
-        shapes.insert(db.Box(box.left, box.bottom, middle - 300, box.top))
-        shapes.insert(db.Box(middle + 300, box.bottom, box.right, box.top))
+        shapes.insert(db.Box(box.left, box.bottom, middle - kit.nm(0.3), box.top))
+        shapes.insert(db.Box(middle + kit.nm(0.3), box.bottom, box.right, box.top))
         print(f"open: trunk {box} cut at x = {middle * kit.dbu:g} um")
     else:
         lowest = trunks[0].box
@@ -47,8 +47,8 @@ def main(argv):
             print(f"channel_fault: no trunk of {cell} lies over its lowest one", file=sys.stderr)
             return 1
         above = min(over, key=lambda box: box.bottom)
-        x = max(lowest.left, above.left) + 50
-        shapes.insert(db.Box(x, lowest.bottom, x + 300, above.top))
+        x = max(lowest.left, above.left) + kit.nm(0.05)
+        shapes.insert(db.Box(x, lowest.bottom, x + kit.nm(0.3), above.top))
         print(f"short: trunks {lowest} and {above} joined at x = {x * kit.dbu:g} um")
 
     layout.write(path)
