@@ -245,6 +245,8 @@ def document(kits, plot):
                      f"| {units_for(gm, 500)} |")
     lines += [
         "",
+        "The currents and gm are from " + " and ".join(f"run {kit.run} on {kit.name}" for kit in kits) + ".",
+        "",
         "Both kits use W = 2.5 um, the finger of the mirrors, which is wide enough for the five straps of a mirror row with its bias "
         "diode (2.01 um on sky130, 2.29 um on sg13g2). The length is the one at which the plan's folded-cascode probes met their gain rows, 1 um on sky130 (single-finger units, "
         "which the sky130 models simulate where some multi-finger shapes stop) and 2 um on sg13g2. Every NMOS unit of the OTA takes this shape.",
@@ -254,7 +256,7 @@ def document(kits, plot):
         "(35 MHz into 2.3 pF) takes the number of units in the last column.",
         "",
         "The copy's drain sits higher than the diode's, so the copy carries more than the diode: "
-        + " and ".join(f"{kit.plain[('track', 'iout')][1] / kit.reference[1]:.2f} times at tt on {kit.name}" for kit in kits)
+        + " and ".join(f"{kit.plain[('track', 'iout')][1] / kit.reference[1]:.2f} times at tt on {kit.name} (run {kit.run})" for kit in kits)
         + ". A copy in the OTA carries the diode's current only where a cascode holds its drain near the diode's gate voltage.",
         "",
         "The `bias` bench holds the copy drain at the OTA's folding-node voltage (0.3 V under `vdd` on sky130, 0.25 V on sg13g2) and prints the "

@@ -9,11 +9,13 @@ Every current of the OTA is a copy of one reference, a resistor array from `vdd`
 | sky130 | 2.5 x 1 | 8 x 0.35 x 6.4 um, 376 kohm by hand | 3.01 | 3.24 | 50.1 | 15.5 | 10 |
 | sg13g2 | 2.5 x 2 | 16 x 0.5 x 34 um, 278 kohm by hand | 3.09 | 3.76 | 47.2 | 12.6 | 11 |
 
+The currents and gm are from run T4 on sky130 and run T5 on sg13g2.
+
 Both kits use W = 2.5 um, the finger of the mirrors, which is wide enough for the five straps of a mirror row with its bias diode (2.01 um on sky130, 2.29 um on sg13g2). The length is the one at which the plan's folded-cascode probes met their gain rows, 1 um on sky130 (single-finger units, which the sky130 models simulate where some multi-finger shapes stop) and 2 um on sg13g2. Every NMOS unit of the OTA takes this shape.
 
 The reference is one unit's current, so every current of the OTA is a whole number of units and the reference branch costs one unit. The unit then runs in moderate inversion, where gm per current is high and the gate voltage low. An input device of 500 uS (35 MHz into 2.3 pF) takes the number of units in the last column.
 
-The copy's drain sits higher than the diode's, so the copy carries more than the diode: 1.08 times at tt on sky130 and 1.22 times at tt on sg13g2. A copy in the OTA carries the diode's current only where a cascode holds its drain near the diode's gate voltage.
+The copy's drain sits higher than the diode's, so the copy carries more than the diode: 1.08 times at tt on sky130 (run T4) and 1.22 times at tt on sg13g2 (run T5). A copy in the OTA carries the diode's current only where a cascode holds its drain near the diode's gate voltage.
 
 The `bias` bench holds the copy drain at the OTA's folding-node voltage (0.3 V under `vdd` on sky130, 0.25 V on sg13g2) and prints the copy current, and its gm from a small-signal run with an AC current into the gate node. Its stretch rows run at the five transistor corners with typical passives and at the two passive corners, each at -40, 27 and 125 C and at the nominal supply and 10 % either side. The passive corners are the configurations' `ss_hot` and `ff_cold` with the temperature and supply that each row sets, so they stand for ss_rhigh and ff_rlow here.
 

@@ -140,7 +140,7 @@ The two capacitors couple through their tracks, which run side by side at the mi
 | `cap_m` | 25.3 | 53.0 | 6.0 | 284.6 |
 | `cap_l` | 49.4 | 109.1 | 13.5 | 518.3 |
 
-The bottom plate tracks are the largest part, 4.5 % of A in `cap_l`. A `vss` track between the two tracks of each gap would turn this coupling into capacitance to ground, at about 0.5 um more column pitch for the bottom plate tracks and 0.7 um more row pitch for the top plate tracks. The generator draws no such shield.
+The bottom plate tracks are the largest part, 4.5 % of A in `cap_l` (run K5). A `vss` track between the two tracks of each gap would turn this coupling into capacitance to ground, at about 0.5 um more column pitch for the bottom plate tracks and 0.7 um more row pitch for the top plate tracks. The generator draws no such shield.
 
 ## Routed channels
 
