@@ -66,6 +66,21 @@ def ring(kit, name, entry):
     return lines
 
 
+def cascode_unit(kit, name, entry, kind):
+    """The cascodes' own w and l where the table gives them, else the mirror unit's."""
+    if "cascode" not in entry:
+        return entry["w"], entry["l"]
+    cascode = need(name, entry, "cascode", dict)
+    if extra := sorted(set(cascode) - {"w", "l"}):
+        raise TableError(f"{name}: the cascode unit takes only w and l, not {', '.join(extra)}")
+    w, l = need(f"{name} cascode", cascode, "w", float), need(f"{name} cascode", cascode, "l", float)
+    device = kit.device(kind)
+    if w < device["w_min"] - 1e-9 or l < device["l_min"] - 1e-9:
+        raise TableError(f"{name}: cascode w = {w:g}, l = {l:g} is under the {kit.name} minimum of "
+                         f"w = {device['w_min']:g}, l = {device['l_min']:g} for {kind}")
+    return w, l
+
+
 def mirror(kit, name, entry):
     """Mirror units xr and xo under their cascodes; the mirror gates are the input, as in a low-voltage cascode."""
     kind, ratio, units = entry["mos"], need(name, entry, "ratio", int), need(name, entry, "units", int)
@@ -73,12 +88,13 @@ def mirror(kit, name, entry):
     bulk = kit.device(kind)["bulk"]
     ports, net = ties(name, entry, ["in", "out", "vc", "s"] + (["bd"] if diode else []), bulk)
     w, l = entry["w"], entry["l"]
+    cascode_w, cascode_l = cascode_unit(kit, name, entry, kind)
     lines = [f".subckt {name} {' '.join(ports)} {bulk}"]
     for owner, count, drain, output in (("r", units, "xr", "in"), ("o", ratio * units, "xo", "out")):
         for index in range(1, count + 1):
             lines.append(kit.spice_mos(f"{owner}{index}", drain, net["in"], net["s"], bulk, kind, w, l))
         for index in range(1, count + 1):
-            lines.append(kit.spice_mos(f"{owner}c{index}", net[output], net["vc"], drain, bulk, kind, w, l))
+            lines.append(kit.spice_mos(f"{owner}c{index}", net[output], net["vc"], drain, bulk, kind, cascode_w, cascode_l))
     if diode:
         lines.append(kit.spice_mos("d1", net["bd"], net["bd"], net["s"], bulk, kind, w, l))
     return lines

@@ -15,7 +15,7 @@ from .primitives import PRIMITIVES
 
 PARAMETERS = {"pair": ("w", "l", "units", "rings", "ties", "straps"),
               "ring": ("w", "l", "fingers", "rings", "ties", "straps"),
-              "mirror": ("w", "l", "ratio", "units", "diode", "rings", "ties", "straps"),
+              "mirror": ("w", "l", "ratio", "units", "diode", "cascode", "rings", "ties", "straps"),
               "resarray": ("w", "l", "segments"),
               "caparray": ("units", "unit"),
               "channel": ("w", "l", "below", "above", "fingers"),

@@ -33,13 +33,13 @@ def bias(kit, name, kind, w, l, resistor, divider=None, layout=None):
     parts = [Part(upper, *chain(name, upper, "left"))]
     if divider is None:
         row = [dummy, Finger("d", "ref", "ref", rail), Finger("c", "ref", rail, "iout"), dummy]
-        mos = stack.build(kit, f"{name}_row", kind, w, l, [row], ["iout", "ref"], 1, layout)
+        mos = stack.build(kit, f"{name}_row", kind, [(w, l)], [row], ["iout", "ref"], 1, layout)
     else:
         lower_size = segments_of(name, "divider", divider, ("l", "segments"))
         lower = resarray(kit, f"{name}_lower", upper_size["w"], lower_size["l"], lower_size["segments"], layout)
         parts.append(Part(lower, *chain(name, lower, "right")))
         row = [dummy, Finger("c", "ref", rail, "iout"), dummy]
-        mos = stack.build(kit, f"{name}_row", kind, w, l, [row], ["ref", "iout"], 1, layout)
+        mos = stack.build(kit, f"{name}_row", kind, [(w, l)], [row], ["ref", "iout"], 1, layout)
     parts.append(Part(mos, "ref", None, []))
 
     canvas = Canvas(kit, name, layout)

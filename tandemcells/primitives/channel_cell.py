@@ -47,7 +47,7 @@ def device_cell(kit, layout, name, owner, kind, w, l, fingers, nets):
     for index in range(fingers):
         row.append(Finger(owner, gate, source, drain) if index % 2 == 0 else Finger(owner, gate, drain, source))
     row.append(Finger(None, rail, rail, rail))
-    return stack.build(kit, name, kind, w, l, [row], [drain, gate, source], 1, layout)
+    return stack.build(kit, name, kind, [(w, l)], [row], [drain, gate, source], 1, layout)
 
 
 def take_labels(kit, built):

@@ -1,6 +1,6 @@
 """Low-voltage cascoded current mirror: mirror devices in one row, their cascodes in the row above."""
 
-from ..devices.mos import Finger
+from ..devices.mos import Finger, check_size
 from ..draw import ParameterError
 from . import stack
 
@@ -58,12 +58,34 @@ def arrange(counts):
     raise ParameterError(f"no symmetric order of the units ({listed}) shares every drain; give the reference an even unit count")
 
 
-def mirror(kit, name, kind, w, l, ratio, units=2, diode=False, rings=1, ties=None, straps=(), layout=None):
+def cascode_shape(kit, name, kind, cascode, w, l):
+    """The (w, l) of the cascode fingers: the table {w, l} of their own, or the mirror unit's."""
+    if cascode is None:
+        return w, l
+    if not isinstance(cascode, dict):
+        raise ParameterError(f"{name}: cascode = {cascode!r} is not a table of w and l")
+    if extra := sorted(set(cascode) - {"w", "l"}):
+        raise ParameterError(f"{name}: the cascode unit takes only w and l, not {', '.join(extra)}")
+    for key in ("w", "l"):
+        if key not in cascode:
+            raise ParameterError(f"{name}: the cascode unit gives no {key}")
+        value = cascode[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ParameterError(f"{name}: cascode {key} = {value!r} is not a number of um")
+    try:
+        check_size(kit, kind, cascode["w"], cascode["l"])
+    except ParameterError as error:
+        raise ParameterError(f"{name}: cascode {error}") from None
+    return float(cascode["w"]), float(cascode["l"])
+
+
+def mirror(kit, name, kind, w, l, ratio, units=2, diode=False, cascode=None, rings=1, ties=None, straps=(), layout=None):
     """A 1:ratio mirror of units reference units, with a cascode on each unit.
 
     The mirror gates are tied to the reference input (a low-voltage cascode), and the cascode gate vc
-    is a pin of its own. With diode, one more unit of the same shape stands in the mirror row between
-    dummies, diode-connected and uncascoded, with its drain and gate on the pin bd.
+    is a pin of its own. The cascodes take the unit cascode = {w, l} where given, else the mirror's.
+    With diode, one more unit of the mirror's shape stands in the mirror row between dummies,
+    diode-connected and uncascoded, with its drain and gate on the pin bd.
     """
     if not isinstance(ratio, int) or ratio < 1:
         raise ParameterError(f"{name}: a mirror ratio is a whole number of 1 or more, not {ratio}")
@@ -72,6 +94,7 @@ def mirror(kit, name, kind, w, l, ratio, units=2, diode=False, rings=1, ties=Non
     if rings not in (0, 1):
         raise ParameterError(f"{name}: a mirror has no ring or a single ring, not {rings}")
     rail = kit.device(kind)["bulk"]
+    upper_shape = cascode_shape(kit, name, kind, cascode, w, l)
     owners, start = arrange({"r": units, "o": ratio * units})
     drains = {"r": "xr", "o": "xo"}
     outputs = {"r": "in", "o": "out"}
@@ -90,7 +113,7 @@ def mirror(kit, name, kind, w, l, ratio, units=2, diode=False, rings=1, ties=Non
     upper.append(dummy)
 
     trunks = ["in", "xr", "vc", "s", "xo", "out"] + (["bd"] if diode else [])
-    built = stack.build(kit, name, kind, w, l, [lower, upper], trunks, rings, layout,
+    built = stack.build(kit, name, kind, [(w, l), upper_shape], [lower, upper], trunks, rings, layout,
                         hidden=("xr", "xo"), ties=ties, straps=straps)
     built.groups = [{"r": 1, "o": ratio}, {"rc": 1, "oc": ratio}]
     built.single = ["d"] if diode else []

@@ -26,6 +26,6 @@ def pair(kit, name, kind, w, l, units, rings=1, ties=None, straps=(), layout=Non
             row.append(Finger(owner, f"g{owner}", left, right, "top" if owner == "a" else "bottom"))
         row.append(Finger(None, rail, rail, rail))
         rows.append(row)
-    built = stack.build(kit, name, kind, w, l, rows, ["da", "ga", "s", "gb", "db"], rings, layout, ties=ties, straps=straps)
+    built = stack.build(kit, name, kind, [(w, l)] * len(rows), rows, ["da", "ga", "s", "gb", "db"], rings, layout, ties=ties, straps=straps)
     built.groups = [{"a": 1, "b": 1}]
     return built

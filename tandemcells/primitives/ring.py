@@ -21,4 +21,4 @@ def ring(kit, name, kind, w, l, fingers, rings=1, ties=None, straps=(), layout=N
     for index in range(fingers):
         row.append(Finger("m", "g", "s", "d") if index % 2 == 0 else Finger("m", "g", "d", "s"))
     row.append(Finger(None, rail, rail, rail))
-    return stack.build(kit, name, kind, w, l, [row], ["d", "g", "s"], rings, layout, ties=ties, straps=straps)
+    return stack.build(kit, name, kind, [(w, l)], [row], ["d", "g", "s"], rings, layout, ties=ties, straps=straps)

@@ -51,9 +51,12 @@ def tie_pins(kit, name, kind, rows, trunk_nets, ties, straps):
     return rows, [net for net in trunk_nets if net not in ties]
 
 
-def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None, hidden=(), ties=None, straps=()):
-    """Rows bottom to top, centred on each other. trunk_nets are the met2 trunks from left to right;
-    those in hidden join their straps without a pin, the others cross the cell and are pins."""
+def build(kit, name, kind, shapes, rows, trunk_nets, rings=1, layout=None, hidden=(), ties=None, straps=()):
+    """Rows bottom to top, centred on each other, each of fingers of its own (w, l) in shapes. trunk_nets
+    are the met2 trunks from left to right; those in hidden join their straps without a pin, the others
+    cross the cell and are pins."""
+    if len(shapes) != len(rows):
+        raise ParameterError(f"{name}: {len(rows)} rows need {len(rows)} finger shapes, not {len(shapes)}")
     nm = kit.nm
     layout = layout or new_layout(kit)
     rail = kit.device(kind)["bulk"]
@@ -62,7 +65,8 @@ def build(kit, name, kind, w, l, rows, trunk_nets, rings=1, layout=None, hidden=
     row_space = nm(0.3)
 
     # rows, bottom to top
-    drawn = [draw_row(kit, layout, f"{name}_row{index}", kind, w, l, fingers, rail) for index, fingers in enumerate(rows)]
+    drawn = [draw_row(kit, layout, f"{name}_row{index}", kind, w, l, fingers, rail)
+             for index, ((w, l), fingers) in enumerate(zip(shapes, rows))]
     widest = max(row.width for row in drawn)
     placed, y = [], 0
     for row in drawn:
