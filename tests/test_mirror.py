@@ -1,6 +1,7 @@
 import klayout.db as db
 import pytest
 
+from tandemcells import table
 from tandemcells.draw import ParameterError
 from tandemcells.kits import get_kit
 from tandemcells.primitives import mirror, pair, ring
@@ -91,3 +92,59 @@ def test_strap_on_unknown_pin_refused():
 def test_garbled_ties_refused(ties, straps):
     with pytest.raises(ParameterError, match="ties =|straps ="):
         ring(KIT, "r", "nmos", 2.0, 0.5, 2, straps=straps, ties=ties)
+
+
+# cascode unit
+def drawn_gates(built, kit=KIT):
+    """Gate boxes in the GDS, poly over diffusion."""
+    def region(role):
+        return db.Region(built.cell.begin_shapes_rec(built.layout.find_layer(*kit.layer(role))))
+
+    boxes = [polygon.bbox() for polygon in (region("poly") & region("diff")).merged().each()]
+    return sorted((box.left, box.bottom, box.right, box.top) for box in boxes)
+
+
+def shapes(built, owners):
+    return {(box[2] - box[0], box[3] - box[1]) for owner, box in built.units if owner in owners}
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_cascode_row_takes_its_own_unit(kit):
+    kit = get_kit(kit)
+    built = mirror(kit, "m", "pmos", 2.5, 1.0, ratio=2, diode=True, cascode={"w": 2.3, "l": 0.5})
+    assert shapes(built, ("r", "o", "d")) == {(kit.nm(1.0), kit.nm(2.5))}
+    assert shapes(built, ("rc", "oc")) == {(kit.nm(0.5), kit.nm(2.3))}
+    # every unit is a gate of the GDS, and the cascode row is the upper one
+    assert sorted(box for _, box in built.units) == drawn_gates(built, kit)
+    assert min(box[1] for owner, box in built.units if owner in ("rc", "oc")) > max(box[3] for owner, box in built.units if owner in ("r", "o"))
+    assert built.groups == [{"r": 1, "o": 2}, {"rc": 1, "oc": 2}]
+
+
+def test_cascode_of_the_mirror_unit_draws_the_plain_mirror():
+    plain = mirror(KIT, "m", "pmos", 2.5, 1.0, ratio=2)
+    same = mirror(KIT, "m", "pmos", 2.5, 1.0, ratio=2, cascode={"w": 2.5, "l": 1})
+    assert plain.units == same.units
+    assert drawn_gates(plain) == drawn_gates(same)
+
+
+@pytest.mark.parametrize("cascode, words", [
+    ({"w": 2.5}, "m: the cascode unit gives no l$"),
+    ({"w": 2.5, "l": "0.5"}, r"m: cascode l = '0.5' is not a number of um$"),
+    ({"w": 2.5, "l": True}, "m: cascode l = True is not a number of um$"),
+    ({"w": 0.3, "l": 0.5}, r"m: cascode finger width 0.3 um is below the sky130 minimum of 0.42 um for pmos \(difftap.2\)$"),
+    ({"w": 2.5, "l": 0.5, "m": 2}, "m: the cascode unit takes only w and l, not m$"),
+    (0.5, "m: cascode = 0.5 is not a table of w and l$"),
+])
+def test_garbled_cascode_refused(cascode, words):
+    with pytest.raises(ParameterError, match=words) as refused:
+        mirror(KIT, "m", "pmos", 2.5, 1.0, ratio=2, cascode=cascode)
+    assert "\n" not in str(refused.value)
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_one_mirror_of_the_table_has_a_shorter_cascode(kit):
+    entries = {name: entry for name, entry in table.read(kit).items() if entry["primitive"] == "mirror"}
+    own = {name: entry["cascode"] for name, entry in entries.items()
+           if "cascode" in entry and (entry["cascode"]["w"], entry["cascode"]["l"]) != (entry["w"], entry["l"])}
+    assert list(own) == ["mirror_m"]
+    assert own["mirror_m"]["l"] < entries["mirror_m"]["l"]

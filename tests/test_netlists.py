@@ -73,6 +73,39 @@ def test_mirror_netlist():
     assert not any(" m=" in line for line in lines)
 
 
+def test_mirror_netlist_with_cascode_unit():
+    entry = {"primitive": "mirror", "mos": "pmos", "w": 2.5, "l": 1.0, "cascode": {"w": 2.3, "l": 0.5}, "ratio": 2, "units": 2,
+             "diode": True, "straps": ["s"]}
+    devices = [line.split() for line in netlists.netlist(KIT, "m", entry).splitlines() if line.startswith("X")]
+    sizes = {}
+    for device in devices:
+        sizes.setdefault(device[0].rstrip("0123456789"), set()).add(tuple(device[-2:]))
+    # the cascodes on their own unit, the mirror units and the uncascoded diode on the mirror's
+    assert sizes == {"Xr": {("w=2.5", "l=1")}, "Xo": {("w=2.5", "l=1")}, "Xd": {("w=2.5", "l=1")},
+                     "Xrc": {("w=2.3", "l=0.5")}, "Xoc": {("w=2.3", "l=0.5")}}
+    assert ["Xoc1", "out", "vc", "xo", "vdd", "sky130_fd_pr__pfet_01v8", "w=2.3", "l=0.5"] in devices
+
+
+def test_mirror_netlist_with_cascode_unit_sg13g2():
+    entry = {"primitive": "mirror", "mos": "pmos", "w": 2.5, "l": 1.0, "cascode": {"w": 2.5, "l": 0.5}, "ratio": 2, "units": 2}
+    lines = netlists.netlist(get_kit("sg13g2"), "m", entry).splitlines()
+    assert "Xrc1 in vc xr vdd sg13_lv_pmos w=2.5u l=0.5u ng=1" in lines
+    assert "Xr1 xr in s vdd sg13_lv_pmos w=2.5u l=1u ng=1" in lines
+
+
+@pytest.mark.parametrize("cascode, words", [
+    ({"w": 2.5}, "m cascode: the table gives no l$"),
+    ({"w": 2.5, "l": "0.5"}, "m cascode: l = '0.5' is not a float$"),
+    ({"w": 0.3, "l": 0.5}, "m: cascode w = 0.3, l = 0.5 is under the sky130 minimum of w = 0.42, l = 0.15 for pmos$"),
+    ({"w": 2.5, "l": 0.5, "nf": 2}, "m: the cascode unit takes only w and l, not nf$"),
+    ("2.5/0.5", "m: cascode = '2.5/0.5' is not a dict$"),
+])
+def test_mirror_garbled_cascode_fails(cascode, words):
+    entry = {"primitive": "mirror", "mos": "pmos", "w": 2.5, "l": 1.0, "cascode": cascode, "ratio": 2, "units": 2}
+    with pytest.raises(netlists.TableError, match=words):
+        netlists.netlist(KIT, "m", entry)
+
+
 @pytest.mark.parametrize("entry, words", [
     ({"primitive": "mirror", "mos": "nmos", "w": 2.5, "l": 1.0, "ratio": 1, "units": 2, "ties": {"s": "vss"}}, "marks no strap"),
     ({"primitive": "mirror", "mos": "nmos", "w": 2.5, "l": 1.0, "ratio": 1, "units": 2, "straps": ["s"], "ties": {"s": "vdd"}}, "only to the vss rail"),

@@ -1,6 +1,6 @@
 # Primitives on sg13g2
 
-This datasheet covers the library's cells on IHP SG13G2, drawn by the same calls as on sky130. The MOS cells are three guard-ring cells, three common-centroid pairs and three cascoded mirrors with `sg13_lv_nmos` and `sg13_lv_pmos` fingers. Every cell has the sizes, device types and pins of its sky130 namesake, so a block written against one kit's cells takes the other's unchanged. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um. Every cell is DRC clean in the kit's KLayout decks (front end, back end and the extra rules, as the sign-off runs them), matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The resistor arrays, MIM capacitor arrays, routed channels and bias cells have their own sections below, and the resistor and MIM arrays are the exceptions that are extracted with capacitance only. The runs named below are listed at the end.
+This datasheet covers the library's cells on IHP SG13G2, drawn by the same calls as on sky130. The MOS cells are three guard-ring cells, three common-centroid pairs and three cascoded mirrors with `sg13_lv_nmos` and `sg13_lv_pmos` fingers. Every cell has the sizes, device types and pins of its sky130 namesake, so a block written against one kit's cells takes the other's unchanged. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um, except the cascodes of `mirror_m`, which are 0.5 um long. Every cell is DRC clean in the kit's KLayout decks (front end, back end and the extra rules, as the sign-off runs them), matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The resistor arrays, MIM capacitor arrays, routed channels and bias cells have their own sections below, and the resistor and MIM arrays are the exceptions that are extracted with capacitance only. The runs named below are listed at the end.
 
 ## How a cell is drawn
 
@@ -32,10 +32,10 @@ SG13G2 has no local interconnect, which is why every metal moves up one level. T
 | `pair_m` | PMOS | 4 a side | n-tap in n-well | da db ga gb s vdd | 9.68 x 9.16 | 88.67 | 29.07 |
 | `pair_l` | NMOS | 8 a side | p-tap | da db ga gb s vss | 12.04 x 8.60 | 103.54 | 38.97 |
 | `mirror_s` | NMOS | 1:1, 2 + 2 units | p-tap | in out vc vss | 12.54 x 8.77 | 109.98 | 28.32 |
-| `mirror_m` | PMOS | 1:2, 2 + 4 units | n-tap in n-well | in out vc s vdd | 16.46 x 9.57 | 157.52 | 40.77 |
+| `mirror_m` | PMOS | 1:2, 2 + 4 units, cascodes W = 2.5 um, L = 0.5 um | n-tap in n-well | in out vc s vdd | 15.44 x 9.57 | 147.76 | 35.67 |
 | `mirror_l` | NMOS | 1:4, 2 + 8 units, bias diode | p-tap | in out vc bd vss | 22.05 x 9.185 | 202.53 | 61.41 |
 
-Sizes are from the build table of run C4, and areas and wiring capacitance from run S4 (`CELL.area_um2`, `CELL.wiring_fF`).
+Sizes are from the build table of run C4, and areas and wiring capacitance from run S4 (`CELL.area_um2`, `CELL.wiring_fF`). The `mirror_m` row is from run M2, after its cascodes took a shorter unit of their own.
 
 The `rings` check finds every MOS active area of the nine cells inside a closed ring of its own ties, and the largest distance from an active area to its tie is 2.018 um in the ring cells, 3.050 to 3.225 um in the pairs and 3.725 um in the mirrors, against the 20 um of LU.a and LU.b (run C4). The own `sg13g2_rules` check measures LU.b and the spacing beside wide metal on the same nine cells and finds no violation (run C4). It is described in the design review table (`doc/design_review.rst`).
 
@@ -55,17 +55,17 @@ The offset of `pair_l` under mismatch has a standard deviation of 2.10 mV over 2
 
 ## Mirrors
 
-The mirrors are drawn as on sky130: mirror units in one row in a symmetric order that shares drains, a cascode row above repeating it, the cascode gate `vc` as a pin of its own, and in `mirror_l` the uncascoded bias diode `bd` as its own instance between two dummies.
+The mirrors are drawn as on sky130: mirror units in one row in a symmetric order that shares drains, a cascode row above repeating it, the cascode gate `vc` as a pin of its own, and in `mirror_l` the uncascoded bias diode `bd` as its own instance between two dummies. As on sky130, `mirror_m` has cascodes of a unit of their own, W = 2.5 um and L = 0.5 um, over mirror units of L = 1 um. L = 0.5 um is the length of the rings and pairs on this kit, and the width stays at 2.5 um because the cascode row needs the same five straps as the mirror row.
 
 The `prims` bench feeds 10 uA per reference unit into `in`, holds `out` at half the supply and sets `vc` at `v(in) + 0.25 V` for NMOS and `v(in) - 0.25 V` for PMOS. The shift is smaller than the 0.4 V used on sky130 to suit the 1.2 V supply. No other shift was run on sg13g2.
 
 | cell | error at tt (%) | at ss_hot (%) | at ff_cold (%) | limit (%) |
 |---|---|---|---|---|
 | `mirror_s` | 0.474 | 0.568 | 0.615 | 2 |
-| `mirror_m` | 0.194 | 1.120 | 0.069 | 2 |
+| `mirror_m` | 0.066 | 0.491 | 0.072 | 2 |
 | `mirror_l` | 0.467 | 0.515 | 0.622 | 2 |
 
-All values are from run S4. The largest error is the PMOS mirror at ss_hot, at 1.12 % against the 2 % limit. The NMOS mirrors read about eight times their sky130 error at tt. The schematics alone give nearly the same figures (0.467 % for `mirror_s` and `mirror_l` at tt in run P2, 1.046 % for `mirror_m` at ss_hot in run P3), so the wiring adds little and the error comes from the devices at this bias. The cause within the device was not traced here, and it is worth a look before the OTA sets its currents from these mirrors. The output of `mirror_l` under mismatch has a relative standard deviation of 1.97 % over 20 samples at tt (stretch row `mirror_sigma`, run S4).
+All values are from run S4, except those of `mirror_m`, which are from run M2 with its cascodes at L = 0.5 um. With cascodes of the mirror unit it read 0.194, 1.120 and 0.069 % (run S4), and its schematic 1.046 % at ss_hot (run P3), so the shorter cascodes take its error at ss_hot to less than half. Over the four other transistor corners of run M2 (ss, ff, sf and fs at 1.2 V and 27 C) it reads at most 0.116 %. The largest error is now `mirror_l` at ff_cold, at 0.622 % against the 2 % limit. The NMOS mirrors read about eight times their sky130 error at tt. The schematics alone give nearly the same figures (0.467 % for `mirror_s` and `mirror_l` at tt in run P2), so the wiring adds little and the error comes from the devices at this bias. The cause within the device was not traced here, and it is worth a look before the OTA sets its currents from these mirrors. The output of `mirror_l` under mismatch has a relative standard deviation of 1.97 % over 20 samples at tt (stretch row `mirror_sigma`, run S4).
 
 ## Resistor arrays
 
@@ -152,7 +152,7 @@ The two channel faults of the sky130 datasheet are planted here too, from `signo
 | `pair_m` | 70.04 | 88.67 | 7.2e-5 | 1.1e-4 |
 | `pair_l` | 92.12 | 103.54 | 2.5e-4 | 1.1e-3 |
 | `mirror_s` | 101.93 | 109.98 | 0.064 | 0.615 |
-| `mirror_m` | 129.56 | 157.52 | 0.343 | 1.120 |
+| `mirror_m` | 120.05 | 147.76 | 0.387 | 0.491 |
 | `mirror_l` | 183.07 | 202.53 | 0.411 | 0.622 |
 | `res_s` | 49.20 | 114.21 | 0 | 0 |
 | `res_m` | 65.93 | 151.27 | 0 | 0 |
@@ -170,11 +170,11 @@ The two channel faults of the sky130 datasheet are planted here too, from `signo
 | `pair_l` offset sigma (mV) | | | 2.16 | 2.10 |
 | `mirror_l` sigma (%) | | | 1.72 | 1.97 |
 
-The worst is taken over tt, ss_hot and ff_cold, and for the resistor and MIM arrays it is the ratio error. The MOS rows of the sky130 column are from run S3 and those of the sg13g2 column from run S4, the resistor rows from runs S5 and S6, the MIM rows from runs K5 and K6, the channel rows from runs H2 and H3, and the bias rows from runs T4 and T5. An sg13g2 MIM array takes about 1.8 times the area of its sky130 namesake, because the wide TopMetal1 tracks set a pitch of 10.92 um x 15.76 um against 10.05 um x 10.05 um, and its units of the same size hold 27 % less capacitance (97.3 fF against 132.8 fF by hand). The sg13g2 resistor arrays are more than twice as large, because a 40 kohm resistor of 260 ohm/sq needs long segments. The sg13g2 cells are 8 to 36 % larger, and the PMOS cells grow most (22 to 36 %). The cause was not broken down.
+The worst is taken over tt, ss_hot and ff_cold, and for the resistor and MIM arrays it is the ratio error. The MOS rows of the sky130 column are from run S3 and those of the sg13g2 column from run S4 (`mirror_m` from runs M1 and M2), the resistor rows from runs S5 and S6, the MIM rows from runs K5 and K6, the channel rows from runs H2 and H3, and the bias rows from runs T4 and T5. An sg13g2 MIM array takes about 1.8 times the area of its sky130 namesake, because the wide TopMetal1 tracks set a pitch of 10.92 um x 15.76 um against 10.05 um x 10.05 um, and its units of the same size hold 27 % less capacitance (97.3 fF against 132.8 fF by hand). The sg13g2 resistor arrays are more than twice as large, because a 40 kohm resistor of 260 ohm/sq needs long segments. The sg13g2 cells are 8 to 36 % larger, and the PMOS cells grow most (23 to 36 %). The cause was not broken down.
 
 ## Limits of the generator on sg13g2
 
-- A pair with dummies needs four Metal2 straps over its diffusion, so its finger must be at least 1.79 um wide. A ring cell needs three (1.29 um), and a mirror five (2.29 um). A finger of 1.6 um, which holds four straps on sky130, is refused on sg13g2 with a message that says how many straps fit.
+- A pair with dummies needs four Metal2 straps over its diffusion, so its finger must be at least 1.79 um wide. A ring cell needs three (1.29 um), and a mirror five (2.29 um) in both rows, so a cascode unit of its own must be 2.29 um wide too. A finger of 1.6 um, which holds four straps on sky130, is refused on sg13g2 with a message that says how many straps fit.
 - A finger under 0.15 um is refused with the name of the rule (Act.a), and a gate under 0.13 um with Gat.a1.
 - A resistor segment under 0.5 um wide or long is refused, as is an odd number of segments.
 - A MIM unit under 1.145 um a side is refused, since a square must hold the 1.3 um2 of MIM.f, which is more than the 1.14 um width of MIM.a asks.
@@ -222,3 +222,5 @@ The `rings` check and the own `sg13g2_rules` check pass on both cells, with ever
 | T5 | `signoff run -j 2 signoff/prims_sg13g2.toml` in the work tree | 0126d96 |
 | T6 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | aa54503 |
 | C7 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores, after the three branches were merged | a765aaa |
+| M1 | `make`, then `signoff run -j 4 signoff/prims_sky130.toml` in the work tree, a full sign-off run of the prims configuration (SIGNOFF PASS) | 3338d71 |
+| M2 | `signoff run -j 4 signoff/prims_sg13g2.toml`, beside M1, a full sign-off run of the prims configuration (SIGNOFF PASS) | 3338d71 |

@@ -1,6 +1,6 @@
 # Primitives on sky130
 
-This datasheet covers the library's cells on sky130. The MOS cells are three guard-ring cells, three common-centroid pairs and three cascoded mirrors, all built from one MOS row generator with `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` fingers. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um. Every cell is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The resistor arrays, MIM capacitor arrays, routed channels and bias cells have their own sections below, and the resistor and MIM arrays are the exceptions that are extracted with capacitance only. The runs named below are listed at the end.
+This datasheet covers the library's cells on sky130. The MOS cells are three guard-ring cells, three common-centroid pairs and three cascoded mirrors, all built from one MOS row generator with `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` fingers. The rings and pairs use W = 2 um and L = 0.5 um, the mirrors W = 2.5 um and L = 1 um, except the cascodes of `mirror_m`, which are 0.5 um long. Every cell is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its generated schematic in LVS, and is extracted with wiring resistance and capacitance (`parasitics = "rc"`) for the benches. The resistor arrays, MIM capacitor arrays, routed channels and bias cells have their own sections below, and the resistor and MIM arrays are the exceptions that are extracted with capacitance only. The runs named below are listed at the end.
 
 ## How a cell is drawn
 
@@ -27,10 +27,10 @@ A pin that the cell table lists under `straps` may be tied to the cell's rail (`
 | `pair_m` | PMOS | 4 a side | n-tap in n-well | da db ga gb s vdd | 8.50 x 8.24 | 70.04 | 30.48 |
 | `pair_l` | NMOS | 8 a side | p-tap | da db ga gb s vss | 11.53 x 7.99 | 92.12 | 27.64 |
 | `mirror_s` | NMOS | 1:1, 2 + 2 units | p-tap | in out vc vss | 12.37 x 8.24 | 101.93 | 21.15 |
-| `mirror_m` | PMOS | 1:2, 2 + 4 units | n-tap in n-well | in out vc s vdd | 15.26 x 8.49 | 129.56 | 47.30 |
+| `mirror_m` | PMOS | 1:2, 2 + 4 units, cascodes W = 2.5 um, L = 0.5 um | n-tap in n-well | in out vc s vdd | 14.14 x 8.49 | 120.05 | 42.70 |
 | `mirror_l` | NMOS | 1:4, 2 + 8 units, bias diode | p-tap | in out vc bd vss | 21.25 x 8.615 | 183.07 | 44.70 |
 
-Sizes are from the build table that run C3 printed, and areas and wiring capacitance from run S2 (`CELL.area_um2`, `CELL.wiring_fF`). `ring_s` gained its source tie after run S1, which made it narrower, and the other ring and pair rows are unchanged between S1 and S2.
+Sizes are from the build table that run C3 printed, and areas and wiring capacitance from run S2 (`CELL.area_um2`, `CELL.wiring_fF`). `ring_s` gained its source tie after run S1, which made it narrower, and the other ring and pair rows are unchanged between S1 and S2. The `mirror_m` row is from run M1, after its cascodes took a shorter unit of their own, which made the cell 1.12 um narrower.
 
 The `rings` check finds every MOS active area of all nine cells inside a closed ring of its own ties (p-tap for NMOS, n-tap in the same n-well for PMOS), and the largest distance from an active area to its tie is 1.618 um in the ring cells, 2.770 to 2.805 um in the pairs and 3.305 um in the mirrors, against the 15 um of LU.2 and LU.3 (run C3). Its distance is compared with a hand calculation on a 3.7 um case in `tests/test_rings.py`.
 
@@ -52,7 +52,7 @@ The `centroid` check finds the gate-area centroids of the two devices 0.000 nm a
 
 ## Mirrors
 
-A mirror is a low-voltage cascode. The reference units (r) and the output units (o) stand in one row, and each unit has a cascode of the same shape directly above it in a second row, so the cascode row repeats the order of the mirror row. The mirror gates are tied to the input `in`, which is the drain of the reference cascodes, and the cascode gate `vc` is a pin of its own. The block biases `vc` about one saturation voltage past the mirror gate, never from a stack of two gate voltages. The drains between the mirror and the cascodes (`xr`, `xo`) join the rows by short met2 trunks without a pin.
+A mirror is a low-voltage cascode. The reference units (r) and the output units (o) stand in one row, and each unit has a cascode above it in a second row, so the cascode row repeats the order of the mirror row. The cascodes are of the mirror's unit unless the cell table gives them one of their own (`cascode = {w = 2.5, l = 0.5}`), because a cascode only carries the current set below it and may be shorter. `mirror_m` takes that shorter unit, so its cascode row is narrower and is centred on the mirror row. The mirror gates are tied to the input `in`, which is the drain of the reference cascodes, and the cascode gate `vc` is a pin of its own. The block biases `vc` about one saturation voltage past the mirror gate, never from a stack of two gate voltages. The drains between the mirror and the cascodes (`xr`, `xo`) join the rows by short met2 trunks without a pin.
 
 The order of the units is symmetric about the middle of the row, and units of one device share each drain, so the diffusion of the mirror row is not broken inside the array. That gives OORROO for 1:2, OOOORROOOO for 1:4 and ORRO for 1:1, where the two reference units share the middle drain. A cascode of r and one of o have no terminal in common, so the cascode row breaks its diffusion wherever the two meet. A dummy stands at each end of both rows.
 
@@ -63,10 +63,10 @@ The `prims` bench feeds 10 uA per reference unit into `in` and holds `out` at ha
 | cell | error at tt (%) | at ss_hot (%) | at ff_cold (%) | limit (%) |
 |---|---|---|---|---|
 | `mirror_s` | 0.060 | 0.057 | 0.064 | 2 |
-| `mirror_m` | 0.218 | 0.050 | 0.343 | 2 |
+| `mirror_m` | 0.310 | 0.195 | 0.387 | 2 |
 | `mirror_l` | 0.339 | 0.266 | 0.411 | 2 |
 
-All values are from run S2. The output of `mirror_l` under mismatch (`prims_mc` bench, the same bias) has a relative standard deviation of 1.72 % over 20 samples at tt (stretch row `mirror_sigma`, run S2). The centroids of r and o coincide to 0.000 nm in all three mirrors (run C3).
+All values are from run S2, except those of `mirror_m`, which are from run M1 with its cascodes at L = 0.5 um. With cascodes of the mirror unit it read 0.218, 0.050 and 0.343 % (run S2). Over the four other transistor corners of run M1 (ss, ff, sf and fs at 1.8 V and 27 C) it reads 0.288 to 0.333 %. The output of `mirror_l` under mismatch (`prims_mc` bench, the same bias) has a relative standard deviation of 1.72 % over 20 samples at tt (stretch row `mirror_sigma`, run S2). The centroids of r and o coincide to 0.000 nm in all three mirrors (run C3).
 
 ## Resistor arrays
 
@@ -169,7 +169,7 @@ Two faults in `signoff/prims_sky130.toml` show that LVS sees the channel. `tests
 - A row carries one met1 strap per source or drain net over its diffusion, plus the rail strap where it has dummies. A pair with dummies needs four straps, so its finger width must be at least 1.58 um; a ring cell needs three (1.15 um). A narrower finger is refused with a message that says how many straps fit.
 - The dummies stand on their own diffusion, so the outer units of a row sit at a diffusion edge. Both devices of a pair have the same number of such units.
 - The gate contacts of device a are above the row and those of device b below it, so the gate poly of the two devices runs to opposite sides.
-- A mirror row holds one met1 strap for each of the rail, the source (unless tied), the two mirror drains and the bias diode, and the cascode row one each for the rail, `in`, `out` and the two mirror drains. At five straps the finger must be 2.01 um wide or more, which is why the mirrors use W = 2.5 um.
+- A mirror row holds one met1 strap for each of the rail, the source (unless tied), the two mirror drains and the bias diode, and the cascode row one each for the rail, `in`, `out` and the two mirror drains. At five straps the finger must be 2.01 um wide or more, which is why the mirrors use W = 2.5 um. A cascode unit of its own must be as wide, so `mirror_m` shortens its cascodes and keeps their width, and a W = 2 um cascode is refused.
 - A mirror whose units admit no symmetric order that shares every drain is refused, for example a 1:1 mirror of one unit each.
 - A resistor array is refused for an odd number of segments, a segment narrower or wider than 0.35 um (the only width of `res_xhigh_po_0p35`), or a segment shorter than 0.5 um.
 - A MIM array is refused for an odd number of units a side, since such a grid can't give A and B equal counts on one centroid, for a unit under the 1 um of capm.1, and for a unit off the 5 nm grid.
@@ -217,3 +217,4 @@ The `rings` check finds the three NMOS units and ten resistor bodies of `bias_tr
 | T4 | `signoff run -j 2 signoff/prims_sky130.toml` in the work tree | 0126d96 |
 | T6 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | aa54503 |
 | C7 | `.ci/run` on a fresh clone, HOME an empty folder, 8 cores, after the three branches were merged | a765aaa |
+| M1 | `make`, then `signoff run -j 4 signoff/prims_sky130.toml` in the work tree, a full sign-off run of the prims configuration (SIGNOFF PASS) | 3338d71 |
