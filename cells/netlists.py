@@ -6,6 +6,7 @@ parallel fingers and a mismatch sample then draws each finger apart.
     python3 cells/netlists.py KIT [OUT]     (OUT defaults to cells/KIT)
 """
 
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -14,6 +15,9 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
 from tandemcells.kits import KitError, get_kit  # noqa: E402
+
+
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class TableError(ValueError):
@@ -158,8 +162,47 @@ def bias(kit, name, entry):
     return lines
 
 
+def array(kit, name, entry):
+    """Units of several devices of one shape, each device [drain, gate, source, units]; a net on the bulk rail is no port."""
+    kind = entry["mos"]
+    bulk = kit.device(kind)["bulk"]
+    rows = entry.get("rows", 1)
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
+        raise TableError(f"{name}: rows = {rows!r} is not a count of one or more")
+    if "devices" not in entry:
+        raise TableError(f"{name}: the table gives no devices")
+    devices = entry["devices"]
+    if not isinstance(devices, dict) or not devices:
+        raise TableError(f"{name}: devices = {devices!r} is not a table of device = [drain, gate, source, units]")
+    for device, value in devices.items():
+        if not IDENTIFIER.fullmatch(device):
+            raise TableError(f"{name}: device name {device!r} is not an identifier")
+        nets, units = (value[:3], value[3]) if isinstance(value, list) and len(value) == 4 else ([], None)
+        named = len(nets) == 3 and all(isinstance(net, str) and net and not any(c.isspace() for c in net) for net in nets)
+        if not named or isinstance(units, bool) or not isinstance(units, int) or units < 1:
+            raise TableError(f"{name}: device {device} = {value!r} is not [drain, gate, source, units] "
+                             f"with net names and a unit count of one or more")
+        if units % rows:
+            raise TableError(f"{name}: device {device} has {units} units, which {rows} rows can't share evenly")
+
+    # SPICE names are not case sensitive, so d with 11 units and d1 with one would both give xd11
+    instances = {}
+    for device, value in devices.items():
+        for index in range(1, value[3] + 1):
+            other = instances.setdefault(f"{device}{index}".lower(), device)
+            if other != device:
+                raise TableError(f"{name}: devices {other} and {device} both give the instance X{device}{index}")
+
+    nets = list(dict.fromkeys(net for value in devices.values() for net in value[:3] if net != bulk))
+    lines = [f".subckt {name} {' '.join(nets + [bulk])}"]
+    for device, (drain, gate, source, units) in devices.items():
+        for index in range(1, units + 1):
+            lines.append(kit.spice_mos(f"{device}{index}", drain, gate, source, bulk, kind, entry["w"], entry["l"]))
+    return lines
+
+
 WRITERS = {"pair": pair, "ring": ring, "mirror": mirror, "resarray": resarray, "caparray": caparray, "channel": channel,
-           "bias": bias}
+           "bias": bias, "array": array}
 
 
 def netlist(kit, name, entry):

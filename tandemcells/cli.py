@@ -19,8 +19,9 @@ PARAMETERS = {"pair": ("w", "l", "units", "rings", "ties", "straps"),
               "resarray": ("w", "l", "segments"),
               "caparray": ("units", "unit"),
               "channel": ("w", "l", "below", "above", "fingers"),
-              "bias": ("w", "l", "resistor", "divider")}
-MOS = ("pair", "ring", "mirror", "bias")
+              "bias": ("w", "l", "resistor", "divider"),
+              "array": ("w", "l", "devices", "rows", "rings")}
+MOS = ("pair", "ring", "mirror", "bias", "array")
 
 
 def generate(kit, name, entry):

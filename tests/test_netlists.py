@@ -131,3 +131,49 @@ def test_channel_netlist():
 def test_channel_garbled_entry_fails(entry, words):
     with pytest.raises(netlists.TableError, match=words):
         netlists.netlist(KIT, "x", entry)
+
+
+def test_array_netlist():
+    entry = {"primitive": "array", "mos": "nmos", "w": 4.0, "l": 2.0, "rows": 2,
+             "devices": {"d": ["ref", "ref", "vss", 2], "t": ["tail", "ref", "vss", 4], "c": ["cmfb", "tail", "ref", 2]}}
+    lines = netlists.netlist(KIT, "a", entry).splitlines()
+    assert lines[1] == ".subckt a ref tail cmfb vss"
+    model = "vss sky130_fd_pr__nfet_01v8 w=4 l=2"
+    assert lines[2:10] == [f"Xd1 ref ref vss {model}", f"Xd2 ref ref vss {model}",
+                           f"Xt1 tail ref vss {model}", f"Xt2 tail ref vss {model}", f"Xt3 tail ref vss {model}", f"Xt4 tail ref vss {model}",
+                           f"Xc1 cmfb tail ref {model}", f"Xc2 cmfb tail ref {model}"]
+    assert lines[10] == ".ends"
+
+
+def test_pmos_array_keeps_vss_as_a_port():
+    entry = {"primitive": "array", "mos": "pmos", "w": 2.0, "l": 1.0,
+             "devices": {"a": ["vss", "vb", "vdd", 1], "b": ["out", "vb", "vdd", 1]}}
+    lines = netlists.netlist(get_kit("sg13g2"), "p", entry).splitlines()
+    assert lines[1] == ".subckt p vss vb out vdd"
+    assert lines[2] == "Xa1 vss vb vdd vdd sg13_lv_pmos w=2u l=1u ng=1"
+
+
+ARRAY = {"primitive": "array", "mos": "nmos", "w": 4.0, "l": 2.0}
+
+
+@pytest.mark.parametrize("extra, words", [
+    ({}, "the table gives no devices"),
+    ({"devices": [["ref", "ref", "vss", 2]]}, "is not a table of device"),
+    ({"devices": {}}, "is not a table of device"),
+    ({"devices": {"d": ["ref", "ref", "vss"]}}, "device d = .* is not \\[drain, gate, source, units\\]"),
+    ({"devices": {"d": ["ref", "ref", 3, 2]}}, "is not \\[drain, gate, source, units\\]"),
+    ({"devices": {"d": ["ref", "ref", "v ss", 2]}}, "is not \\[drain, gate, source, units\\]"),
+    ({"devices": {"d": ["ref", "ref", "vss", 0]}}, "is not \\[drain, gate, source, units\\]"),
+    ({"devices": {"d": ["ref", "ref", "vss", True]}}, "is not \\[drain, gate, source, units\\]"),
+    ({"devices": {"d": ["ref", "ref", "vss", "2"]}}, "is not \\[drain, gate, source, units\\]"),
+    ({"devices": {"d": "ref ref vss 2"}}, "is not \\[drain, gate, source, units\\]"),
+    ({"devices": {"d-1": ["ref", "ref", "vss", 2]}}, "device name 'd-1' is not an identifier"),
+    ({"devices": {"1d": ["ref", "ref", "vss", 2]}}, "device name '1d' is not an identifier"),
+    ({"rows": 2, "devices": {"d": ["ref", "ref", "vss", 2], "t": ["tail", "ref", "vss", 3]}}, "device t has 3 units, which 2 rows"),
+    ({"rows": 0, "devices": {"d": ["ref", "ref", "vss", 2]}}, "rows = 0 is not a count"),
+    ({"devices": {"d": ["ref", "ref", "vss", 11], "d1": ["tail", "ref", "vss", 1]}}, "devices d and d1 both give the instance Xd11"),
+    ({"devices": {"d": ["ref", "ref", "vss", 1], "D": ["tail", "ref", "vss", 1]}}, "devices d and D both give the instance XD1"),
+])
+def test_array_garbled_entry_fails(extra, words):
+    with pytest.raises(netlists.TableError, match=words):
+        netlists.netlist(KIT, "x", {**ARRAY, **extra})

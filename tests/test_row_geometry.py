@@ -2,7 +2,12 @@ import klayout.db as db
 import pytest
 
 from tandemcells.kits import get_kit
-from tandemcells.primitives import mirror, pair, ring
+from tandemcells.primitives import array, mirror, pair, ring
+
+# arrays: copies of a diode, tops with a diode of their own in the middle, cascodes over their bias stack
+COPIES = {"d": ["ref", "ref", "vss", 2], "t": ["tail", "ref", "vss", 8], "c": ["cmfb", "ref", "vss", 4]}
+TOPS = {"a": ["f1", "vbp", "vdd", 4], "b": ["f2", "vbp", "vdd", 8], "s": ["vcp", "vcp", "vdd", 1]}
+CASCODES = {"a": ["o1", "vc", "x1", 4], "b": ["o2", "vc", "x2", 4], "s": ["vc", "vc", "x3", 2]}
 
 # shapes past the three table sizes: the shortest gate, long gates, wide and narrow fingers
 SKY130 = [
@@ -17,6 +22,9 @@ SKY130 = [
     (mirror, "nmos", 2.05, 0.15, {"ratio": 3, "units": 2, "diode": True}),
     (mirror, "pmos", 2.5, 2.0, {"ratio": 1, "units": 2, "straps": ["s"], "ties": {"s": "vdd"}}),
     (mirror, "nmos", 4.0, 0.5, {"ratio": 2, "units": 4, "straps": ["s"], "ties": {"s": "vss"}, "diode": True}),
+    (array, "nmos", 4.0, 2.0, {"devices": COPIES, "rows": 2}),
+    (array, "pmos", 2.0, 0.15, {"devices": TOPS}),
+    (array, "nmos", 4.0, 0.5, {"devices": CASCODES, "rows": 2, "rings": 0}),
 ]
 
 # the narrowest fingers that hold the straps on sg13g2, its shortest gate, and off-pitch widths
@@ -32,6 +40,9 @@ SG13G2 = [
     (mirror, "nmos", 2.3, 0.13, {"ratio": 3, "units": 2, "diode": True}),
     (mirror, "pmos", 2.5, 2.0, {"ratio": 1, "units": 2, "straps": ["s"], "ties": {"s": "vdd"}}),
     (mirror, "nmos", 4.0, 0.5, {"ratio": 2, "units": 4, "straps": ["s"], "ties": {"s": "vss"}, "diode": True}),
+    (array, "nmos", 2.0, 1.0, {"devices": COPIES, "rows": 2}),
+    (array, "pmos", 2.0, 0.13, {"devices": TOPS}),
+    (array, "nmos", 4.0, 0.5, {"devices": CASCODES, "rows": 2, "rings": 0}),
 ]
 
 VARIANTS = [(get_kit("sky130"), *variant) for variant in SKY130] + [(get_kit("sg13g2"), *variant) for variant in SG13G2]

@@ -1,5 +1,6 @@
 """The library's primitives, by the name that the cell table gives."""
 
+from .array import array
 from .bias import bias
 from .caparray import caparray
 from .channel_cell import channel
@@ -9,4 +10,4 @@ from .resarray import resarray
 from .ring import ring
 
 PRIMITIVES = {"pair": pair, "ring": ring, "mirror": mirror, "resarray": resarray, "caparray": caparray,
-              "channel": channel, "bias": bias}
+              "channel": channel, "bias": bias, "array": array}
