@@ -52,11 +52,12 @@ test: $(INSTALLED)
 # own checks on every built cell of their kind
 checks: built
 	@for kit in $(KITS); do \
-	  matched=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive pair mirror caparray) || exit 1; \
+	  matched=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive pair mirror caparray array) || exit 1; \
+	  [ -n "$$matched" ] || { echo "checks: no matched cell in the $$kit table"; exit 1; }; \
 	  for cell in $$matched; do \
 	    $(PYTHON) -m tandemcells.checks.centroid $(BUILD)/gds/$$kit/$$cell.gds $(BUILD)/gds/$$kit/$$cell.units.json || exit 1; \
 	  done; \
-	  ringed=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive ring pair mirror resarray channel bias) || exit 1; \
+	  ringed=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive ring pair mirror resarray channel bias array) || exit 1; \
 	  $(PYTHON) -m tandemcells.checks.rings $$kit $$(for cell in $$ringed; do echo $(BUILD)/gds/$$kit/$$cell.gds; done) || exit 1; \
 	done
 	@$(PYTHON) -m tandemcells.checks.sg13g2_rules $(BUILD)/gds/sg13g2/*.gds

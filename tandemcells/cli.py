@@ -131,9 +131,11 @@ def main(argv=None):
             print_table(kit, rows)
             print_routes(kit, plans)
         elif args.command == "list":
+            # a primitive without a cell in this table lists nothing, and only a misspelt one fails
+            if unknown := [primitive for primitive in args.primitive or [] if primitive not in PRIMITIVES]:
+                raise ParameterError(f"the {kit.name} table has no cell of primitive {' or '.join(unknown)}, "
+                                     f"and the library has no such primitive")
             names = [name for name, entry in table.read(kit).items() if args.primitive is None or entry.get("primitive") in args.primitive]
-            if not names:
-                raise ParameterError(f"the {kit.name} table has no cell of primitive {' or '.join(args.primitive)}")
             print(" ".join(names))
         else:
             bench(kit, args.runs)

@@ -178,3 +178,22 @@ def test_list_several_primitives():
     result = cli("list", "--kit", "sky130", "--primitive", "pair", "mirror")
     assert result.returncode == 0
     assert result.stdout.split() == ["pair_s", "pair_m", "pair_l", "mirror_s", "mirror_m", "mirror_l"]
+
+
+# a primitive of the library without a cell in the table lists nothing; a misspelt one fails
+def test_list_primitive_without_cells():
+    result = cli("list", "--kit", "sky130", "--primitive", "array")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == []
+
+
+def test_list_several_primitives_one_without_cells():
+    result = cli("list", "--kit", "sg13g2", "--primitive", "pair", "array")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["pair_s", "pair_m", "pair_l"]
+
+
+def test_list_misspelt_primitive_among_others_fails():
+    result = cli("list", "--kit", "sky130", "--primitive", "pair", "spiral")
+    assert result.returncode == 2 and "no cell of primitive spiral" in result.stderr
+    assert result.stdout == ""

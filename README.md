@@ -2,7 +2,7 @@
 
 tandemcells is a Python library that draws analog layout primitives with `klayout.db`, for the SKY130 and IHP SG13G2 process kits. A mixed-signal group that ships the same amplifier on both shuttles calls the same generator on either kit and gets a cell that is DRC and LVS clean and keeps its figures after extraction. The primitives are a common-centroid differential pair, a cascoded current mirror with dummies, resistor and MIM capacitor arrays, guard rings and a routed channel from our own channel router. They are proven on one fully differential OTA with common-mode feedback and a bias that tracks the process, laid out whole on both kits.
 
-These cells are on both kits: the MOS row, the guard rings (`ring_s`, `ring_m`, `ring_l`), the common-centroid pair (`pair_s`, `pair_m`, `pair_l`), the cascoded mirror (`mirror_s`, `mirror_m`, `mirror_l`), the resistor array (`res_s`, `res_m`, `res_l`), the MIM capacitor array (`cap_s`, `cap_m`, `cap_l`) and the routed channel (`channel_s`, `channel_m`, `channel_l`), from the same calls on each. Their sizes, areas and measured figures are in [doc/primitives-sky130.md](doc/primitives-sky130.md) and [doc/primitives-sg13g2.md](doc/primitives-sg13g2.md), and the second also compares the two kits. The OTA's bias reference (`bias_track`) and its fixed-divider peer (`bias_divider`) are cells of both kits too, and [doc/bias-study.md](doc/bias-study.md) compares the two over every corner.
+These cells are on both kits: the MOS row, the guard rings (`ring_s`, `ring_m`, `ring_l`), the common-centroid pair (`pair_s`, `pair_m`, `pair_l`), the cascoded mirror (`mirror_s`, `mirror_m`, `mirror_l`), the resistor array (`res_s`, `res_m`, `res_l`), the MIM capacitor array (`cap_s`, `cap_m`, `cap_l`) and the routed channel (`channel_s`, `channel_m`, `channel_l`), from the same calls on each. Their sizes, areas and measured figures are in [doc/primitives-sky130.md](doc/primitives-sky130.md) and [doc/primitives-sg13g2.md](doc/primitives-sg13g2.md), and the second also compares the two kits. The OTA's bias reference (`bias_track`) and its fixed-divider peer (`bias_divider`) are cells of both kits too, and [doc/bias-study.md](doc/bias-study.md) compares the two over every corner. The `array` primitive draws several devices of one unit shape interleaved in rows between dummies, one cell for each of the OTA's matched families (the copies of the bias diode, the PMOS tops, the NMOS sinks, and the cascodes with their bias stacks).
 
 ## Use
 
