@@ -19,8 +19,9 @@ PARAMETERS = {"pair": ("w", "l", "units", "rings", "ties", "straps"),
               "resarray": ("w", "l", "segments"),
               "caparray": ("units", "unit"),
               "channel": ("w", "l", "below", "above", "fingers"),
-              "bias": ("w", "l", "resistor", "divider")}
-MOS = ("pair", "ring", "mirror", "bias")
+              "bias": ("w", "l", "resistor", "divider"),
+              "array": ("w", "l", "devices", "rows", "rings")}
+MOS = ("pair", "ring", "mirror", "bias", "array")
 
 
 def generate(kit, name, entry):
@@ -130,9 +131,11 @@ def main(argv=None):
             print_table(kit, rows)
             print_routes(kit, plans)
         elif args.command == "list":
+            # a primitive without a cell in this table lists nothing, and only a misspelt one fails
+            if unknown := [primitive for primitive in args.primitive or [] if primitive not in PRIMITIVES]:
+                raise ParameterError(f"the {kit.name} table has no cell of primitive {' or '.join(unknown)}, "
+                                     f"and the library has no such primitive")
             names = [name for name, entry in table.read(kit).items() if args.primitive is None or entry.get("primitive") in args.primitive]
-            if not names:
-                raise ParameterError(f"the {kit.name} table has no cell of primitive {' or '.join(args.primitive)}")
             print(" ".join(names))
         else:
             bench(kit, args.runs)
