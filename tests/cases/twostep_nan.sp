@@ -1,0 +1,30 @@
+halves: a vod error that ngspice computes as NaN without an error
+.param vod=0
+
+vsup vdd 0 dc {vdd} pwl(0 0 20n {vdd})
+vtarget target 0 dc {vod}
+xdut vdd outp outn 0 halves
+
+* ramp
+.control
+tran 1n 30n
+.endc
+
+* operating point, then the ramp again
+.control
+op
+wrnodev op.ic
+tran 1n 30n
+wrnodev end.ic
+let vodend = 1000*(v(outp)-v(outn))
+let idd = -1e6*i(vsup)
+meas tran vod_end find vodend at=30n
+meas tran outp_end find v(outp) at=30n
+meas tran idd_end find idd at=30n
+* 0*log(0) gives NaN, and ngspice prints no error for it
+let vod_error_mv = (vod_end - 1000*op1.v(target))*log(0)
+echo figure: outp_v = $&outp_end
+echo figure: idd_ua = $&idd_end
+echo check: vod_error_mv = $&vod_error_mv
+.endc
+.end
