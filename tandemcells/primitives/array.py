@@ -147,6 +147,6 @@ def array(kit, name, kind, w, l, devices, rows=1, rings=1, layout=None):
     row.append(dummy)
 
     pins = list(dict.fromkeys(net for drain, gate, source, _ in devices.values() for net in (drain, gate, source) if net != rail))
-    built = stack.build(kit, name, kind, w, l, [list(row) for _ in range(rows)], pins, rings, layout)
+    built = stack.build(kit, name, kind, [(w, l)] * rows, [list(row) for _ in range(rows)], pins, rings, layout)
     built.groups = [{device: units for device, (_, _, _, units) in devices.items()}]
     return built
