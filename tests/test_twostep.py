@@ -92,7 +92,6 @@ def test_solution_refuses(case, message):
         twostep.solution((CASES / case).read_text())
 
 
-@pytest.mark.xfail(strict=True, reason="solution() lets float() raise ValueError on a value that is not a number")
 def test_garbled_value_is_a_bench_error():
     with pytest.raises(twostep.BenchError):
         twostep.solution((CASES / "twostep_garbled_value.ic").read_text())
@@ -121,7 +120,6 @@ def test_worst_first_in_both_orders(worst, other):
     assert twostep.outside(dict([other, worst]), 1.8) == [worst, other]
 
 
-@pytest.mark.xfail(strict=True, reason="a NaN node compares false against both rails, so outside() passes it")
 def test_nan_node_is_not_passed():
     try:
         far = twostep.outside(twostep.solution(".ic v(outp) = nan\n"), 1.8)
@@ -183,7 +181,6 @@ def test_vod_error_just_inside_the_tolerance(folder, error_mv):
     assert run(folder, with_vod_error(error_mv))["outp_v"] == pytest.approx(0.5)
 
 
-@pytest.mark.xfail(strict=True, reason="abs(nan) > VOD_TOLERANCE_MV is false, so a NaN vod_error_mv passes the check")
 def test_nan_vod_error_fails(folder):
     with pytest.raises(twostep.BenchError):
         run(folder, (CASES / "twostep_nan.sp").read_text())
@@ -247,7 +244,6 @@ def test_xhigh_tc_usage(capsys, argv):
     assert captured.err.startswith("python3 benches/sky130/xhigh_tc.py [--twostep] DECK")
 
 
-@pytest.mark.xfail(strict=True, reason="xhigh_tc takes a lone --twostep as the name of a plain deck")
 def test_xhigh_tc_twostep_without_a_deck(monkeypatch, capsys):
     for variable in VARIABLES + ("SIGNOFF_TEMP", "SIGNOFF_RES"):
         monkeypatch.delenv(variable, raising=False)

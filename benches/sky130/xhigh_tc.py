@@ -1,6 +1,8 @@
 """Runs a bench deck on a copy of the extracted cells whose res_xhigh_po bodies carry their temperature coefficient.
 
-    python3 benches/sky130/xhigh_tc.py DECK     (as the command of a [[bench]], in the signoff environment)
+    python3 benches/sky130/xhigh_tc.py [--twostep] DECK     (as the command of a [[bench]], in the signoff environment)
+
+With --twostep the deck is an OTA bench of a ramp block and a measurement block, run by benches/twostep.py.
 """
 
 import os
@@ -8,6 +10,9 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import twostep  # noqa: E402
 
 # sheet resistance of the body at each resistor corner, ohm per square
 SHEET = {"typ": 2000.0, "low": 1700.0, "high": 2300.0}
@@ -49,10 +54,11 @@ def body_of(deck):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
+    staged = len(argv) == 3 and argv[1] == "--twostep"
+    if (len(argv) != 2 or argv[1].startswith("-")) and not staged:
+        print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
         return 2
-    deck = Path(argv[1])
+    deck = Path(argv[-1])
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp, res = float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_RES"]
     if res not in SHEET:
@@ -65,6 +71,18 @@ def main(argv):
         print("xhigh_tc: the netlist holds no res_xhigh_po", file=sys.stderr)
         return 1
     (folder / "cells_tc.spice").write_text(text)
+    print(f"xhigh_tc: {count} res_xhigh_po bodies scaled by {factor(temp, res):.5f}", file=sys.stderr)
+
+    if staged:
+        try:
+            found = twostep.run(deck.read_text(), os.environ["SIGNOFF_HEADER"], str(folder / "cells_tc.spice"), folder,
+                                float(os.environ["SIGNOFF_VDD"]))
+        except (twostep.BenchError, OSError, KeyError, ValueError) as error:
+            print(f"xhigh_tc: {error}", file=sys.stderr)
+            return 1
+        for name, value in found.items():
+            print(f"{name} = {value:.6g}")
+        return 0
 
     title = deck.read_text().split("\n", 1)[0]
     run = folder / "run_tc.sp"
@@ -77,7 +95,6 @@ def main(argv):
     if done.returncode or failed:
         print(f"xhigh_tc: ngspice failed on {run}: {failed[0] if failed else done.returncode}", file=sys.stderr)
         return 1
-    print(f"xhigh_tc: {count} res_xhigh_po bodies scaled by {factor(temp, res):.5f}", file=sys.stderr)
     for line in done.stdout.split("\n"):
         if re.match(r"\s*\w+\s*=\s*\S", line) and not line.lstrip().startswith(("Doing", "No.")):
             print(line.strip())

@@ -1,0 +1,146 @@
+"""Runs an OTA bench deck in two steps, so that its operating point starts from the end of a supply ramp."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# a run whose node lies further outside the rails, or whose vod ends further from its target, prints nothing
+RAIL_MARGIN = 0.3
+VOD_TOLERANCE_MV = 3.0
+
+IC_LINE = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^(figure|check):\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def split(deck):
+    """Title, circuit lines, and the two control blocks (ramp, measurement) of a deck."""
+    lines = deck.split("\n")
+    title, circuit, blocks, block = lines[0], [], [], None
+    for line in lines[1:]:
+        word = line.strip().lower()
+        if word == ".control":
+            if block is not None:
+                raise BenchError("a .control block opens inside another")
+            block = []
+        elif word == ".endc":
+            if block is None:
+                raise BenchError(".endc without .control")
+            blocks.append(block)
+            block = None
+        elif block is not None:
+            block.append(line)
+        elif word != ".end":
+            circuit.append(line)
+    if block is not None:
+        raise BenchError("a .control block is not closed")
+    if len(blocks) != 2:
+        raise BenchError(f"the deck has {len(blocks)} control blocks, not the ramp and the measurement")
+    return title, circuit, blocks
+
+
+def number(text, line):
+    """A finite value, or BenchError naming the line."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"unreadable value in '{line.strip()}'") from None
+    if not math.isfinite(value):
+        raise BenchError(f"a value that is not finite in '{line.strip()}'")
+    return value
+
+
+def solution(text):
+    """Node voltages from a file that wrnodev wrote."""
+    values = {}
+    for line in text.split("\n"):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = IC_LINE.match(line.strip())
+        if not match:
+            raise BenchError(f"unreadable line in a node file: {line}")
+        values[match[1]] = number(match[2], line)
+    if not values:
+        raise BenchError("the node file holds no node")
+    return values
+
+
+def outside(values, vdd):
+    """Nodes more than RAIL_MARGIN outside 0 to vdd, worst first."""
+    far = [(max(-value, value - vdd), node, value) for node, value in values.items()
+           if value < -RAIL_MARGIN or value > vdd + RAIL_MARGIN]
+    return [(node, value) for _, node, value in sorted(far, reverse=True)]
+
+
+def figures(output):
+    """Figures and checks that the measurement block echoed."""
+    found = {"figure": {}, "check": {}}
+    for line in output.split("\n"):
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match[1]][match[2]] = number(match[3], line)
+    return found["figure"], found["check"]
+
+
+def ngspice(folder, name, text):
+    (folder / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [line for line in log.split("\n") if re.match(r"\s*(Error|error:|Fatal)", line)]
+    if done.returncode or failed:
+        raise BenchError(f"ngspice failed on {name}: {failed[0].strip() if failed else done.returncode}")
+    return log
+
+
+def run(deck, header, netlist, folder, vdd):
+    """Ramp, then measurement from the ramp's end; returns the figures."""
+    title, circuit, (ramp, measure) = split(deck)
+    head = [f'.include "{header}"', f'.include "{netlist}"', *circuit]
+
+    ngspice(folder, "ramp.sp", "\n".join([title, *head, ".control", *ramp, "wrnodev ramp.ic", ".endc", ".end", ""]))
+    start = solution((folder / "ramp.ic").read_text())
+    nodesets = [f".nodeset v({node})={value:.9g}" for node, value in start.items()]
+
+    log = ngspice(folder, "measure.sp", "\n".join([title, *head, *nodesets, ".control", *measure, ".endc", ".end", ""]))
+    for name in ("op.ic", "end.ic"):
+        path = folder / name
+        if not path.exists():
+            raise BenchError(f"the measurement block wrote no {name}")
+        if far := outside(solution(path.read_text()), vdd):
+            node, value = far[0]
+            raise BenchError(f"{len(far)} nodes lie more than {RAIL_MARGIN} V outside the rails in {name}, "
+                             f"worst {node} at {value:.3f} V")
+    found, checks = figures(log)
+    if "vod_error_mv" not in checks:
+        raise BenchError("the measurement block printed no vod_error_mv")
+    if abs(checks["vod_error_mv"]) > VOD_TOLERANCE_MV:
+        raise BenchError(f"vod ends {checks['vod_error_mv']:.2f} mV from its target, more than {VOD_TOLERANCE_MV} mV")
+    if not found:
+        raise BenchError("the measurement block printed no figure")
+    return found
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 benches/twostep.py DECK", file=sys.stderr)
+        return 2
+    try:
+        found = run(Path(argv[1]).read_text(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                    Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    except (BenchError, OSError, KeyError, ValueError) as error:
+        print(f"twostep: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
