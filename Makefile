@@ -4,10 +4,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 KITS := sky130 sg13g2
-CONFIGS := prims_sky130 prims_sg13g2
+CONFIGS := prims_sky130 prims_sg13g2 ota_sky130
 BUILD := build
-# the signoff runs go side by side and share the cores
-JOBS := $(shell n=$$(nproc); k=$(words $(CONFIGS)); echo $$(( n / k > 0 ? n / k : 1 )))
+CORES := $(shell nproc)
 
 # an empty, unset or read-only HOME gets a folder of its own, for pip and the tools
 ifeq ($(shell [ -n "$$HOME" ] && [ -d "$$HOME" ] && [ -w "$$HOME" ] && echo ok),)
@@ -63,19 +62,23 @@ checks: built
 	@$(PYTHON) -m tandemcells.checks.sg13g2_rules $(BUILD)/gds/sg13g2/*.gds
 
 # every configuration side by side; each run's output goes to build/signoff-NAME.out
+# the OTA's bench runs outnumber the cells' checks, so it takes half the cores and each prims run a quarter
 # LVS does not compare resistor bodies, so each array's A resistance at tt is held to its hand value after the runs;
-# each MIM array's A capacitance, plate wiring included, is held to its hand value too
+# each MIM array's A capacitance, plate wiring included, is held to its hand value too, and the OTA's UGB at tt to gm over C
 signoff: built
 	@mkdir -p $(BUILD)
 	@status=0; for config in $(CONFIGS); do \
-	  ( signoff run -j $(JOBS) signoff/$$config.toml > $(BUILD)/signoff-$$config.out 2>&1; echo $$? > $(BUILD)/signoff-$$config.rc ) & \
+	  case $$config in ota_*) jobs=$$(( $(CORES) / 2 ));; *) jobs=$$(( $(CORES) / 4 ));; esac; [ $$jobs -ge 1 ] || jobs=1; \
+	  ( signoff run -j $$jobs signoff/$$config.toml > $(BUILD)/signoff-$$config.out 2>&1; echo $$? > $(BUILD)/signoff-$$config.rc ) & \
 	done; wait; \
 	for config in $(CONFIGS); do cat $(BUILD)/signoff-$$config.out; \
 	  [ "$$(cat $(BUILD)/signoff-$$config.rc)" = 0 ] || status=1; done; \
 	for kit in $(KITS); do \
 	  $(PYTHON) -m tandemcells.checks.segment_value $$kit $(BUILD)/signoff/prims_$$kit/spec/prims/tt/run.log || status=1; \
 	  $(PYTHON) -m tandemcells.checks.cap_value $$kit $(BUILD)/signoff/prims_$$kit/spec/prims/tt/run.log || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) studies/ota/ugb_hand.py $(BUILD)/signoff/ota_sky130/spec/values.csv || status=1; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"; grep -v '^#' signoff/pending | grep -v '^$$'

@@ -71,10 +71,22 @@ def solution(text):
     return values
 
 
-def outside(values, vdd):
-    """Nodes more than RAIL_MARGIN outside 0 to vdd, worst first."""
+def dut_nodes(circuit):
+    """The port nets of the instance xdut, the block under test."""
+    lines = [line.split() for line in circuit if line.split()[:1] and line.split()[0].lower() == "xdut"]
+    if len(lines) != 1 or len(lines[0]) < 3:
+        raise BenchError("the deck has no single instance xdut of the block under test")
+    return {net.lower() for net in lines[0][1:-1]}
+
+
+def outside(values, vdd, ports=None):
+    """Nodes of the block more than RAIL_MARGIN outside 0 to vdd, worst first; the bench's own nodes
+    (the servo, its target) are left out when the block's ports are given."""
+    def ours(node):
+        return ports is None or node.lower().startswith("xdut.") or node.lower() in ports
+
     far = [(max(-value, value - vdd), node, value) for node, value in values.items()
-           if value < -RAIL_MARGIN or value > vdd + RAIL_MARGIN]
+           if ours(node) and (value < -RAIL_MARGIN or value > vdd + RAIL_MARGIN)]
     return [(node, value) for _, node, value in sorted(far, reverse=True)]
 
 
@@ -90,7 +102,8 @@ def figures(output):
 
 def ngspice(folder, name, text):
     (folder / name).write_text(text)
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "OMP_NUM_THREADS": "1"})
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     failed = [line for line in log.split("\n") if re.match(r"\s*(Error|error:|Fatal)", line)]
@@ -102,18 +115,20 @@ def ngspice(folder, name, text):
 def run(deck, header, netlist, folder, vdd):
     """Ramp, then measurement from the ramp's end; returns the figures."""
     title, circuit, (ramp, measure) = split(deck)
+    ports = dut_nodes(circuit)
     head = [f'.include "{header}"', f'.include "{netlist}"', *circuit]
 
-    ngspice(folder, "ramp.sp", "\n".join([title, *head, ".control", *ramp, "wrnodev ramp.ic", ".endc", ".end", ""]))
+    # one thread, so a run repeats exactly
+    ngspice(folder, "ramp.sp", "\n".join([title, *head, ".control", "set num_threads=1", *ramp, "wrnodev ramp.ic", ".endc", ".end", ""]))
     start = solution((folder / "ramp.ic").read_text())
     nodesets = [f".nodeset v({node})={value:.9g}" for node, value in start.items()]
 
-    log = ngspice(folder, "measure.sp", "\n".join([title, *head, *nodesets, ".control", *measure, ".endc", ".end", ""]))
+    log = ngspice(folder, "measure.sp", "\n".join([title, *head, *nodesets, ".control", "set num_threads=1", *measure, ".endc", ".end", ""]))
     for name in ("op.ic", "end.ic"):
         path = folder / name
         if not path.exists():
             raise BenchError(f"the measurement block wrote no {name}")
-        if far := outside(solution(path.read_text()), vdd):
+        if far := outside(solution(path.read_text()), vdd, ports):
             node, value = far[0]
             raise BenchError(f"{len(far)} nodes lie more than {RAIL_MARGIN} V outside the rails in {name}, "
                              f"worst {node} at {value:.3f} V")

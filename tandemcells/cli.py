@@ -29,7 +29,8 @@ def generate(kit, name, entry):
     primitive = entry.get("primitive")
     if primitive not in PRIMITIVES:
         raise ParameterError(f"{name}: unknown primitive '{primitive}'")
-    known = {"primitive", *PARAMETERS[primitive]} | ({"mos"} if primitive in MOS else set())
+    # block names the block whose own sizes a cell carries; the generators don't read it
+    known = {"primitive", "block", *PARAMETERS[primitive]} | ({"mos"} if primitive in MOS else set())
     if extra := sorted(set(entry) - known):
         raise ParameterError(f"{name}: {primitive} takes no parameter {', '.join(extra)}")
     # the first three parameters have no default

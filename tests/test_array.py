@@ -167,7 +167,7 @@ def test_unbalanced_placement_fails(tmp_path):
         drain = {"d": "ref", "t": "tail", "c": "cmfb"}[owner]
         fingers.append(Finger(owner, "ref", *((drain, "vss") if index % 2 else ("vss", drain))))
     fingers.append(Finger(None, "vss", "vss", "vss"))
-    built = stack.build(KIT, "unbalanced", "nmos", 4.0, 2.0, [fingers, list(fingers)], ["ref", "tail", "cmfb"])
+    built = stack.build(KIT, "unbalanced", "nmos", [(4.0, 2.0)] * 2, [fingers, list(fingers)], ["ref", "tail", "cmfb"])
     built.groups = [{"d": 2, "t": 8, "c": 4}]
     ok, message, distance = centroid_of(tmp_path, "unbalanced", built)
     assert not ok

@@ -64,8 +64,8 @@ def gates(built, kit):
     return found.merged().count()
 
 
-# one call on both kits: the same pins, gates and units of each device
-@pytest.mark.parametrize("name", list(table.read("sky130")))
+# one call on both kits: the same pins, gates and units of each device of the library's own cells
+@pytest.mark.parametrize("name", [name for name, entry in table.read("sky130").items() if "block" not in entry])
 def test_same_cell_on_both_kits(name):
     entries = table.read("sky130")[name], table.read("sg13g2")[name]
     sky130, sg13g2 = (generate(get_kit(kit), name, entry) for kit, entry in zip(("sky130", "sg13g2"), entries))
@@ -170,7 +170,7 @@ def test_build_writes_cells(tmp_path):
 
 def test_list_pairs():
     result = cli("list", "--kit", "sky130", "--primitive", "pair")
-    assert result.returncode == 0 and result.stdout.split() == ["pair_s", "pair_m", "pair_l"]
+    assert result.returncode == 0 and result.stdout.split() == ["pair_s", "pair_m", "pair_l", "ota_pair"]
 
 
 def test_list_unknown_primitive_fails():
@@ -181,12 +181,12 @@ def test_list_unknown_primitive_fails():
 def test_list_several_primitives():
     result = cli("list", "--kit", "sky130", "--primitive", "pair", "mirror")
     assert result.returncode == 0
-    assert result.stdout.split() == ["pair_s", "pair_m", "pair_l", "mirror_s", "mirror_m", "mirror_l"]
+    assert result.stdout.split() == ["pair_s", "pair_m", "pair_l", "mirror_s", "mirror_m", "mirror_l", "ota_pair"]
 
 
 # a primitive of the library without a cell in the table lists nothing; a misspelt one fails
 def test_list_primitive_without_cells():
-    result = cli("list", "--kit", "sky130", "--primitive", "array")
+    result = cli("list", "--kit", "sg13g2", "--primitive", "array")
     assert result.returncode == 0, result.stderr
     assert result.stdout.split() == []
 

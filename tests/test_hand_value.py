@@ -19,7 +19,7 @@ FIGURES = pytest.mark.parametrize("figure", [SEGMENTS, UNITS], ids=["segment_val
 
 
 def arrays(figure, kit):
-    return [name for name, entry in table.read(kit).items() if entry["primitive"] == figure.primitive]
+    return [name for name, entry in table.read(kit).items() if entry["primitive"] == figure.primitive and "block" not in entry]
 
 
 @FIGURES

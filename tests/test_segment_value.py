@@ -29,7 +29,7 @@ def halved(kit):
     """A deliberate test fault: the kit's cell table with the segment length of every resistor array halved."""
     text = (ROOT / "cells" / f"{kit.name}.toml").read_text()
     for name, entry in tomllib.loads(text)["cell"].items():
-        if entry["primitive"] == "resarray":
+        if entry["primitive"] == "resarray" and "block" not in entry:
             head = text.index(f"[cell.{name}]")
             start = text.index(f"l = {entry['l']:g}\n", head)
             text = text[:start] + f"l = {entry['l'] / 2:g}\n" + text[start + len(f"l = {entry['l']:g}\n"):]

@@ -249,3 +249,19 @@ def test_xhigh_tc_twostep_without_a_deck(monkeypatch, capsys):
         monkeypatch.delenv(variable, raising=False)
     assert xhigh_tc.main(["xhigh_tc.py", "--twostep"]) == 2
     assert capsys.readouterr().err.startswith("python3 benches/sky130/xhigh_tc.py [--twostep] DECK")
+
+
+# the servo and its target are the bench's, so only the block's ports and inner nodes are judged
+def test_bench_nodes_are_not_judged():
+    values = {"target": -0.4, "integ": 2.0, "outp": 0.9, "xdut.mid": 0.5}
+    assert twostep.outside(values, 1.8, {"outp", "outn"}) == []
+    assert twostep.outside({**values, "xdut.mid": 2.2}, 1.8, {"outp", "outn"}) == [("xdut.mid", 2.2)]
+    assert twostep.outside({**values, "outn": -0.31}, 1.8, {"outp", "outn"}) == [("outn", -0.31)]
+
+
+def test_deck_without_one_block_fails():
+    with pytest.raises(twostep.BenchError):
+        twostep.dut_nodes(["vsup vdd 0 1", "r1 vdd 0 1k"])
+    with pytest.raises(twostep.BenchError):
+        twostep.dut_nodes(["xdut a b amp", "xdut c d amp"])
+    assert twostep.dut_nodes(["vsup vdd 0 1", "XDUT inp inn outp amp"]) == {"inp", "inn", "outp"}

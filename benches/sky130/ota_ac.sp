@@ -64,14 +64,14 @@ echo figure: gain_db = $&gain_db
 echo figure: ugb_mhz = $&ugb_mhz
 echo figure: pm_deg = $&pm_deg
 alter vmode dc = 0
-tran 0.1u 120u 0 100n
+tran 0.1u 200u 0 50n
 wrnodev end.ic
 let cm = 1000*((v(outp)+v(outn))/2 - v(vcm))
 let vodend = 1000*(v(outp)-v(outn))
 let idd = 1e6*i(vsup)
-meas tran cm_end find cm at=120u
-meas tran vod_end find vodend at=120u
-meas tran idd_end find idd at=120u
+meas tran cm_end find cm at=200u
+meas tran vod_end find vodend at=200u
+meas tran idd_end find idd at=200u
 let cm_error_mv = abs(cm_end)
 let vod_error_mv = vod_end - 1000*op1.v(target)
 let servo_mv = 1000*op1.held

@@ -73,7 +73,8 @@ def check(figure, kit, log_path, table_path=None):
     """Returns (ok, lines), a line for each array of the figure's primitive in the kit's table."""
     try:
         kit = get_kit(kit)
-        cells = {name: entry for name, entry in table.read(kit, table_path).items() if entry.get("primitive") == figure.primitive}
+        cells = {name: entry for name, entry in table.read(kit, table_path).items()
+                 if entry.get("primitive") == figure.primitive and "block" not in entry}
         if not cells:
             raise Failure(f"nothing to judge, the {kit.name} table has no {figure.array}")
         values = read_values(log_path)

@@ -1,9 +1,9 @@
-halves: a node 0.31 V below ground at the end of the second ramp
+halves: the ground of the block 0.31 V below ground at the end of the second ramp
 .param vod=0
 
 vsup vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 vtarget target 0 dc {vod}
-xdut vdd outp outn 0 halves
+xdut vdd outp outn sag halves
 
 * on ground at the operating point, 0.31 V below it from 25 ns
 vsag sag 0 dc 0 pwl(0 0 25n 0 26n -0.31)

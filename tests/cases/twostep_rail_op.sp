@@ -1,9 +1,9 @@
-halves: a node 0.31 V above the supply at the operating point
+halves: the top of the block 0.31 V above the supply at the operating point
 .param vod=0
 
 vsup vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 vtarget target 0 dc {vod}
-xdut vdd outp outn 0 halves
+xdut lift outp outn 0 halves
 
 * 0.31 V above vdd at the operating point, on vdd in the transients
 vlift lift vdd dc 0.31 pwl(0 0 1 0)

@@ -2,7 +2,9 @@
 
 tandemcells is a Python library that draws analog layout primitives with `klayout.db`, for the SKY130 and IHP SG13G2 process kits. A mixed-signal group that ships the same amplifier on both shuttles calls the same generator on either kit and gets a cell that is DRC and LVS clean and keeps its figures after extraction. The primitives are a common-centroid differential pair, a cascoded current mirror with dummies, resistor and MIM capacitor arrays, guard rings and a routed channel from our own channel router. They are proven on one fully differential OTA with common-mode feedback and a bias that tracks the process, laid out whole on both kits.
 
-These cells are on both kits: the MOS row, the guard rings (`ring_s`, `ring_m`, `ring_l`), the common-centroid pair (`pair_s`, `pair_m`, `pair_l`), the cascoded mirror (`mirror_s`, `mirror_m`, `mirror_l`), the resistor array (`res_s`, `res_m`, `res_l`), the MIM capacitor array (`cap_s`, `cap_m`, `cap_l`) and the routed channel (`channel_s`, `channel_m`, `channel_l`), from the same calls on each. Their sizes, areas and measured figures are in [doc/primitives-sky130.md](doc/primitives-sky130.md) and [doc/primitives-sg13g2.md](doc/primitives-sg13g2.md), and the second also compares the two kits. The OTA's bias reference (`bias_track`) and its fixed-divider peer (`bias_divider`) are cells of both kits too, and [doc/bias-study.md](doc/bias-study.md) compares the two over every corner. The `array` primitive draws several devices of one unit shape interleaved in rows between dummies, one cell for each of the OTA's matched families (the copies of the bias diode, the PMOS tops, the NMOS sinks, and the cascodes with their bias stacks).
+These cells are on both kits: the MOS row, the guard rings (`ring_s`, `ring_m`, `ring_l`), the common-centroid pair (`pair_s`, `pair_m`, `pair_l`), the cascoded mirror (`mirror_s`, `mirror_m`, `mirror_l`), the resistor array (`res_s`, `res_m`, `res_l`), the MIM capacitor array (`cap_s`, `cap_m`, `cap_l`) and the routed channel (`channel_s`, `channel_m`, `channel_l`), from the same calls on each. Their sizes, areas and measured figures are in [doc/primitives-sky130.md](doc/primitives-sky130.md) and [doc/primitives-sg13g2.md](doc/primitives-sg13g2.md), and the second also compares the two kits. The OTA's bias reference (`bias_track`) and its fixed-divider peer (`bias_divider`) are cells of both kits too, and [doc/bias-study.md](doc/bias-study.md) compares the two over every corner. The `array` primitive draws several devices of one unit in interleaved rows, for the OTA's matched families.
+
+The sky130 OTA is a hand-written schematic, `blocks/ota/sky130/ota.spice`, whose every instance is a cell of `cells/sky130.toml` marked `block = "ota"` (the block's own sizes, not part of the library's test set). It is held to its specification on the schematic until the block assembler lays it out, and [doc/ota-sky130.md](doc/ota-sky130.md) is its datasheet. The `array` primitive draws several devices of one unit shape interleaved in rows between dummies, one cell for each of the OTA's matched families (the copies of the bias diode, the PMOS tops, the NMOS sinks, and the cascodes with their bias stacks).
 
 ## Use
 
@@ -33,8 +35,9 @@ The project needs the `signoff` command, which is installed on the machine and i
 |---|---|---|
 | `signoff/prims_sky130.toml` | sky130 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l, res_s, res_m, res_l, cap_s, cap_m, cap_l, channel_s, channel_m, channel_l, bias_track, bias_divider |
 | `signoff/prims_sg13g2.toml` | sg13g2 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l, res_s, res_m, res_l, cap_s, cap_m, cap_l, channel_s, channel_m, channel_l, bias_track, bias_divider |
+| `signoff/ota_sky130.toml` | sky130 | ota, on its schematic (benches `ac` and `ac_tc` over 63 points and 20 mismatch samples) |
 
-`make check` runs both configurations side by side, each with half the cores (`signoff run -j`), and fails when either fails.
+`make check` runs the three configurations side by side, the OTA with half the cores and each prims configuration with a quarter (`signoff run -j`), and fails when any fails. The OTA benches are command benches: `benches/twostep.py` runs a deck's supply ramp first and solves the operating point from the ramp's end, because a plain operating point of the res_xhigh_po model can land on a false state, and `benches/sky130/xhigh_tc.py --twostep` does the same on a copy of the netlist whose res_xhigh_po bodies carry their temperature coefficient. After the runs, `studies/ota/ugb_hand.py` holds the bench's UGB at tt to gm over the output capacitance.
 
 ## Layout of the repository
 
@@ -42,8 +45,10 @@ The project needs the `signoff` command, which is installed on the machine and i
 |---|---|
 | `tandemcells/` | the package: `kits/`, `draw.py`, `devices/`, `primitives/`, `route/`, `checks/`, `cli.py` |
 | `cells/` | cell tables per kit, `netlists.py` and the generated schematics |
-| `benches/<kit>/` | ngspice decks that signoff runs |
+| `blocks/ota/<kit>/` | the OTA schematic |
+| `benches/<kit>/` | ngspice decks that signoff runs, and `benches/twostep.py`, the two-step driver of the OTA benches |
 | `signoff/` | configurations, locked limits and the pending list |
 | `studies/bias/` | the bias study: `study.py` writes `doc/bias-study.md` from the values of the two `prims` runs |
+| `studies/ota/` | the hand reading of the OTA's UGB |
 | `tests/` | unit tests, `cases/` for inputs we wrote, `fixtures/` for files from elsewhere, `faults/` for planted patches |
 | `doc/` | datasheets, the design-review table and the CI time budget |
