@@ -1,7 +1,7 @@
 Design review
 =============
 
-These are the failing cases that the design review of the plan found, DR-1 to DR-15, each with what it breaks, how the design avoids it and what shows that. A case whose part is not built yet points at that part's row in ``signoff/pending`` or at its issue, and stays there until the part lands.
+These are the failing cases that the design review of the plan found, DR-1 to DR-26, each with what it breaks, how the design avoids it and what shows that. DR-16 to DR-26 came from its third and fourth reviews. A case whose part is not built yet points at that part's row in ``signoff/pending`` or at its issue, and stays there until the part lands.
 
 Severity is high where a binding row of the specification or the sign-off itself fails, medium where a figure or a check is wrong while every row still passes, and low otherwise.
 
@@ -23,17 +23,17 @@ Severity is high where a binding row of the specification or the sign-off itself
      - With the bias diode inside a cascoded mirror and the cascode gates fed through those cascodes, a ``.op`` or a supply ramp at ss, -40 C and 1.08 V can settle with every current at zero.
      - high
      - The reference is a plain resistor into a plain diode, and each cascode bias comes from an uncascoded copy of it. The supply ramp of the ``ac`` bench shows a bias that never starts as a large CM error.
-     - ``bias_track`` is a ``resarray`` from ``vdd`` into a diode unit with nothing in between. The ``bias_ramp`` bench ramps its supply from zero to the low supply in 10 us at ss and ss_hot, both at -40 C, with every node starting at zero. The copy reaches 90 % of its final current at 9.43 us on sky130 (run T4) and 9.37 us on sg13g2 (run T5), and ends at the current of the DC operating point (2.573 and 2.261 uA on sky130, 2.969 and 2.740 uA on sg13g2). The OTA's own ramp, with its cascode biases, is ``brief:block:ota_sky130`` and ``brief:block:ota_sg13g2``.
+     - ``bias_track`` is a ``resarray`` from ``vdd`` into a diode unit with nothing in between. The ``bias_ramp`` bench ramps its supply from zero to the low supply in 10 us at ss and ss_hot, both at -40 C, with every node starting at zero. The copy reaches 90 % of its final current at 9.43 us on sky130 (run T4) and 9.37 us on sg13g2 (run T5), and ends at the current of the DC operating point (2.573 and 2.261 uA on sky130, 2.969 and 2.740 uA on sg13g2). The ``ac`` bench of ``ota_sky130`` ramps the supply of the whole OTA, cascode biases included, from zero at all 63 points, and every ramp ends at the balance of the CMFB with a CM error of at most 2.41 mV (run O1). The sg13g2 ramp is ``brief:block:ota_sg13g2``.
    * - DR-3
      - At ss, -40 C and 1.08 V on sg13g2 the outputs sit at 0.54 V, and a CMFB sense pair there leaves its tail almost no voltage, so ``cm_error`` fails.
      - high
      - The ``vcm`` level and the input common mode are datasheet values per kit, each a fixed fraction of ``vdd`` chosen for headroom.
-     - ``brief:block:ota_sg13g2`` and its datasheet.
+     - On sky130 the ``vcm`` level and the input common mode are 0.6 of ``vdd``, chosen for the headroom of the sense pairs at the low supply (``doc/ota-sky130.md``), and ``cm_error`` is met at all 63 points (run O1). The sg13g2 level stays with ``brief:block:ota_sg13g2`` and its datasheet.
    * - DR-4
      - Under mismatch the open-loop ``ac`` bench turns a 2 mV offset into volts, both outputs rail and the mismatch rows of ``cm_error`` fail.
      - high
      - The ``ac`` bench holds the differential balance with an ideal servo whose corner lies far below 1 Hz and reads its figures above it. The servo's input difference is the offset of ``mc.offset_mv``.
-     - ``ota_sky130:spec`` and ``ota_sg13g2:spec`` (the ``ac`` bench is not written yet).
+     - The ``ac`` bench of ``ota_sky130`` balances the outputs at the operating point with an ideal servo, an integrator of DC gain 1e6 on a 1 F capacitor, and holds its value for the AC sweep and the ramp. All 20 mismatch samples at tt meet ``cm_error`` with at most 11.52 mV, and the offset is printed as ``offset_mv`` (run O1). The sg13g2 bench is ``ota_sg13g2:spec``.
    * - DR-5
      - A polarity fault that swaps ``outp`` and ``outn`` at the sense inputs leaves the sensed common mode unchanged, and a true sign flip can still pass because ``.op`` finds the balanced point of the unstable loop. The planted fault is then not caught.
      - high
@@ -52,13 +52,13 @@ Severity is high where a binding row of the specification or the sign-off itself
    * - DR-8
      - Sized at typical, 173 uA at tt becomes about 244 uA at ff_rlow, 125 C and 1.98 V on sky130, one CMFB branch short of the 250 uA row, while the UGB falls to 0.63 of typical at ss_rhigh, 125 C and the low supply.
      - high
-     - The block is sized at both ends, near 130 uA and 35 MHz typical, and its datasheet gives current and UGB at both points.
-     - ``brief:block:ota_sky130``, ``brief:block:ota_sg13g2``.
+     - The block is sized at both ends, near 130 uA and 35 MHz typical (37 MHz after DR-26), and its datasheet gives current and UGB at both points.
+     - The sky130 schematic draws 126.7 uA and reaches 38.80 MHz at tt, 27 C and 1.8 V. At ff_rlow, 125 C and 1.98 V it draws at most 183.6 uA without the coefficient and 227.3 uA with it. The UGB is at least 25.18 MHz without the coefficient, at ss_rhigh, 125 C and 1.62 V (0.649 of typical), and at least 28.17 MHz with it (run O1). The extracted figures wait for ``brief:block:ota_sky130``, and sg13g2 is ``brief:block:ota_sg13g2``.
    * - DR-9
      - Cascode gates from a stack of two diodes do not fit. Two pfet_01v8 gate voltages need about 2.1 V at tt, and an NMOS cascode at half the supply is in triode at ss, -40 C and 1.62 V.
      - high
-     - Each cascode gate sits about one saturation voltage above the device under it, from a low-voltage cascode of units of the same shape. The mirror has its cascode gate as a pin of its own.
-     - The cascode gate ``vc`` is a pin of every mirror (``test_cascode_gate_is_its_own_pin``), and the ``prims`` bench sets it 0.4 V past the mirror gate on sky130 and 0.25 V on sg13g2, which meets ``mirror_error`` at every corner in runs S3 and S4. The OTA's own bias of it is ``brief:block:ota_sky130`` and ``brief:block:ota_sg13g2``.
+     - Each cascode gate sits about one saturation voltage above the device under it, from a low-voltage cascode built of the cascode's own unit (DR-21, DR-25). The mirror has its cascode gate as a pin of its own.
+     - The cascode gate ``vc`` is a pin of every mirror (``test_cascode_gate_is_its_own_pin``), and the ``prims`` bench sets it 0.4 V past the mirror gate on sky130 and 0.25 V on sg13g2, which meets ``mirror_error`` at every corner in runs S3 and S4. In the sky130 OTA the cascode gates come from the bias stacks ``ota_pstack`` and ``ota_nstack``, six series elements of two cascode units each (W = 4, L = 1 um), and every ``ac`` row is met at all 63 points (run O1). The sg13g2 bias is ``brief:block:ota_sg13g2``.
    * - DR-10
      - Magic's resistance extraction can fail on cells with no transistor, which would leave ``pex`` open for good.
      - high
@@ -73,24 +73,81 @@ Severity is high where a binding row of the specification or the sign-off itself
      - ngspice applies nothing of the temperature coefficient that the sky130 res_xhigh_po body carries on a voltage-dependent expression, so the simulated resistance is flat with temperature.
      - medium
      - The binding rows run a second time on a netlist copy whose res_xhigh_po bodies carry the coefficient (DR-15).
-     - Run P1 showed the flat body: 73.52, 73.52 and 73.49 kohm at -40, 27 and 125 C. The ``bias_tc`` bench of ``prims_sky130`` (``benches/sky130/xhigh_tc.py``) reruns the bias bench with the coefficient applied to every body, and with it the tracking cell's current spans 0.813 to 1.326 of typical over the transistor corners and temperature at 1.8 V, against 0.946 to 1.061 without (run T4, ``doc/bias-study.md``). The rerun of the OTA's binding rows is ``review:xhigh_po_tempco``.
+     - Run P1 showed the flat body: 73.52, 73.52 and 73.49 kohm at -40, 27 and 125 C. The ``bias_tc`` bench of ``prims_sky130`` (``benches/sky130/xhigh_tc.py``) reruns the bias bench with the coefficient applied to every body, and with it the tracking cell's current spans 0.813 to 1.326 of typical over the transistor corners and temperature at 1.8 V, against 0.946 to 1.061 without (run T4, ``doc/bias-study.md``). The ``ac_tc`` bench of ``ota_sky130`` (``benches/sky130/xhigh_tc.py --twostep``) reruns the ``ac`` bench on a netlist copy whose res_xhigh_po bodies are scaled to the coefficient at the run's temperature and resistor corner, and every ``_tc`` row is met at all 63 points (run O1). The output-range rows with the coefficient are ``review:swing_tempco``.
    * - DR-13
      - No row measures the common-mode loop. A CM loop crossing at 60 MHz with poles at 35 MHz and 120 MHz has about 4 deg of margin while the differential path shows 74 deg and every row passes.
      - medium
      - A ``cmloop`` bench breaks the CM loop for AC at one point on the extracted netlist, and the locked row ``cm_loop_pm`` holds 45 deg at every corner, temperature and supply. The error amplifier's pole is placed for that margin.
-     - ``review:cm_loop_pm``.
+     - ``ota_sky130:spec:cm_loop_pm*``, whose bench comes with the next issue.
    * - DR-14
      - Every bench holds the differential output at zero, so a weak-inversion CMFB sense pair passes at balance but saturates at 200 mV a side, and the common mode must then move about 115 mV to give the same correction.
      - medium
      - The output range is stated per kit, the ``swing`` bench holds the outputs at both ends with the servo, and the locked rows ``gain_swing`` and ``cm_error_swing`` apply there. The sense circuit is degenerated or well into strong inversion.
-     - ``review:output_range``.
+     - ``ota_sky130:spec:*_swing*``, whose bench comes with the next issue.
    * - DR-15
      - With the coefficient applied, the 1.4 times current at ff_rlow, 125 C and 1.98 V on sky130 becomes about 1.75 times. A block at 150 uA typical simulates at 210 uA and passes, yet draws about 260 uA, over the 250 uA row.
      - high
      - The ``ac_tc`` bench reruns the ``ac`` bench on a copy of the extracted netlist with the coefficient at the run's temperature and resistor corner, and the locked ``*_tc`` rows and spread goals hold it to the same limits. The block is sized near 130 uA typical.
-     - ``review:xhigh_po_tempco``, ``brief:block:ota_sky130``. The bias study measures the reference copy alone at 1.729 times its typical current at ff_rlow, 125 C and 1.98 V with the coefficient, and 1.407 times without (run T4, ``doc/bias-study.md``).
+     - The ``ac_tc`` bench meets every ``_tc`` row at all 63 points, with a gain of at least 69.30 dB, a UGB of at least 28.17 MHz, a phase margin of at least 67.30 deg, a CM error of at most 2.53 mV and a current of at most 227.3 uA, on a schematic that draws 126.7 uA at tt (run O1). The extracted rows and the UGB spread goals wait for ``brief:block:ota_sky130``, and the output-range rows with the coefficient are ``review:swing_tempco``. The bias study measures the reference copy alone at 1.729 times its typical current at ff_rlow, 125 C and 1.98 V with the coefficient, and 1.407 times without (run T4, ``doc/bias-study.md``).
+   * - DR-16
+     - A CMFB of two sense pairs degenerated to about 11 uS each gives a CM error sigma near 22 mV over 20 mismatch samples at tt, and several samples pass 25 mV. About 0.1 uA of random error in a small CMFB tail or replica sink moves the common mode by 4 to 5 mV.
+     - high
+     - The CMFB is designed for a sigma of 10 mV or less over the 20 samples at tt, and the samples are run on the schematic before layout. The matching area goes into the units (DR-20), so the sinks are W = 8, L = 4 um, and the replica is a quarter-scale copy of one half of the main branch in the same units.
+     - The 20 samples at tt give a CM error of at most 11.52 mV (run O1).
+   * - DR-17
+     - A sub-hertz servo keeps through a transient the value it was solved at for t = 0, where the supply is zero. The differential loop is then open for the whole ramp, a sample with 1 mV of offset ends far from balance with tens of millivolts of CM error, and the ``swing`` bench judges the wrong output level.
+     - high
+     - The servo's value is solved at full supply with the servo working and held through the ramp. A run whose vod ends more than 3 mV from its target is refused.
+     - ``benches/twostep.py`` holds the servo and refuses such a run, and ``tests/test_twostep.py`` fails a vod error just past the tolerance and passes one just inside it. Every point and sample of run O1 printed its figures.
+   * - DR-18
+     - On sg13g2 the CM error moves 5 to 7 mV for each mV of ground difference between the main tail, the CMFB tails and the replica sink, because the NMOS units at L = 2 um copy their drain voltage. At about 200 uA one millivolt is 5 ohm, less than a rail between two taps.
+     - high
+     - The bias diode, the tails, the replica sink and the main sinks sit on one ``vss`` rail segment near one tap of the ring, wide or strapped, and the replica's top gets the same on ``vdd``. The block is extracted with wiring resistance, so the effect is simulated.
+     - This is a layout item and stays with the block assembler (``brief:block:ota_sky130``), and the sg13g2 block with ``brief:block:ota_sg13g2``.
+   * - DR-19
+     - The sky130 UGB target took the worst point at 0.77 of typical, the gm ratio of the copy with the coefficient. The binding ``ac`` rows run without it, where the worst point falls to about 0.66, so 31 MHz typical leaves about 20.5 MHz before any wiring.
+     - high
+     - The sky130 block is sized for at least 35 MHz typical on the schematic (37 MHz after DR-26), with its worst current checked with the coefficient.
+     - The schematic reaches 38.80 MHz at tt, 27 C and 1.8 V and at least 25.18 MHz at ss_rhigh, 125 C and 1.62 V, and draws at most 227.3 uA with the coefficient (run O1). The extracted figures wait for ``brief:block:ota_sky130``.
+   * - DR-20
+     - Series strings of units take the sky130 OTA to about 1000 transistor instances. ngspice gives every sky130 instance its own copy of the binned model cards, so the set-up of a deck grows with the square of the count and the runs of one kit and stage take over three CPU hours.
+     - high
+     - The matching area goes into each unit rather than into more units, so the sky130 OTA stays near 250 transistor instances with its layout dummies. The datasheet gives the count and the time of one ``ac`` run.
+     - The schematic holds 199 transistor instances, near 250 once the layout dummies come. One ``ac`` run takes about 10 s of CPU with both steps, which are two ngspice set-ups, a 30 us ramp with steps under 20 ns, the operating point, the AC sweep and a 200 us ramp with steps under 50 ns (run O1). The time on the extracted block waits for ``brief:block:ota_sky130``.
+   * - DR-21
+     - With one unit shape for every PMOS device, the PMOS cascodes at the folding node take the long W = 4, L = 2 um unit too. The cascode pole falls from about 160 to about 42 MHz, the phase margin at ff_rlow, -40 C and 1.98 V is 0.3 deg over the row before any wiring, and the gain at vod = 0.4 V drops under 50 dB with the coefficient.
+     - high
+     - The bias diode shares its length and finger width with the input pair and every device that copies its current, and each mirror family shares one unit. The cascodes take a shorter unit of their own, and their bias stacks are built of it so that the cascode gates follow it.
+     - In the sky130 OTA the cascodes ``ota_pcas`` and ``ota_ncas`` and the stacks ``ota_pstack`` and ``ota_nstack`` use W = 4, L = 1 um, while the pair, the bias copies and the PMOS tops use W = 4, L = 2 um. Every ``ac`` and ``ac_tc`` row is met at all 63 points, with a phase margin of at least 67.30 deg with the coefficient (run O1). The ``mirror`` primitive takes a cascode unit of its own, shown by ``mirror_m`` in runs M1 and M2 (DR-25). The tracking check is ``brief:check:tracking``.
+   * - DR-22
+     - The sky130 res_xhigh_po model turns negative tens of volts outside its range, so a DC solve from scratch can settle with a degeneration node near 143 V and a CM error near 0.65 V. A bench that reads that point reports a false value, and the shunts that helped some points converge would be ideal elements in the block.
+     - high
+     - Every bench starts from the ramped point, a run with any node of the block more than 0.3 V outside the rails prints no figure, and no shunt enters the block. Both ramps keep their time steps under 50 ns (20 ns for the first), because with steps up to 100 ns the measurement ramp could still fall into the false state at ff, -40 C and 1.62 V under the ngspice settings of ``signoff``.
+     - ``benches/twostep.py`` judges every node of the block in ``op.ic`` and ``end.ic``, and ``tests/test_twostep.py`` holds the 0.3 V margin with a node just past it and one just inside it. ``blocks/ota/sky130/ota.spice`` has no shunt, and every point of run O1 printed its figures.
+   * - DR-23
+     - ``ac_tc`` reruns only the ``ac`` bench, so no row runs the output range with the coefficient, although the coefficient took a probe's gain at vod = 0.4 V from 52.0 to 48.4 dB at ff_rlow, 125 C and 1.62 V.
+     - medium
+     - A ``swing_tc`` bench reruns the ``swing`` bench on the coefficient's netlist copy at -40 and 125 C, and the locked rows ``gain_swing_tc`` and ``cm_error_swing_tc`` hold 50 dB and 25 mV there.
+     - ``review:swing_tempco``, whose bench comes with the next issue.
+   * - DR-24
+     - Every ``op`` in ngspice starts afresh, so an operating point solved after a good ramp can land on the false state of DR-22 again. Under the 0.3 V guard such a run prints nothing and the ``ac`` rows fail on a design that meets them. Solver options do not help, because the DC equations have more than one solution.
+     - high
+     - Each bench solves in two steps. The ramp's end is written out for every node, the kit's internal resistor nodes included, as a ``.nodeset``, and the operating point is solved from it without ``noopiter``. The 0.3 V guard stays as the backstop.
+     - ``benches/twostep.py`` writes the ramp's end with ``wrnodev`` and solves the operating point from it, and ``tests/test_twostep.py`` reads such a file and refuses a broken one. All 63 points of the ``ac`` and ``ac_tc`` benches and all 20 mismatch samples printed their figures and met their rows (run O1).
+   * - DR-25
+     - The plan still put the cascodes on the mirror unit in three places: the ``mirror`` primitive's cascodes, the rule that every unit matches its neighbours of the same type, and a bias stack of units of the same shape. That brings back the thin phase margin of DR-21.
+     - high
+     - The ``mirror`` primitive takes a cascode unit of its own (``cascode = {w, l}``), and one of its three sizes per kit uses a cascode unit that differs from the mirror unit. Matched devices share a shape, and a bias stack is built of the cascode's unit.
+     - ``mirror_m`` on both kits has W = 2.5, L = 0.5 um cascodes under W = 2.5, L = 1 um mirror units and passes sign-off, with ``mirror_error`` at most 0.387 % on sky130 (run M1) and 0.491 % on sg13g2 (run M2). The cascodes and bias stacks of the sky130 OTA are on their own unit (DR-21, run O1).
+   * - DR-26
+     - With the larger units the worst UGB point is about 0.64 of typical rather than 0.66, so 35 MHz typical leaves about 20.4 MHz after extraction, 2 % over the row.
+     - high
+     - The schematic aims at 37 MHz typical or more, and the worst current is checked with the coefficient at ff_rlow, 125 C and 1.98 V.
+     - The schematic reaches 38.80 MHz at tt, 27 C and 1.8 V and at least 25.18 MHz at its worst point, and draws at most 227.3 uA with the coefficient at ff_rlow, 125 C and 1.98 V (run O1). The extracted figures wait for ``brief:block:ota_sky130``.
 
 Runs S3, S4 and C4 are named in the CI time budget (``doc/ci-budget.md``), and runs T4 and T5 in the datasheets and the bias study. Run P1 was a probe deck outside the repository: one ``sky130_fd_pr__res_xhigh_po_0p35`` of l = 10 um at 1 V, the tt section of the kit's combined ngspice library, ngspice 45, an operating point at each temperature.
+
+Runs M1 and M2 are full sign-off runs of ``prims_sky130`` and ``prims_sg13g2`` at commit 3338d71, with the cascodes of ``mirror_m`` on their own unit, and both ended in SIGNOFF PASS. Run O1 is ``signoff run -j 7 signoff/ota_sky130.toml`` on the work tree at commit 7c696cb. It ran the ``ac`` and ``ac_tc`` benches at all 63 points and 20 mismatch samples at tt on the schematic, and ended in SIGNOFF OPEN with every schematic item passing. The items still open are the extracted ones and the benches that come with the next issue.
 
 Own measurement of two sg13g2 rules
 -----------------------------------
