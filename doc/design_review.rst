@@ -93,7 +93,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - A CMFB of two sense pairs degenerated to about 11 uS each gives a CM error sigma near 22 mV over 20 mismatch samples at tt, and several samples pass 25 mV. About 0.1 uA of random error in a small CMFB tail or replica sink moves the common mode by 4 to 5 mV.
      - high
      - The CMFB is designed for a sigma of 10 mV or less over the 20 samples at tt, and the samples are run on the schematic before layout. The matching area goes into the units (DR-20), so the sinks are W = 8, L = 4 um, and the replica is a quarter-scale copy of one half of the main branch in the same units.
-     - The 20 samples at tt give a CM error of at most 11.52 mV (run O1).
+     - The 20 samples at tt give a CM error of at most 11.52 mV and an rms of 6.30 mV (run O1).
    * - DR-17
      - A sub-hertz servo keeps through a transient the value it was solved at for t = 0, where the supply is zero. The differential loop is then open for the whole ramp, a sample with 1 mV of offset ends far from balance with tens of millivolts of CM error, and the ``swing`` bench judges the wrong output level.
      - high
@@ -113,7 +113,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - Series strings of units take the sky130 OTA to about 1000 transistor instances. ngspice gives every sky130 instance its own copy of the binned model cards, so the set-up of a deck grows with the square of the count and the runs of one kit and stage take over three CPU hours.
      - high
      - The matching area goes into each unit rather than into more units, so the sky130 OTA stays near 250 transistor instances with its layout dummies. The datasheet gives the count and the time of one ``ac`` run.
-     - The schematic holds 199 transistor instances, near 250 once the layout dummies come. One ``ac`` run takes about 10 s of CPU with both steps, which are two ngspice set-ups, a 30 us ramp with steps under 20 ns, the operating point, the AC sweep and a 200 us ramp with steps under 50 ns (run O1). The time on the extracted block waits for ``brief:block:ota_sky130``.
+     - The schematic holds 209 transistor instances, and the 20 row-end dummies of the layout make 229, near 250. One ``ac`` run takes about 10 s of CPU with both steps, which are two ngspice set-ups, a 30 us ramp with steps under 20 ns, the operating point, the AC sweep and a 200 us ramp with steps under 50 ns (run O1). The time on the extracted block waits for ``brief:block:ota_sky130``.
    * - DR-21
      - With one unit shape for every PMOS device, the PMOS cascodes at the folding node take the long W = 4, L = 2 um unit too. The cascode pole falls from about 160 to about 42 MHz, the phase margin at ff_rlow, -40 C and 1.98 V is 0.3 deg over the row before any wiring, and the gain at vod = 0.4 V drops under 50 dB with the coefficient.
      - high

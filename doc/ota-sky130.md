@@ -1,0 +1,93 @@
+# OTA on sky130
+
+The OTA is a fully differential folded cascode with an NMOS input pair, continuous-time common-mode feedback through a replica branch, and a bias that follows the process. It runs from 1.8 V within 10 % and drives 2 pF on each output. Every instance of its schematic, `blocks/ota/sky130/ota.spice`, is a cell of `cells/sky130.toml` marked `block = "ota"`, drawn by the library's generators. The block is not laid out yet, so every figure below is from the schematic, and the rows are held to the extracted block in a later issue.
+
+| pin | direction | meaning |
+|---|---|---|
+| `inp`, `inn` | in | differential input, common mode at 0.6 vdd |
+| `outp`, `outn` | out | differential output, 2 pF each in every bench |
+| `vcm` | in | output common-mode target, 0.6 vdd |
+| `vdd`, `vss` | supply | 1.8 V within 10 % |
+
+## Circuit
+
+A resistor array from `vdd` into the bias diode sets the reference current, (VDD - VGS)/R, and every current of the block is a copy of it, so gm follows the process as in Bias That Follows the Process (section Hints). The diode is two units of the input pair's shape (W = 4 um, L = 2 um), uncascoded and its own device in the NMOS bias row, and every NMOS device that copies it (the tail, the four CMFB tails and the two feeds) stands in the same row in the same unit.
+
+The input pair drives the folding nodes `fa` and `fb`, which the PMOS tops feed from `vdd`. PMOS cascodes carry the rest of each top's current to the outputs, and NMOS cascodes hand it to the sinks. The cascodes use a shorter unit of their own (W = 4 um, L = 1 um), because their gate capacitance sits at the folding node. Each cascode gate comes from a stack of six series elements of two cascode units, fed by an uncascoded copy of the reference (an NMOS feed for the PMOS stack, a PMOS feed for the NMOS stack), so no bias current depends on a gate that it sets itself. The stack acts as one long device of the cascode unit, and its gate sits about one saturation voltage past the gate of the device under the cascode, never two gate voltages from a rail.
+
+The common-mode feedback compares each output with `vcm` in a pair whose sources are joined by a res_xhigh_po segment of 8 um, so the sense stays linear out to vod = 0.4 V. The devices at `vcm` draw their current from the drain of a replica top, which is a quarter-scale copy of one half of the main branch in the same units: six top units against 24, the two `vcm` devices' tails (four units) against the sixteen units of half the tail, and one replica sink against four main sinks. Whatever the replica top gives beyond the sense current flows through a replica cascode into the replica sink, whose gate (`rep`) is the gate of the main sinks. When the output common mode rises, the `vcm` devices take less, the replica sink more, and the main sinks pull the outputs down. Because the replica is built of the units it copies and sits at the same drain voltages (`rt` within 1.4 mV of `fa` at tt), the balance holds over the corners, and only random error in the mirrors around the replica moves the common mode. The sinks take the larger unit, W = 8 um and L = 4 um, for that reason.
+
+| instance | cell | devices (units) | unit W/L (um) | current a unit at tt (uA) |
+|---|---|---|---|---|
+| Xrref | `ota_rref` | reference, 8 segments of 0.35 x 5.5 um in series | | 3.63 |
+| Xnbias | `ota_nbias` | diode 2, tail 32, CMFB tails 4 x 2, PMOS diode feed 2, PMOS stack feed 4 | 4 / 2 | 1.77 to 1.81 |
+| Xpair | `ota_pair` | input pair, 20 a side | 4 / 2 | 1.41 |
+| Xptop | `ota_ptop` | PMOS diode 2, tops 24 a side, replica top 6, NMOS stack feed 6 | 4 / 2 | 1.75 to 1.81 |
+| Xpcas | `ota_pcas` | PMOS cascodes 4 a side, replica cascode 1 | 4 / 1 | 3.43 |
+| Xncas | `ota_ncas` | NMOS cascodes 4 a side, replica cascode 1 | 4 / 1 | 3.43 |
+| Xpstack | `ota_pstack` | six series elements of 2 | 4 / 1 | 1.77 |
+| Xnstack | `ota_nstack` | six series elements of 2 | 4 / 1 | 2.71 |
+| Xsink | `ota_sink` | replica sink 1, main sinks 4 a side | 8 / 4 | 3.43 |
+| Xsensep, Xsensen | `ota_sense` | output side 2, `vcm` side 2 | 4 / 2 | 1.76 |
+| Xrdeg | `ota_rdeg` | one 0.35 x 8 um segment for each sense pair | | |
+
+The schematic holds 209 transistor instances, and the layout will add two dummies at each end of every row, 20 in all, for 229, near the 250 that keeps a sky130 deck's set-up short. One `ac` run, both of its steps with two ngspice set-ups, took 7.2 s of wall time by itself on this machine (run O2), and the whole `ac` and `ac_tc` set of 146 runs 4 min 32 s on seven cores (run O1).
+
+## Levels
+
+The input common mode and `vcm` are both 0.6 vdd. The CMFB sense devices sit with their gates on the outputs, which swing to 0.2 V below `vcm` at vod = 0.4 V, and their sources a gate voltage lower on top of their tails. With both levels at 0.5 vdd, the `ac` deck held at vod = -0.4 V at ss, -40 C and 1.62 V left the lower sense device's tail at 24 mV and read a CM error of 66.8 mV. At 0.6 vdd the same point leaves that tail 117 mV and reads 4.9 mV (run D1). At the top of the range and 1.62 V the PMOS side still has 0.45 V for a top and its cascode. The input common mode equals `vcm` so that the pair's tail and the CMFB tails, which copy one diode, stand at nearly the same drain voltage (0.383 and 0.372 V at tt).
+
+## Operating points
+
+The three columns are the typical point and the two ends the block is sized at: the highest current at ff_rlow, 125 C and 1.98 V with the res_xhigh_po coefficient applied, and the lowest UGB at ss_rhigh, 125 C and 1.62 V without it. Each is the operating point that the `ac` bench solved from the end of its ramp (run O1), read again with the devices' own figures.
+
+| quantity | tt, 27 C, 1.8 V | ff_rlow, 125 C, 1.98 V, coefficient | ss_rhigh, 125 C, 1.62 V |
+|---|---|---|---|
+| supply current (uA) | 126.7 | 227.3 | 99.0 |
+| UGB (MHz) | 38.80 | 50.79 | 25.18 |
+| bias diode, a unit (uA) | 1.81 | 3.17 | 1.41 |
+| input pair, a unit (uA) | 1.41 | 2.52 | 1.10 |
+| cascode and sink, a unit (uA) | 3.43 | 6.30 | 2.69 |
+| outputs (V) | 1.078 | 1.186 | 0.970 |
+| folding node `fa` (V) | 1.578 | 1.652 | 1.389 |
+| top, Vds and Vdsat (V) | 0.221, 0.154 | 0.328, 0.230 | 0.231, 0.165 |
+| sink, Vds and Vdsat (V) | 0.176, 0.118 | 0.270, 0.195 | 0.196, 0.140 |
+| replica sink gate `rep` (V) | 0.652 | 0.646 | 0.604 |
+| tail node (V) | 0.383 | 0.504 | 0.341 |
+
+## Figures
+
+Every row below holds at every point of the locked corners (tt, ss, ff, sf, fs with typical passives, ss_rhigh and ff_rlow, each at -40, 27 and 125 C and at 1.62, 1.8 and 1.98 V), and the mismatch row in each of 20 samples at tt, on the schematic (run O1). The margin is the distance from the worst value to the limit.
+
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| `gain` | at least 50 dB | 70.69 dB | ff_rlow, 125 C, 1.62 V | 20.7 dB |
+| `ugb` | at least 20 MHz | 25.18 MHz | ss_rhigh, 125 C, 1.62 V | 25.9 % |
+| `pm` | at least 55 deg | 67.10 deg | sf, -40 C, 1.62 V | 12.1 deg |
+| `cm_error` | at most 25 mV | 2.41 mV | ff_rlow, 125 C, 1.98 V | 22.6 mV |
+| `idd` | at most 250 uA | 183.6 uA | ff_rlow, 125 C, 1.98 V | 66.4 uA |
+| `cm_error_mismatch` | at most 25 mV in each of 20 samples | 11.52 mV | tt, sample 15 | 13.5 mV |
+| `ugb_typ` | at least 20 MHz | 38.80 MHz | tt, 27 C, 1.8 V | |
+| `gain_tc` | at least 50 dB | 69.30 dB | ff_rlow, 125 C, 1.62 V | 19.3 dB |
+| `ugb_tc` | at least 20 MHz | 28.17 MHz | ss_rhigh, -40 C, 1.62 V | 40.8 % |
+| `pm_tc` | at least 55 deg | 67.30 deg | sf, -40 C, 1.62 V | 12.3 deg |
+| `cm_error_tc` | at most 25 mV | 2.53 mV | ff_rlow, 125 C, 1.98 V | 22.5 mV |
+| `idd_tc` | at most 250 uA | 227.3 uA | ff_rlow, 125 C, 1.98 V | 22.7 uA |
+
+Over the five transistor corners and temperature at 1.8 V the UGB spans 32.34 to 44.49 MHz, 0.834 to 1.147 of its typical value, and with the coefficient 37.15 to 41.07 MHz, 0.958 to 1.059 (run O1). The spread goals are judged on the extracted block, so they stay open until the layout exists. Across the 20 mismatch samples the CM error has an rms of 6.30 mV, against the 10 mV that the design aims at, the gain stays within 72.75 to 77.87 dB, the UGB within 37.24 to 39.87 MHz and the phase margin within 68.64 to 70.02 deg, and the offset that the servo applies has a standard deviation of 0.66 mV (run O1).
+
+The supply current and UGB pull against each other at the two ends. The coefficient raises the current at ff_rlow, 125 C and 1.98 V from 183.6 to 227.3 uA, 1.79 times the typical 126.7 uA, which is why the typical current sits near 127 uA. Extraction is expected to take about a tenth off the UGB, which would leave about 22.7 MHz at the slowest point.
+
+A second reading of the UGB at tt takes gm of one side of the input pair (540.7 uS, 20 units) over the capacitance at `outn` (2093.7 fF: the 2 pF load, 4 fF of PMOS and 6 fF of NMOS cascode drains, and 83.6 fF of the two sense gates) from the bench's own operating point. It gives 41.10 MHz against the bench's 38.80 MHz, a ratio of 1.059, because the folding-node pole and the sense devices' source follow take a little off the single-pole figure (`studies/ota/ugb_hand.py`, run O1). CI holds that ratio within 25 %, which a factor of 2 either way or a lost load would fail.
+
+## Benches
+
+The `ac` bench is `benches/sky130/ota_ac.sp`, run by `benches/twostep.py`. Its first step ramps the supply, `vcm` and the input level from zero in 20 us with the servo in unity feedback, and writes every node at the end, the models' internal resistor nodes included, as a `.nodeset`. The second step solves the operating point from that start with the servo (an integrator with a DC gain of 1e6) holding vod at its target, then holds the servo at that value, reads gain, UGB and phase margin from an AC sweep, and ramps the supply again from zero to read the CM error and the supply current 200 us later. A run in which any node of the block lies more than 0.3 V outside the rails, or whose vod ends more than 3 mV from its target, prints no figure, so its rows fail. Both ramps hold their time steps under 50 ns (20 ns in the first), because in the design runs a step of 100 ns let the measurement ramp at ff, -40 C and 1.62 V fall into the false state of the res_xhigh_po model, with a degeneration node at 141 V. The `ac_tc` bench runs the same deck through `benches/sky130/xhigh_tc.py --twostep` on a copy of the netlist whose res_xhigh_po bodies are scaled to the coefficient at the run's temperature and resistor corner.
+
+## Runs
+
+| run | what was run | commit |
+|---|---|---|
+| O1 | `signoff run -j 7 signoff/ota_sky130.toml` in the work tree: `ac` and `ac_tc` at 63 points and `ac` in 20 mismatch samples at tt, on the schematic, SIGNOFF OPEN with every schematic item met; `studies/ota/ugb_hand.py` on its values | 7c696cb |
+| D1 | the `ac` deck with vod = -0.4 V and both levels at 0.5 and then 0.6 vdd, at ss, -40 C and 1.62 V, through `benches/twostep.py` with signoff's ngspice settings, outside signoff | 7c696cb |
+| O2 | `signoff sim signoff/ota_sky130.toml ac --corner tt --schematic --samples 0 --at temp=27 --at vdd=1.8`, timed alone | 7c696cb |
