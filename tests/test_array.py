@@ -225,20 +225,6 @@ def test_garbled_devices_refused(devices, rows, rings, words):
         array(KIT, "a", "nmos", 4.0, 2.0, devices, rows=rows, rings=rings)
 
 
-@pytest.mark.parametrize("args, words", [
-    (["--kit", "sky130", "--table", str(CASES / "array_odd.toml")], "array_odd: devices d, t have an odd unit count in a row (d 1, t 3)"),
-    (["--kit", "sky130", "--table", str(CASES / "array_rows.toml")], "array_rows: device t has 3 units, which 2 rows can't share evenly"),
-    (["--kit", "nokit", "--table", str(CASES / "array_nokit.toml")], "unknown kit 'nokit'"),
-    (["--kit", "sky130", "--table", str(CASES / "array_nokit.toml")], "is the table of kit 'nokit', not sky130"),
-])
-def test_build_refuses(tmp_path, args, words):
-    result = cli("build", "--out", str(tmp_path / "out"), *args)
-    assert result.returncode == 2
-    assert words in result.stderr
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert not (tmp_path / "out").exists()
-
-
 def test_netlist_refuses_rows_that_do_not_share():
     entry = table.read("sky130", CASES / "array_rows.toml")["array_rows"]
     with pytest.raises(netlists.TableError, match="device t has 3 units, which 2 rows can't share evenly"):

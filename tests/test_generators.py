@@ -151,6 +151,10 @@ def test_row_too_narrow_for_straps():
     (["--kit", "sky130", "--table", str(CASES / "cap_odd_units.toml")], "even number of units a side"),
     (["--kit", "nokit", "--table", str(CASES / "cap_nokit.toml")], "unknown kit 'nokit'"),
     (["--kit", "sky130", "--table", str(CASES / "cap_nokit.toml")], "is the table of kit 'nokit', not sky130"),
+    (["--kit", "sky130", "--table", str(CASES / "array_odd.toml")], "array_odd: devices d, t have an odd unit count in a row (d 1, t 3)"),
+    (["--kit", "sky130", "--table", str(CASES / "array_rows.toml")], "array_rows: device t has 3 units, which 2 rows can't share evenly"),
+    (["--kit", "nokit", "--table", str(CASES / "array_nokit.toml")], "unknown kit 'nokit'"),
+    (["--kit", "sky130", "--table", str(CASES / "array_nokit.toml")], "is the table of kit 'nokit', not sky130"),
 ])
 def test_build_refuses(tmp_path, args, words):
     result = cli("build", "--out", str(tmp_path / "out"), *args)
