@@ -251,8 +251,8 @@ def bench_steps():
     return module
 
 
-# A plain op of the OTA can land where the sinks are off and both outputs sit near vdd, so the
-# operating point is taken from the end of the bench's own supply ramp, as the bench takes it.
+# A plain op of the OTA, run here without signoff's ngspice settings, landed where the sinks are off and
+# both outputs sit near vdd, so the operating point is taken from the end of the bench's own supply ramp.
 def simulate(probes):
     """Values of probes at the ac bench's balanced operating point."""
     twostep, lines = bench_steps(), header()
