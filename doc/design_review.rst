@@ -113,7 +113,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - Series strings of units take the sky130 OTA to about 1000 transistor instances. ngspice gives every sky130 instance its own copy of the binned model cards, so the set-up of a deck grows with the square of the count and the runs of one kit and stage take over three CPU hours.
      - high
      - The matching area goes into each unit rather than into more units, so the sky130 OTA stays near 250 transistor instances with its layout dummies. The datasheet gives the count and the time of one ``ac`` run.
-     - The schematic holds 209 transistor instances, and the 20 row-end dummies of the layout make 229, near 250. One ``ac`` run takes about 10 s of CPU with both steps, which are two ngspice set-ups, a 30 us ramp with steps under 20 ns, the operating point, the AC sweep and a 200 us ramp with steps under 50 ns (run O1). The time on the extracted block waits for ``brief:block:ota_sky130``.
+     - The schematic holds 209 transistor instances, and the 20 row-end dummies of the layout make 229, near 250. One ``ac`` run took 11.2 s with both steps, which are two ngspice set-ups, a 30 us ramp with steps under 20 ns, the operating point, the AC sweep and a 200 us ramp with steps under 50 ns (run O2, in ``doc/ci-budget.md``). The time on the extracted block waits for ``brief:block:ota_sky130``.
    * - DR-21
      - With one unit shape for every PMOS device, the PMOS cascodes at the folding node take the long W = 4, L = 2 um unit too. The cascode pole falls from about 160 to about 42 MHz, the phase margin at ff_rlow, -40 C and 1.98 V is 0.3 deg over the row before any wiring, and the gain at vod = 0.4 V drops under 50 dB with the coefficient.
      - high

@@ -13,6 +13,7 @@ CI must end within 60 minutes on a 2-core machine. With both kits and the resist
 | `.ci/run` on a fresh clone with the channel cells and their faults, both kits, held to 2 cores with `taskset -c 0,1` | 165.2 s wall | H5 |
 | `.ci/run` on a fresh clone with the bias cells and their 63-point rows on both kits, held to 2 cores with `taskset -c 0,1` | 212 s wall | T6 |
 | `.ci/run` on a fresh clone with all twenty cells of each kit, 8 cores | 134.1 s wall | C8 |
+| `.ci/run` on a fresh clone with the sky130 OTA's `ac` and `ac_tc` benches beside both prims configurations, 8 cores | 11 min 16 s wall, 36 min 27 s user | C12 |
 | `signoff run signoff/prims_sky130.toml`, drc, lvs, pex and spec of six cells | about 5 s | S1 |
 | `make bench`, all six sky130 cells drawn and written | 51.1 ms (sum of the medians of five builds) | B1 |
 
@@ -28,6 +29,10 @@ The six cells build in well under the 5 s asked for. Per cell, `make bench` in r
 | pair_l | 12.4 |
 
 `make bench` is a benchmark and no test holds it to a time.
+
+## The OTA's benches
+
+The sky130 OTA's `ac` bench runs in two ngspice set-ups, the supply ramp that starts the solve and then the operating point, the AC sweep and the held ramp. At tt, 27 C and 1.8 V on the schematic the first step took 4.2 s and the second 7.0 s, 11.2 s for the run (run O2). The time goes into the two transients, whose steps are held under 20 ns and 50 ns so that the res_xhigh_po model can't be stepped into its false state. One stage of this issue is 146 such runs (63 points of `ac`, 63 of `ac_tc` and 20 mismatch samples), about 27 minutes of CPU, which took 4 min 32 s on seven cores (run O1) and is the longest part of CI (run C12). On two cores that stage alone would take about 14 minutes, and no two-core run was made with it. The `swing`, `swing_tc` and `cmloop` benches of the next issue add about 273 runs at the same cost, which would bring the sky130 OTA to about 75 minutes of CPU, more than two cores give in the hour. The transients' step limit is the first thing to win back.
 
 ## Channel router
 
@@ -58,6 +63,9 @@ The two kits give the same tracks because both need one free column between two 
 | S3, S4 | the two `signoff run -j 4` inside C4, prims_sky130 and prims_sg13g2 side by side | 60d0277 |
 | C5 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores | f546348 |
 | S5, S6 | the two `signoff run -j 4` inside C5, prims_sky130 and prims_sg13g2 side by side | f546348 |
+| O1 | `signoff run -j 7 signoff/ota_sky130.toml` in the work tree | 7c696cb |
+| O2 | `signoff sim signoff/ota_sky130.toml ac --corner tt --schematic --samples 0 --at temp=27 --at vdd=1.8` alone, then each ngspice step of its run folder timed by itself | 7c696cb |
+| C12 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores | 7c696cb |
 | K4 | `env HOME=<empty folder> CI=true bash .ci/run` under `taskset -c 0,1` on a fresh clone with a copy of shared/ beside it | 0207bd3 |
 | H4 | `make bench` in the work tree | 891993b |
 | H5 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | 3fb55cb |

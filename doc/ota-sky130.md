@@ -31,7 +31,7 @@ The common-mode feedback compares each output with `vcm` in a pair whose sources
 | Xsensep, Xsensen | `ota_sense` | output side 2, `vcm` side 2 | 4 / 2 | 1.76 |
 | Xrdeg | `ota_rdeg` | one 0.35 x 8 um segment for each sense pair | | |
 
-The schematic holds 209 transistor instances, and the layout will add two dummies at each end of every row, 20 in all, for 229, near the 250 that keeps a sky130 deck's set-up short. One `ac` run, both of its steps with two ngspice set-ups, took 7.2 s of wall time by itself on this machine (run O2), and the whole `ac` and `ac_tc` set of 146 runs 4 min 32 s on seven cores (run O1).
+The schematic holds 209 transistor instances, and the layout will add two dummies at each end of every row, 20 in all, for 229, near the 250 that keeps a sky130 deck's set-up short. One `ac` run, both of its steps with two ngspice set-ups, took 11.2 s by itself (4.2 s for the ramp and 7.0 s for the rest, run O2), and the whole `ac` and `ac_tc` set of 146 runs 4 min 32 s on seven cores (run O1).
 
 ## Levels
 
@@ -90,4 +90,4 @@ The `ac` bench is `benches/sky130/ota_ac.sp`, run by `benches/twostep.py`. Its f
 |---|---|---|
 | O1 | `signoff run -j 7 signoff/ota_sky130.toml` in the work tree: `ac` and `ac_tc` at 63 points and `ac` in 20 mismatch samples at tt, on the schematic, SIGNOFF OPEN with every schematic item met; `studies/ota/ugb_hand.py` on its values | 7c696cb |
 | D1 | the `ac` deck with vod = -0.4 V and both levels at 0.5 and then 0.6 vdd, at ss, -40 C and 1.62 V, through `benches/twostep.py` with signoff's ngspice settings, outside signoff | 7c696cb |
-| O2 | `signoff sim signoff/ota_sky130.toml ac --corner tt --schematic --samples 0 --at temp=27 --at vdd=1.8`, timed alone | 7c696cb |
+| O2 | `signoff sim signoff/ota_sky130.toml ac --corner tt --schematic --samples 0 --at temp=27 --at vdd=1.8` alone, then each ngspice step of its run folder timed by itself | 7c696cb |
