@@ -112,11 +112,23 @@ def ngspice(folder, name, text):
     return log
 
 
-def run(deck, header, netlist, folder, vdd):
-    """Ramp, then measurement from the ramp's end; returns the figures."""
+def params(words):
+    """.param lines from NAME=VALUE words."""
+    lines = []
+    for word in words:
+        name, _, value = word.partition("=")
+        if not re.fullmatch(r"[A-Za-z_]\w*", name) or not value or any(c.isspace() for c in value):
+            raise BenchError(f"'{word}' is not NAME=VALUE")
+        lines.append(f".param {name}={value}")
+    return lines
+
+
+def run(deck, header, netlist, folder, vdd, given=()):
+    """Ramp, then measurement from the ramp's end; returns the figures. given are NAME=VALUE
+    parameters that the deck reads and that the header does not set."""
     title, circuit, (ramp, measure) = split(deck)
     ports = dut_nodes(circuit)
-    head = [f'.include "{header}"', f'.include "{netlist}"', *circuit]
+    head = [f'.include "{header}"', *params(given), f'.include "{netlist}"', *circuit]
 
     # one thread, so a run repeats exactly
     ngspice(folder, "ramp.sp", "\n".join([title, *head, ".control", "set num_threads=1", *ramp, "wrnodev ramp.ic", ".endc", ".end", ""]))
@@ -142,13 +154,26 @@ def run(deck, header, netlist, folder, vdd):
     return found
 
 
+def arguments(argv):
+    """The deck and the --param NAME=VALUE words of a command line, or None."""
+    words, given = list(argv[1:]), []
+    while len(words) > 1 and words[0] == "--param":
+        given.append(words[1])
+        words = words[2:]
+    if len(words) != 1 or words[0].startswith("-"):
+        return None
+    return words[0], given
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 benches/twostep.py DECK", file=sys.stderr)
+    parsed = arguments(argv)
+    if parsed is None:
+        print("usage: python3 benches/twostep.py [--param NAME=VALUE]... DECK", file=sys.stderr)
         return 2
+    deck, given = parsed
     try:
-        found = run(Path(argv[1]).read_text(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                    Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+        found = run(Path(deck).read_text(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                    Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), given)
     except (BenchError, OSError, KeyError, ValueError) as error:
         print(f"twostep: {error}", file=sys.stderr)
         return 1

@@ -241,14 +241,14 @@ def test_xhigh_tc_usage(capsys, argv):
     assert xhigh_tc.main(argv) == 2
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert captured.err.startswith("python3 benches/sky130/xhigh_tc.py [--twostep] DECK")
+    assert captured.err.startswith("python3 benches/sky130/xhigh_tc.py [--twostep")
 
 
 def test_xhigh_tc_twostep_without_a_deck(monkeypatch, capsys):
     for variable in VARIABLES + ("SIGNOFF_TEMP", "SIGNOFF_RES"):
         monkeypatch.delenv(variable, raising=False)
     assert xhigh_tc.main(["xhigh_tc.py", "--twostep"]) == 2
-    assert capsys.readouterr().err.startswith("python3 benches/sky130/xhigh_tc.py [--twostep] DECK")
+    assert capsys.readouterr().err.startswith("python3 benches/sky130/xhigh_tc.py [--twostep")
 
 
 # the servo and its target are the bench's, so only the block's ports and inner nodes are judged
@@ -265,3 +265,15 @@ def test_deck_without_one_block_fails():
     with pytest.raises(twostep.BenchError):
         twostep.dut_nodes(["xdut a b amp", "xdut c d amp"])
     assert twostep.dut_nodes(["vsup vdd 0 1", "XDUT inp inn outp amp"]) == {"inp", "inn", "outp"}
+
+
+# the ac bench gives vod on its command line, the swing bench takes it from the header
+def test_params_from_the_command_line():
+    assert twostep.arguments(["twostep.py", "--param", "vod=0", "deck.sp"]) == ("deck.sp", ["vod=0"])
+    assert twostep.arguments(["twostep.py", "deck.sp"]) == ("deck.sp", [])
+    assert twostep.arguments(["twostep.py", "--param", "vod=0"]) is None
+    assert twostep.arguments(["twostep.py", "--param"]) is None
+    assert twostep.params(["vod=-0.4", "ramp=20u"]) == [".param vod=-0.4", ".param ramp=20u"]
+    for word in ("vod", "=0", "vod=", "2x=1", "vod=0 1"):
+        with pytest.raises(twostep.BenchError):
+            twostep.params([word])

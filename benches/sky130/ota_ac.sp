@@ -1,7 +1,7 @@
 ac: differential gain, UGB, phase margin, CM error and supply current of the sky130 OTA
 
-* operating levels as fractions of the supply; vod is the servo's target
-.param vcm_frac=0.6 vic_frac=0.6 vod=0 ramp=20u
+* operating levels as fractions of the supply; the servo holds vod, which the header or the command gives
+.param vcm_frac=0.57 vic_frac=0.57 ramp=20u
 
 * the supply and the levels ramp from zero while mode is 0 and stand still while it is 1
 vmode mode 0 dc 1
@@ -60,6 +60,9 @@ let phase = 180*cph(vodac)/pi
 meas ac phase_ugb find phase at=ugb
 let ugb_mhz = ugb/1e6
 let pm_deg = 180 + phase_ugb
+let magnitude_db = gain
+let phase_deg = phase
+wrdata bode.txt magnitude_db phase_deg
 echo figure: gain_db = $&gain_db
 echo figure: ugb_mhz = $&ugb_mhz
 echo figure: pm_deg = $&pm_deg

@@ -1,6 +1,6 @@
 """Runs a bench deck on a copy of the extracted cells whose res_xhigh_po bodies carry their temperature coefficient.
 
-    python3 benches/sky130/xhigh_tc.py [--twostep] DECK     (as the command of a [[bench]], in the signoff environment)
+    python3 benches/sky130/xhigh_tc.py [--twostep [--param NAME=VALUE]...] DECK     (as the command of a [[bench]], in the signoff environment)
 
 With --twostep the deck is an OTA bench of a ramp block and a measurement block, run by benches/twostep.py.
 """
@@ -54,11 +54,13 @@ def body_of(deck):
 
 
 def main(argv):
-    staged = len(argv) == 3 and argv[1] == "--twostep"
-    if (len(argv) != 2 or argv[1].startswith("-")) and not staged:
+    staged = len(argv) > 1 and argv[1] == "--twostep"
+    parsed = twostep.arguments(argv[1:]) if staged else None
+    if (len(argv) != 2 or argv[1].startswith("-")) and parsed is None:
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
         return 2
-    deck = Path(argv[-1])
+    deck, given = parsed if staged else (argv[1], [])
+    deck = Path(deck)
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp, res = float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_RES"]
     if res not in SHEET:
@@ -76,7 +78,7 @@ def main(argv):
     if staged:
         try:
             found = twostep.run(deck.read_text(), os.environ["SIGNOFF_HEADER"], str(folder / "cells_tc.spice"), folder,
-                                float(os.environ["SIGNOFF_VDD"]))
+                                float(os.environ["SIGNOFF_VDD"]), given)
         except (twostep.BenchError, OSError, KeyError, ValueError) as error:
             print(f"xhigh_tc: {error}", file=sys.stderr)
             return 1

@@ -262,7 +262,7 @@ def simulate(probes):
             folder = Path(name)
             (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
             (folder / "header.spice").write_text("\n".join(lines) + "\n")
-            head = [title, '.include "header.spice"', f'.include "{SCHEMATIC}"', *circuit]
+            head = [title, '.include "header.spice"', *twostep.params(["vod=0"]), f'.include "{SCHEMATIC}"', *circuit]
 
             twostep.ngspice(folder, "ramp.sp", "\n".join([*head, ".control", *ramp, "wrnodev ramp.ic", ".endc", ".end", ""]))
             start = twostep.solution((folder / "ramp.ic").read_text())
