@@ -64,7 +64,7 @@ checks: built
 # every configuration side by side; each run's output goes to build/signoff-NAME.out
 # the OTA's bench runs outnumber the cells' checks, so it takes half the cores and each prims run a quarter
 # LVS does not compare resistor bodies, so each array's A resistance at tt is held to its hand value after the runs;
-# each MIM array's A capacitance, plate wiring included, is held to its hand value too, and the OTA's UGB at tt to gm over C
+# each MIM array's A capacitance, plate wiring included, is held to its hand value too, the OTA's UGB at tt to gm over C, and its CM loop margin to the overshoot of a vcm step
 signoff: built
 	@mkdir -p $(BUILD)
 	@status=0; for config in $(CONFIGS); do \
@@ -78,6 +78,7 @@ signoff: built
 	  $(PYTHON) -m tandemcells.checks.cap_value $$kit $(BUILD)/signoff/prims_$$kit/spec/prims/tt/run.log || status=1; \
 	done; \
 	$(PYTHON) studies/ota/ugb_hand.py $(BUILD)/signoff/ota_sky130/spec/values.csv || status=1; \
+	$(PYTHON) studies/ota/cm_step.py $(BUILD)/signoff/ota_sky130/spec/values.csv || status=1; \
 	exit $$status
 
 pending:

@@ -11,11 +11,20 @@ from pathlib import Path
 RAIL_MARGIN = 0.3
 VOD_TOLERANCE_MV = 3.0
 
+# A ramp can step the res_xhigh_po model into its false state, a body more than 100 V across. The run is
+# made again with the ramps' largest time step scaled down, and one that lands there every time prints nothing.
+STEP_SCALES = (1.0, 0.4, 0.16)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
 IC_LINE = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$")
 FIGURE = re.compile(r"^(figure|check):\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class OutsideRails(BenchError):
     pass
 
 
@@ -123,12 +132,46 @@ def params(words):
     return lines
 
 
+def seconds(text):
+    """A SPICE time such as 50n, in seconds."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?", text.strip().lower())
+    if not match:
+        raise BenchError(f"'{text}' is not a time")
+    return float(match[1]) * SUFFIX.get(match[2], 1.0)
+
+
+def finer(block, scale):
+    """The block with the largest time step of each tran line that gives one scaled by scale."""
+    lines = []
+    for line in block:
+        words = line.split()
+        if scale != 1.0 and len(words) >= 5 and words[0].lower() == "tran":
+            words[4] = f"{seconds(words[4]) * scale:.4g}"
+            line = " ".join(words)
+        lines.append(line)
+    return lines
+
+
 def run(deck, header, netlist, folder, vdd, given=()):
     """Ramp, then measurement from the ramp's end; returns the figures. given are NAME=VALUE
     parameters that the deck reads and that the header does not set."""
     title, circuit, (ramp, measure) = split(deck)
+    for index, scale in enumerate(STEP_SCALES):
+        try:
+            return attempt(title, circuit, ramp, measure, header, netlist, folder, vdd, given, scale)
+        except OutsideRails as error:
+            if index + 1 == len(STEP_SCALES):
+                raise
+            print(f"twostep: {error}; again with the ramps' time steps at {STEP_SCALES[index + 1]:g} of the deck's",
+                  file=sys.stderr)
+
+
+def attempt(title, circuit, ramp, measure, header, netlist, folder, vdd, given, scale):
     ports = dut_nodes(circuit)
     head = [f'.include "{header}"', *params(given), f'.include "{netlist}"', *circuit]
+    for name in ("ramp.ic", "op.ic", "end.ic"):
+        (folder / name).unlink(missing_ok=True)
+    ramp, measure = finer(ramp, scale), finer(measure, scale)
 
     # one thread, so a run repeats exactly
     ngspice(folder, "ramp.sp", "\n".join([title, *head, ".control", "set num_threads=1", *ramp, "wrnodev ramp.ic", ".endc", ".end", ""]))
@@ -142,8 +185,8 @@ def run(deck, header, netlist, folder, vdd, given=()):
             raise BenchError(f"the measurement block wrote no {name}")
         if far := outside(solution(path.read_text()), vdd, ports):
             node, value = far[0]
-            raise BenchError(f"{len(far)} nodes lie more than {RAIL_MARGIN} V outside the rails in {name}, "
-                             f"worst {node} at {value:.3f} V")
+            raise OutsideRails(f"{len(far)} nodes lie more than {RAIL_MARGIN} V outside the rails in {name}, "
+                               f"worst {node} at {value:.3f} V")
     found, checks = figures(log)
     if "vod_error_mv" not in checks:
         raise BenchError("the measurement block printed no vod_error_mv")

@@ -277,3 +277,28 @@ def test_params_from_the_command_line():
     for word in ("vod", "=0", "vod=", "2x=1", "vod=0 1"):
         with pytest.raises(twostep.BenchError):
             twostep.params([word])
+
+
+# the ramps again with finer steps when the model's false state shows
+def test_seconds():
+    assert twostep.seconds("50n") == pytest.approx(5e-8)
+    assert twostep.seconds("0.1u") == pytest.approx(1e-7)
+    assert twostep.seconds("2e-9") == pytest.approx(2e-9)
+    with pytest.raises(twostep.BenchError):
+        twostep.seconds("fast")
+
+
+def test_finer_scales_the_largest_step_only():
+    block = ["op", "tran 0.1u 200u 0 50n", "tran 0.1u 30u"]
+    assert twostep.finer(block, 1.0) == block
+    assert twostep.finer(block, 0.4) == ["op", "tran 0.1u 200u 0 2e-08", "tran 0.1u 30u"]
+    with pytest.raises(twostep.BenchError):
+        twostep.finer(["tran 0.1u 200u 0 soon"], 0.4)
+
+
+def test_false_state_every_time_fails_after_the_retries(tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.0\n.temp 27\n")
+    with pytest.raises(twostep.OutsideRails):
+        twostep.run((CASES / "twostep_rail_op.sp").read_text(), str(header), str(CASES / "twostep_halves.spice"), tmp_path, 1.0)
+    assert capsys.readouterr().err.count("again with the ramps' time steps") == len(twostep.STEP_SCALES) - 1

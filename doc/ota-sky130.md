@@ -4,9 +4,9 @@ The OTA is a fully differential folded cascode with an NMOS input pair, continuo
 
 | pin | direction | meaning |
 |---|---|---|
-| `inp`, `inn` | in | differential input, common mode at 0.6 vdd |
+| `inp`, `inn` | in | differential input, common mode at 0.57 vdd |
 | `outp`, `outn` | out | differential output, 2 pF each in every bench |
-| `vcm` | in | output common-mode target, 0.6 vdd |
+| `vcm` | in | output common-mode target, 0.57 vdd |
 | `vdd`, `vss` | supply | 1.8 V within 10 % |
 
 ## Circuit
@@ -15,7 +15,7 @@ A resistor array from `vdd` into the bias diode sets the reference current, (VDD
 
 The input pair drives the folding nodes `fa` and `fb`, which the PMOS tops feed from `vdd`. PMOS cascodes carry the rest of each top's current to the outputs, and NMOS cascodes hand it to the sinks. The cascodes use a shorter unit of their own (W = 4 um, L = 1 um), because their gate capacitance sits at the folding node. Each cascode gate comes from a stack of six series elements of two cascode units, fed by an uncascoded copy of the reference (an NMOS feed for the PMOS stack, a PMOS feed for the NMOS stack), so no bias current depends on a gate that it sets itself. The stack acts as one long device of the cascode unit, and its gate sits about one saturation voltage past the gate of the device under the cascode, never two gate voltages from a rail.
 
-The common-mode feedback compares each output with `vcm` in a pair whose sources are joined by a res_xhigh_po segment of 8 um, so the sense stays linear out to vod = 0.4 V. The devices at `vcm` draw their current from the drain of a replica top, which is a quarter-scale copy of one half of the main branch in the same units: six top units against 24, the two `vcm` devices' tails (four units) against the sixteen units of half the tail, and one replica sink against four main sinks. Whatever the replica top gives beyond the sense current flows through a replica cascode into the replica sink, whose gate (`rep`) is the gate of the main sinks. When the output common mode rises, the `vcm` devices take less, the replica sink more, and the main sinks pull the outputs down. Because the replica is built of the units it copies and sits at the same drain voltages (`rt` within 1.4 mV of `fa` at tt), the balance holds over the corners, and only random error in the mirrors around the replica moves the common mode. The sinks take the larger unit, W = 8 um and L = 4 um, for that reason.
+The common-mode feedback compares each output with `vcm` in a pair whose sources are joined by a res_xhigh_po segment of 8 um, so the sense stays linear out to vod = 0.4 V. The devices at `vcm` draw their current from the drain of a replica top, which is a quarter-scale copy of one half of the main branch in the same units: six top units against 24, the two `vcm` devices' tails (four units) against the sixteen units of half the tail, and one replica sink against four main sinks. Whatever the replica top gives beyond the sense current flows through a replica cascode into the replica sink, whose gate (`rep`) is the gate of the main sinks. When the output common mode rises, the `vcm` devices take less, the replica sink more, and the main sinks pull the outputs down. Because the replica is built of the units it copies and sits at the same drain voltages, the balance holds over the corners, and only random error in the mirrors around the replica moves the common mode. The sinks share the input pair's shape (W = 4 um, L = 2 um). The 20 mismatch samples at tt give a CM error rms of 6.65 mV with these sinks (run D3), about what a sink unit of W = 8 um and L = 4 um gave (6.30 mV in run O1, with both levels at 0.6 vdd). The larger unit's gate capacitance on `rep`, though, put a pole under the CM loop's crossover and left it 40 to 44 deg of margin (run D3).
 
 | instance | cell | devices (units) | unit W/L (um) | current a unit at tt (uA) |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ The common-mode feedback compares each output with `vcm` in a pair whose sources
 | Xncas | `ota_ncas` | NMOS cascodes 4 a side, replica cascode 1 | 4 / 1 | 3.43 |
 | Xpstack | `ota_pstack` | six series elements of 2 | 4 / 1 | 1.77 |
 | Xnstack | `ota_nstack` | six series elements of 2 | 4 / 1 | 2.71 |
-| Xsink | `ota_sink` | replica sink 1, main sinks 4 a side | 8 / 4 | 3.43 |
+| Xsink | `ota_sink` | replica sink 1, main sinks 4 a side | 4 / 2 | 3.43 |
 | Xsensep, Xsensen | `ota_sense` | output side 2, `vcm` side 2 | 4 / 2 | 1.76 |
 | Xrdeg | `ota_rdeg` | one 0.35 x 8 um segment for each sense pair | | |
 
@@ -35,7 +35,15 @@ The schematic holds 209 transistor instances, and the layout will add two dummie
 
 ## Levels
 
-The input common mode and `vcm` are both 0.6 vdd. The CMFB sense devices sit with their gates on the outputs, which swing to 0.2 V below `vcm` at vod = 0.4 V, and their sources a gate voltage lower on top of their tails. With both levels at 0.5 vdd, the `ac` deck held at vod = -0.4 V at ss, -40 C and 1.62 V left the lower sense device's tail at 24 mV and read a CM error of 66.8 mV. At 0.6 vdd the same point leaves that tail 117 mV and reads 4.9 mV (run D1). At the top of the range and 1.62 V the PMOS side still has 0.45 V for a top and its cascode. The input common mode equals `vcm` so that the pair's tail and the CMFB tails, which copy one diode, stand at nearly the same drain voltage (0.383 and 0.372 V at tt).
+The input common mode and `vcm` are both 0.57 vdd. The level is a compromise between the two ends of the output range at the low supply. At the top, an output sits 0.2 V above `vcm`, and a PMOS top and its cascode must fit in what is left of the supply. At the bottom, the CMFB sense device whose gate is on that output leaves its tail a gate voltage below it. The table shows the two rows that bind, the gain with the coefficient at the top of the range at ff_rlow, 125 C and 1.62 V, and the CM error at the bottom of the range at ss, -40 C and 1.62 V (run D2).
+
+| level | gain, vod = 0.4 V, ff_rlow, 125 C, 1.62 V, coefficient | CM error, vod = -0.4 V, ss, -40 C, 1.62 V |
+|---|---|---|
+| 0.55 vdd | 63.87 dB | 13.86 mV |
+| 0.57 vdd | 59.13 dB | 7.77 mV |
+| 0.60 vdd | 51.54 dB | 4.90 mV |
+
+The input common mode equals `vcm` so that the pair's tail and the CMFB tails, which copy one diode, stand at nearly the same drain voltage.
 
 ## Operating points
 
@@ -89,5 +97,6 @@ The `ac` bench is `benches/sky130/ota_ac.sp`, run by `benches/twostep.py`. Its f
 | run | what was run | commit |
 |---|---|---|
 | O1 | `signoff run -j 7 signoff/ota_sky130.toml` in the work tree: `ac` and `ac_tc` at 63 points and `ac` in 20 mismatch samples at tt, on the schematic, SIGNOFF OPEN with every schematic item met; `studies/ota/ugb_hand.py` on its values | 7c696cb |
-| D1 | the `ac` deck with vod = -0.4 V and both levels at 0.5 and then 0.6 vdd, at ss, -40 C and 1.62 V, through `benches/twostep.py` with signoff's ngspice settings, outside signoff | 7c696cb |
+| D2 | the `ac` deck with vod = 0.4 V on the coefficient's netlist copy at ff_rlow, 125 C and 1.62 V, and with vod = -0.4 V at ss, -40 C and 1.62 V, with both levels at 0.55, 0.57 and 0.60 vdd, through `benches/twostep.py` with signoff's ngspice settings, outside signoff | 86cb2b4 with W = 4, L = 2 um sinks |
+| D3 | the `cmloop` bench at tt, ss, ss_rhigh and ff_rlow on the design of 86cb2b4 with W = 8, L = 4 um sinks and again with W = 4, L = 2 um, and the `ac` bench in 20 mismatch samples at tt with W = 4, L = 2 um sinks, through the benches' drivers with signoff's ngspice settings, outside signoff | 86cb2b4 |
 | O2 | `signoff sim signoff/ota_sky130.toml ac --corner tt --schematic --samples 0 --at temp=27 --at vdd=1.8` alone, then each ngspice step of its run folder timed by itself | 7c696cb |
