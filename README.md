@@ -35,9 +35,9 @@ The project needs the `signoff` command, which is installed on the machine and i
 |---|---|---|
 | `signoff/prims_sky130.toml` | sky130 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l, res_s, res_m, res_l, cap_s, cap_m, cap_l, channel_s, channel_m, channel_l, bias_track, bias_divider |
 | `signoff/prims_sg13g2.toml` | sg13g2 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l, res_s, res_m, res_l, cap_s, cap_m, cap_l, channel_s, channel_m, channel_l, bias_track, bias_divider |
-| `signoff/ota_sky130.toml` | sky130 | ota, on its schematic (benches `ac` and `ac_tc` over 63 points and 20 mismatch samples) |
+| `signoff/ota_sky130.toml` | sky130 | ota, on its schematic (benches `ac`, `ac_tc`, `swing`, `swing_tc` and `cmloop` over the locked points, and `ac` in 20 mismatch samples) |
 
-`make check` runs the three configurations side by side, the OTA with half the cores and each prims configuration with a quarter (`signoff run -j`), and fails when any fails. The OTA benches are command benches: `benches/twostep.py` runs a deck's supply ramp first and solves the operating point from the ramp's end, because a plain operating point of the res_xhigh_po model can land on a false state, and `benches/sky130/xhigh_tc.py --twostep` does the same on a copy of the netlist whose res_xhigh_po bodies carry their temperature coefficient. After the runs, `studies/ota/ugb_hand.py` holds the bench's UGB at tt to gm over the output capacitance.
+`make check` runs the three configurations side by side, the OTA with half the cores and each prims configuration with a quarter (`signoff run -j`), and fails when any fails. The OTA benches are command benches: `benches/twostep.py` runs a deck's supply ramp first and solves the operating point from the ramp's end, because a plain operating point of the res_xhigh_po model can land on a false state, and `benches/sky130/xhigh_tc.py --twostep` does the same on a copy of the netlist whose res_xhigh_po bodies carry their temperature coefficient. The `cmloop` bench (`benches/cmloop.py`) breaks the common-mode loop at the drains of the CMFB sense devices on a copy of the netlist and combines a voltage and a current injection into the loop gain. After the runs, `studies/ota/ugb_hand.py` holds the bench's UGB at tt to gm over the output capacitance, and `studies/ota/cm_step.py` holds the CM loop's margin to the overshoot of a step in `vcm`. `studies/ota/bode.py` draws the datasheet's Bode plots from a run's folders.
 
 ## Layout of the repository
 
@@ -49,6 +49,6 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `benches/<kit>/` | ngspice decks that signoff runs, and `benches/twostep.py`, the two-step driver of the OTA benches |
 | `signoff/` | configurations, locked limits and the pending list |
 | `studies/bias/` | the bias study: `study.py` writes `doc/bias-study.md` from the values of the two `prims` runs |
-| `studies/ota/` | the hand reading of the OTA's UGB |
+| `studies/ota/` | the second readings of the OTA's UGB and CM loop margin, and its Bode plots |
 | `tests/` | unit tests, `cases/` for inputs we wrote, `fixtures/` for files from elsewhere, `faults/` for planted patches |
 | `doc/` | datasheets, the design-review table and the CI time budget |

@@ -1,6 +1,6 @@
 # OTA on sky130
 
-The OTA is a fully differential folded cascode with an NMOS input pair, continuous-time common-mode feedback through a replica branch, and a bias that follows the process. It runs from 1.8 V within 10 % and drives 2 pF on each output. Every instance of its schematic, `blocks/ota/sky130/ota.spice`, is a cell of `cells/sky130.toml` marked `block = "ota"`, drawn by the library's generators. The block is not laid out yet, so every figure below is from the schematic, and the rows are held to the extracted block in a later issue.
+The OTA is a fully differential folded cascode with an NMOS input pair, continuous-time common-mode feedback through a replica branch, and a bias that follows the process. It runs from 1.8 V within 10 % and drives 2 pF on each output. Every instance of its schematic, `blocks/ota/sky130/ota.spice`, is a cell of `cells/sky130.toml` marked `block = "ota"`, drawn by the library's generators. The block is not laid out yet, so every figure below is from the schematic, and the rows are held to the extracted block in a later issue. The figures are from run O4 unless another run is named.
 
 | pin | direction | meaning |
 |---|---|---|
@@ -20,18 +20,18 @@ The common-mode feedback compares each output with `vcm` in a pair whose sources
 | instance | cell | devices (units) | unit W/L (um) | current a unit at tt (uA) |
 |---|---|---|---|---|
 | Xrref | `ota_rref` | reference, 8 segments of 0.35 x 5.5 um in series | | 3.63 |
-| Xnbias | `ota_nbias` | diode 2, tail 32, CMFB tails 4 x 2, PMOS diode feed 2, PMOS stack feed 4 | 4 / 2 | 1.77 to 1.81 |
+| Xnbias | `ota_nbias` | diode 2, tail 32, CMFB tails 4 x 2, PMOS diode feed 2, PMOS stack feed 4 | 4 / 2 | 1.75 to 1.81 |
 | Xpair | `ota_pair` | input pair, 20 a side | 4 / 2 | 1.41 |
 | Xptop | `ota_ptop` | PMOS diode 2, tops 24 a side, replica top 6, NMOS stack feed 6 | 4 / 2 | 1.75 to 1.81 |
-| Xpcas | `ota_pcas` | PMOS cascodes 4 a side, replica cascode 1 | 4 / 1 | 3.43 |
-| Xncas | `ota_ncas` | NMOS cascodes 4 a side, replica cascode 1 | 4 / 1 | 3.43 |
+| Xpcas | `ota_pcas` | PMOS cascodes 4 a side, replica cascode 1 | 4 / 1 | 3.47 |
+| Xncas | `ota_ncas` | NMOS cascodes 4 a side, replica cascode 1 | 4 / 1 | 3.47 |
 | Xpstack | `ota_pstack` | six series elements of 2 | 4 / 1 | 1.77 |
 | Xnstack | `ota_nstack` | six series elements of 2 | 4 / 1 | 2.71 |
-| Xsink | `ota_sink` | replica sink 1, main sinks 4 a side | 4 / 2 | 3.43 |
-| Xsensep, Xsensen | `ota_sense` | output side 2, `vcm` side 2 | 4 / 2 | 1.76 |
+| Xsink | `ota_sink` | replica sink 1, main sinks 4 a side | 4 / 2 | 3.47 |
+| Xsensep, Xsensen | `ota_sense` | output side 2, `vcm` side 2 | 4 / 2 | 1.75 |
 | Xrdeg | `ota_rdeg` | one 0.35 x 8 um segment for each sense pair | | |
 
-The schematic holds 209 transistor instances, and the layout will add two dummies at each end of every row, 20 in all, for 229, near the 250 that keeps a sky130 deck's set-up short. One `ac` run, both of its steps with two ngspice set-ups, took 11.2 s by itself (4.2 s for the ramp and 7.0 s for the rest, run O2), and the whole `ac` and `ac_tc` set of 146 runs 4 min 32 s on seven cores (run O1).
+The schematic holds 209 transistor instances, and the layout will add two dummies at each end of every row, 20 in all, for 229, near the 250 that keeps a sky130 deck's set-up short. One `ac` run, both of its steps with two ngspice set-ups, took 11.2 s by itself (4.2 s for the ramp and 7.0 s for the rest, run O2), and the 419 runs of all five benches 9 min 47 s on seven cores (run O4).
 
 ## Levels
 
@@ -47,56 +47,87 @@ The input common mode equals `vcm` so that the pair's tail and the CMFB tails, w
 
 ## Operating points
 
-The three columns are the typical point and the two ends the block is sized at: the highest current at ff_rlow, 125 C and 1.98 V with the res_xhigh_po coefficient applied, and the lowest UGB at ss_rhigh, 125 C and 1.62 V without it. Each is the operating point that the `ac` bench solved from the end of its ramp (run O1), read again with the devices' own figures.
+The three columns are the typical point and the two ends the block is sized at: the highest current at ff_rlow, 125 C and 1.98 V with the res_xhigh_po coefficient applied, and the lowest UGB at ss_rhigh, 125 C and 1.62 V without it. Each is the operating point that the `ac` bench solved from the end of its ramp (run O4), read again with the devices' own figures.
 
 | quantity | tt, 27 C, 1.8 V | ff_rlow, 125 C, 1.98 V, coefficient | ss_rhigh, 125 C, 1.62 V |
 |---|---|---|---|
-| supply current (uA) | 126.7 | 227.3 | 99.0 |
-| UGB (MHz) | 38.80 | 50.79 | 25.18 |
+| supply current (uA) | 126.6 | 227.3 | 98.9 |
+| UGB (MHz) | 38.57 | 50.56 | 25.01 |
 | bias diode, a unit (uA) | 1.81 | 3.17 | 1.41 |
-| input pair, a unit (uA) | 1.41 | 2.52 | 1.10 |
-| cascode and sink, a unit (uA) | 3.43 | 6.30 | 2.69 |
-| outputs (V) | 1.078 | 1.186 | 0.970 |
-| folding node `fa` (V) | 1.578 | 1.652 | 1.389 |
-| top, Vds and Vdsat (V) | 0.221, 0.154 | 0.328, 0.230 | 0.231, 0.165 |
-| sink, Vds and Vdsat (V) | 0.176, 0.118 | 0.270, 0.195 | 0.196, 0.140 |
-| replica sink gate `rep` (V) | 0.652 | 0.646 | 0.604 |
-| tail node (V) | 0.383 | 0.504 | 0.341 |
+| input pair, a unit (uA) | 1.41 | 2.51 | 1.10 |
+| cascode and sink, a unit (uA) | 3.47 | 6.35 | 2.72 |
+| outputs (V) | 1.024 | 1.126 | 0.921 |
+| folding node `fa` (V) | 1.579 | 1.652 | 1.390 |
+| top, Vds and Vdsat (V) | 0.221, 0.154 | 0.327, 0.230 | 0.230, 0.165 |
+| PMOS cascode, Vds and Vdsat (V) | 0.554, 0.160 | 0.526, 0.242 | 0.468, 0.172 |
+| sink, Vds and Vdsat (V) | 0.175, 0.119 | 0.269, 0.193 | 0.195, 0.139 |
+| replica sink gate `rep` (V) | 0.674 | 0.662 | 0.624 |
+| tail node (V) | 0.338 | 0.454 | 0.301 |
 
 ## Figures
 
-Every row below holds at every point of the locked corners (tt, ss, ff, sf, fs with typical passives, ss_rhigh and ff_rlow, each at -40, 27 and 125 C and at 1.62, 1.8 and 1.98 V), and the mismatch row in each of 20 samples at tt, on the schematic (run O1). The margin is the distance from the worst value to the limit.
+Every row below holds at every point of the locked corners (tt, ss, ff, sf, fs with typical passives, ss_rhigh and ff_rlow, each at -40, 27 and 125 C and at 1.62, 1.8 and 1.98 V, the output-range rows at vod = -0.4 and 0.4 V, and the rows with the coefficient at -40 and 125 C where the specification says so), and the mismatch row in each of 20 samples at tt, on the schematic (run O4). The margin is the distance from the worst value to the limit.
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| `gain` | at least 50 dB | 70.69 dB | ff_rlow, 125 C, 1.62 V | 20.7 dB |
-| `ugb` | at least 20 MHz | 25.18 MHz | ss_rhigh, 125 C, 1.62 V | 25.9 % |
-| `pm` | at least 55 deg | 67.10 deg | sf, -40 C, 1.62 V | 12.1 deg |
-| `cm_error` | at most 25 mV | 2.41 mV | ff_rlow, 125 C, 1.98 V | 22.6 mV |
-| `idd` | at most 250 uA | 183.6 uA | ff_rlow, 125 C, 1.98 V | 66.4 uA |
-| `cm_error_mismatch` | at most 25 mV in each of 20 samples | 11.52 mV | tt, sample 15 | 13.5 mV |
-| `ugb_typ` | at least 20 MHz | 38.80 MHz | tt, 27 C, 1.8 V | |
-| `gain_tc` | at least 50 dB | 69.30 dB | ff_rlow, 125 C, 1.62 V | 19.3 dB |
-| `ugb_tc` | at least 20 MHz | 28.17 MHz | ss_rhigh, -40 C, 1.62 V | 40.8 % |
-| `pm_tc` | at least 55 deg | 67.30 deg | sf, -40 C, 1.62 V | 12.3 deg |
-| `cm_error_tc` | at most 25 mV | 2.53 mV | ff_rlow, 125 C, 1.98 V | 22.5 mV |
+| `gain` | at least 50 dB | 71.43 dB | ff_rlow, 125 C, 1.62 V | 21.4 dB |
+| `ugb` | at least 20 MHz | 25.01 MHz | ss_rhigh, 125 C, 1.62 V | 25.1 % |
+| `pm` | at least 55 deg | 67.28 deg | sf, -40 C, 1.62 V | 12.3 deg |
+| `cm_error` | at most 25 mV | 2.40 mV | ff_rlow, 125 C, 1.98 V | 22.6 mV |
+| `idd` | at most 250 uA | 183.5 uA | ff_rlow, 125 C, 1.98 V | 66.5 uA |
+| `cm_error_mismatch` | at most 25 mV in each of 20 samples | 11.43 mV | tt, sample 6 | 13.6 mV |
+| `ugb_typ` | at least 20 MHz | 38.57 MHz | tt, 27 C, 1.8 V | |
+| `cm_loop_pm` | at least 45 deg | 65.49 deg | ff_rlow, 125 C, 1.62 V | 20.5 deg |
+| `gain_swing` | at least 50 dB | 64.19 dB | ff_rlow, 125 C, 1.62 V, vod = -0.4 V | 14.2 dB |
+| `cm_error_swing` | at most 25 mV | 9.23 mV | fs, -40 C, 1.62 V, vod = 0.4 V | 15.8 mV |
+| `gain_tc` | at least 50 dB | 70.61 dB | ff_rlow, 125 C, 1.62 V | 20.6 dB |
+| `ugb_tc` | at least 20 MHz | 27.95 MHz | ss_rhigh, -40 C, 1.62 V | 39.8 % |
+| `pm_tc` | at least 55 deg | 67.49 deg | sf, -40 C, 1.62 V | 12.5 deg |
+| `cm_error_tc` | at most 25 mV | 2.51 mV | ff_rlow, 125 C, 1.98 V | 22.5 mV |
 | `idd_tc` | at most 250 uA | 227.3 uA | ff_rlow, 125 C, 1.98 V | 22.7 uA |
+| `gain_swing_tc` | at least 50 dB | 59.13 dB | ff_rlow, 125 C, 1.62 V, vod = -0.4 V | 9.1 dB |
+| `cm_error_swing_tc` | at most 25 mV | 7.98 mV | fs, -40 C, 1.62 V, vod = 0.4 V | 17.0 mV |
 
-Over the five transistor corners and temperature at 1.8 V the UGB spans 32.34 to 44.49 MHz, 0.834 to 1.147 of its typical value, and with the coefficient 37.15 to 41.07 MHz, 0.958 to 1.059 (run O1). The spread goals are judged on the extracted block, so they stay open until the layout exists. Across the 20 mismatch samples the CM error has an rms of 6.30 mV, against the 10 mV that the design aims at, the gain stays within 72.75 to 77.87 dB, the UGB within 37.24 to 39.87 MHz and the phase margin within 68.64 to 70.02 deg, and the offset that the servo applies has a standard deviation of 0.66 mV (run O1).
+Over the five transistor corners and temperature at 1.8 V the UGB spans 32.14 to 44.23 MHz, 0.833 to 1.147 of its typical value, and with the coefficient 36.88 to 40.87 MHz, 0.956 to 1.060. The spread goals are judged on the extracted block, so they stay open until the layout exists. Across the 20 mismatch samples the CM error has an rms of 6.65 mV, against the 10 mV that the design aims at, the gain stays within 72.68 to 77.65 dB, the UGB within 37.00 to 39.64 MHz and the phase margin within 68.80 to 70.15 deg, and the offset that the servo applies has a standard deviation of 0.76 mV.
 
-The supply current and UGB pull against each other at the two ends. The coefficient raises the current at ff_rlow, 125 C and 1.98 V from 183.6 to 227.3 uA, 1.79 times the typical 126.7 uA, which is why the typical current sits near 127 uA. Extraction is expected to take about a tenth off the UGB, which would leave about 22.7 MHz at the slowest point.
+The supply current and UGB pull against each other at the two ends. The coefficient raises the current at ff_rlow, 125 C and 1.98 V from 183.5 to 227.3 uA, 1.79 times the typical 126.6 uA, which is why the typical current sits near 127 uA. Extraction is expected to take about a tenth off the UGB, which would leave about 22.5 MHz at the slowest point.
 
-A second reading of the UGB at tt takes gm of one side of the input pair (540.7 uS, 20 units) over the capacitance at `outn` (2093.7 fF: the 2 pF load, 4 fF of PMOS and 6 fF of NMOS cascode drains, and 83.6 fF of the two sense gates) from the bench's own operating point. It gives 41.10 MHz against the bench's 38.80 MHz, a ratio of 1.059, because the folding-node pole and the sense devices' source follow take a little off the single-pole figure (`studies/ota/ugb_hand.py`, run O1). CI holds that ratio within 25 %, which a factor of 2 either way or a lost load would fail.
+### Output range
+
+With the servo holding vod at -0.4 or 0.4 V, the gain falls most at the fast, hot corner and the low supply, where the larger current raises the saturation voltages of the PMOS top and its cascode at the upper output. It keeps 64.19 dB there, and 59.13 dB with the coefficient, which raises the current further. The CM error at the ends of the range is largest at the cold fs and ss corners and the low supply, where the sense device on the lower output leaves its tail the least voltage, and stays at 9.23 mV. The two numbers pull against each other through the level of `vcm` (see Levels).
+
+### Common-mode loop
+
+The `cmloop` bench breaks the loop at the drains of the `vcm`-side sense devices, which are high-impedance current sources into the low-impedance replica node `rt`, and combines a voltage injection and a current injection there (Middlebrook's double injection). The loop crosses 0 dB between 4.15 MHz (ss_rhigh, 125 C, 1.62 V) and 6.25 MHz (ff_rlow, 125 C, 1.98 V) of the three plotted points, with 65.5 deg or more of margin at every point. Its dominant pole is at the outputs, and the next one at `rep`, the sink gates driven by the replica sink.
+
+A second reading at tt steps `vcm` by 5 mV with the loop closed, reads the overshoot of the output common mode (1.7 %) and maps it through the second-order relation to a margin of 69.5 deg, against the bench's 68.2 deg (`studies/ota/cm_step.py`, held within 10 deg in CI). The step is in `vcm` rather than a current into the outputs, because a current step reaches the common mode through the output impedance over 1 + T, where the loop's poles past the outputs act as zeros, so the second-order relation does not hold for it.
+
+### Bode plots
+
+![differential gain at tt and the two sizing ends](ota-sky130-bode-ac.svg)
+
+![CM loop gain at tt, ff_rlow and ss_rhigh](ota-sky130-bode-cmloop.svg)
+
+`studies/ota/bode.py` draws both from the `bode.txt` and `cmloop.txt` that the benches write in their run folders of run O4. The differential gain at ff_rlow is the `ac_tc` run, with the coefficient, and the CM loop there the `cmloop` run, without it.
+
+### UGB by hand
+
+A second reading of the UGB at tt takes gm of one side of the input pair (537.1 uS, 20 units) over the capacitance at `outn` (2093.7 fF: the 2 pF load, 3.9 fF of PMOS and 6.1 fF of NMOS cascode drains, and 83.7 fF of the two sense gates) from the bench's own operating point. It gives 40.83 MHz against the bench's 38.57 MHz, a ratio of 1.059, because the folding-node pole and the sense devices' source follow take a little off the single-pole figure (`studies/ota/ugb_hand.py`). CI holds that ratio within 25 %, which a factor of 2 either way or a lost load would fail.
 
 ## Benches
 
-The `ac` bench is `benches/sky130/ota_ac.sp`, run by `benches/twostep.py`. Its first step ramps the supply, `vcm` and the input level from zero in 20 us with the servo in unity feedback, and writes every node at the end, the models' internal resistor nodes included, as a `.nodeset`. The second step solves the operating point from that start with the servo (an integrator with a DC gain of 1e6) holding vod at its target, then holds the servo at that value, reads gain, UGB and phase margin from an AC sweep, and ramps the supply again from zero to read the CM error and the supply current 200 us later. A run in which any node of the block lies more than 0.3 V outside the rails, or whose vod ends more than 3 mV from its target, prints no figure, so its rows fail. Both ramps hold their time steps under 50 ns (20 ns in the first), because in the design runs a step of 100 ns let the measurement ramp at ff, -40 C and 1.62 V fall into the false state of the res_xhigh_po model, with a degeneration node at 141 V. The `ac_tc` bench runs the same deck through `benches/sky130/xhigh_tc.py --twostep` on a copy of the netlist whose res_xhigh_po bodies are scaled to the coefficient at the run's temperature and resistor corner.
+The `ac` bench is `benches/sky130/ota_ac.sp`, run by `benches/twostep.py`. Its first step ramps the supply, `vcm` and the input level from zero in 20 us with the servo in unity feedback, and writes every node at the end, the models' internal resistor nodes included, as a `.nodeset`. The second step solves the operating point from that start with the servo (an integrator with a DC gain of 1e6) holding vod at its target, then holds the servo at that value, reads gain, UGB and phase margin from an AC sweep, and ramps the supply again from zero to read the CM error and the supply current 200 us later. A run in which any node of the block lies more than 0.3 V outside the rails, or whose vod ends more than 3 mV from its target, prints no figure, so its rows fail.
+
+The `swing` bench is the same deck with vod from the rows, and the `ac` bench passes vod = 0 on its command line. The `ac_tc` and `swing_tc` benches run the deck through `benches/sky130/xhigh_tc.py --twostep` on a copy of the netlist whose res_xhigh_po bodies are scaled to the coefficient at the run's temperature and resistor corner. The `cmloop` bench (`benches/cmloop.py`, deck `benches/sky130/ota_cmloop.sp`) breaks the CM loop on its own copy of the netlist and goes through the same two steps.
+
+The res_xhigh_po model has a second solution with a body more than 100 V across, and a ramp can step into it. Both ramps therefore hold their time steps under 50 ns (20 ns in the first), and a run that still ends there, with a degeneration node near 140 V, is made again with the ramps' steps at 0.4 and then 0.16 of that. Four runs of O4 took the second try, all at ss_rhigh, -40 C and 1.8 V (`ac`, `cmloop` and both `swing` runs), and none needed the third. A run that lands there every time prints no figure.
 
 ## Runs
 
 | run | what was run | commit |
 |---|---|---|
-| O1 | `signoff run -j 7 signoff/ota_sky130.toml` in the work tree: `ac` and `ac_tc` at 63 points and `ac` in 20 mismatch samples at tt, on the schematic, SIGNOFF OPEN with every schematic item met; `studies/ota/ugb_hand.py` on its values | 7c696cb |
-| D2 | the `ac` deck with vod = 0.4 V on the coefficient's netlist copy at ff_rlow, 125 C and 1.62 V, and with vod = -0.4 V at ss, -40 C and 1.62 V, with both levels at 0.55, 0.57 and 0.60 vdd, through `benches/twostep.py` with signoff's ngspice settings, outside signoff | 86cb2b4 with W = 4, L = 2 um sinks |
+| O1 | `signoff run -j 7 signoff/ota_sky130.toml` in the work tree: `ac` and `ac_tc` at 63 points and `ac` in 20 mismatch samples at tt, on the schematic, with W = 8, L = 4 um sinks and both levels at 0.6 vdd, SIGNOFF OPEN with every schematic item met | 7c696cb |
+| O4 | `signoff run -j 7 signoff/ota_sky130.toml` in the work tree: `ac`, `ac_tc`, `cmloop`, `swing` and `swing_tc` at their points and `ac` in 20 mismatch samples at tt, on the schematic, SIGNOFF OPEN with every schematic item met; then `studies/ota/ugb_hand.py`, `studies/ota/cm_step.py` and `studies/ota/bode.py` on its values and run folders | d899485 |
+| D2 | the `ac` deck with vod = 0.4 V on the coefficient's netlist copy at ff_rlow, 125 C and 1.62 V, and with vod = -0.4 V at ss, -40 C and 1.62 V, with both levels at 0.55, 0.57 and 0.60 vdd, through `benches/twostep.py` with signoff's ngspice settings, outside signoff | d899485 |
 | D3 | the `cmloop` bench at tt, ss, ss_rhigh and ff_rlow on the design of 86cb2b4 with W = 8, L = 4 um sinks and again with W = 4, L = 2 um, and the `ac` bench in 20 mismatch samples at tt with W = 4, L = 2 um sinks, through the benches' drivers with signoff's ngspice settings, outside signoff | 86cb2b4 |
 | O2 | `signoff sim signoff/ota_sky130.toml ac --corner tt --schematic --samples 0 --at temp=27 --at vdd=1.8` alone, then each ngspice step of its run folder timed by itself | 7c696cb |
