@@ -23,17 +23,17 @@ Severity is high where a binding row of the specification or the sign-off itself
      - With the bias diode inside a cascoded mirror and the cascode gates fed through those cascodes, a ``.op`` or a supply ramp at ss, -40 C and 1.08 V can settle with every current at zero.
      - high
      - The reference is a plain resistor into a plain diode, and each cascode bias comes from an uncascoded copy of it. The supply ramp of the ``ac`` bench shows a bias that never starts as a large CM error.
-     - ``bias_track`` is a ``resarray`` from ``vdd`` into a diode unit with nothing in between. The ``bias_ramp`` bench ramps its supply from zero to the low supply in 10 us at ss and ss_hot, both at -40 C, with every node starting at zero. The copy reaches 90 % of its final current at 9.43 us on sky130 (run T4) and 9.37 us on sg13g2 (run T5), and ends at the current of the DC operating point (2.573 and 2.261 uA on sky130, 2.969 and 2.740 uA on sg13g2). The ``ac`` bench of ``ota_sky130`` ramps the supply of the whole OTA, cascode biases included, from zero at all 63 points, and every ramp ends at the balance of the CMFB with a CM error of at most 2.41 mV (run O1). The sg13g2 ramp is ``brief:block:ota_sg13g2``.
+     - ``bias_track`` is a ``resarray`` from ``vdd`` into a diode unit with nothing in between. The ``bias_ramp`` bench ramps its supply from zero to the low supply in 10 us at ss and ss_hot, both at -40 C, with every node starting at zero. The copy reaches 90 % of its final current at 9.43 us on sky130 (run T4) and 9.37 us on sg13g2 (run T5), and ends at the current of the DC operating point (2.573 and 2.261 uA on sky130, 2.969 and 2.740 uA on sg13g2). The ``ac`` bench of ``ota_sky130`` ramps the supply of the whole OTA, cascode biases included, from zero at all 63 points, and every ramp ends at the balance of the CMFB with a CM error of at most 2.40 mV (run O4). The sg13g2 ramp is ``brief:block:ota_sg13g2``.
    * - DR-3
      - At ss, -40 C and 1.08 V on sg13g2 the outputs sit at 0.54 V, and a CMFB sense pair there leaves its tail almost no voltage, so ``cm_error`` fails.
      - high
      - The ``vcm`` level and the input common mode are datasheet values per kit, each a fixed fraction of ``vdd`` chosen for headroom.
-     - On sky130 the ``vcm`` level and the input common mode are 0.6 of ``vdd``, chosen for the headroom of the sense pairs at the low supply (``doc/ota-sky130.md``), and ``cm_error`` is met at all 63 points (run O1). The sg13g2 level stays with ``brief:block:ota_sg13g2`` and its datasheet.
+     - On sky130 the ``vcm`` level and the input common mode are 0.57 of ``vdd``, between the headroom of the sense pairs at the bottom of the output range and that of the PMOS side at the top, both at the low supply (run D2 in ``doc/ota-sky130.md``). ``cm_error`` is met at all 63 points and ``cm_error_swing`` at all 126 (run O4). The sg13g2 level stays with ``brief:block:ota_sg13g2`` and its datasheet.
    * - DR-4
      - Under mismatch the open-loop ``ac`` bench turns a 2 mV offset into volts, both outputs rail and the mismatch rows of ``cm_error`` fail.
      - high
      - The ``ac`` bench holds the differential balance with an ideal servo whose corner lies far below 1 Hz and reads its figures above it. The servo's input difference is the offset of ``mc.offset_mv``.
-     - The ``ac`` bench of ``ota_sky130`` balances the outputs at the operating point with an ideal servo, an integrator of DC gain 1e6 on a 1 F capacitor, and holds its value for the AC sweep and the ramp. All 20 mismatch samples at tt meet ``cm_error`` with at most 11.52 mV, and the offset is printed as ``offset_mv`` (run O1). The sg13g2 bench is ``ota_sg13g2:spec``.
+     - The ``ac`` bench of ``ota_sky130`` balances the outputs at the operating point with an ideal servo, an integrator of DC gain 1e6 on a 1 F capacitor, and holds its value for the AC sweep and the ramp. All 20 mismatch samples at tt meet ``cm_error`` with at most 11.43 mV, and the offset is printed as ``offset_mv`` (run O4). The sg13g2 bench is ``ota_sg13g2:spec``.
    * - DR-5
      - A polarity fault that swaps ``outp`` and ``outn`` at the sense inputs leaves the sensed common mode unchanged, and a true sign flip can still pass because ``.op`` finds the balanced point of the unstable loop. The planted fault is then not caught.
      - high
@@ -53,7 +53,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - Sized at typical, 173 uA at tt becomes about 244 uA at ff_rlow, 125 C and 1.98 V on sky130, one CMFB branch short of the 250 uA row, while the UGB falls to 0.63 of typical at ss_rhigh, 125 C and the low supply.
      - high
      - The block is sized at both ends, near 130 uA and 35 MHz typical (37 MHz after DR-26), and its datasheet gives current and UGB at both points.
-     - The sky130 schematic draws 126.7 uA and reaches 38.80 MHz at tt, 27 C and 1.8 V. At ff_rlow, 125 C and 1.98 V it draws at most 183.6 uA without the coefficient and 227.3 uA with it. The UGB is at least 25.18 MHz without the coefficient, at ss_rhigh, 125 C and 1.62 V (0.649 of typical), and at least 28.17 MHz with it (run O1). The extracted figures wait for ``brief:block:ota_sky130``, and sg13g2 is ``brief:block:ota_sg13g2``.
+     - The sky130 schematic draws 126.6 uA and reaches 38.57 MHz at tt, 27 C and 1.8 V. At ff_rlow, 125 C and 1.98 V it draws at most 183.5 uA without the coefficient and 227.3 uA with it. The UGB is at least 25.01 MHz without the coefficient, at ss_rhigh, 125 C and 1.62 V (0.649 of typical), and at least 27.95 MHz with it (run O4). The extracted figures wait for ``brief:block:ota_sky130``, and sg13g2 is ``brief:block:ota_sg13g2``.
    * - DR-9
      - Cascode gates from a stack of two diodes do not fit. Two pfet_01v8 gate voltages need about 2.1 V at tt, and an NMOS cascode at half the supply is in triode at ss, -40 C and 1.62 V.
      - high
@@ -73,27 +73,27 @@ Severity is high where a binding row of the specification or the sign-off itself
      - ngspice applies nothing of the temperature coefficient that the sky130 res_xhigh_po body carries on a voltage-dependent expression, so the simulated resistance is flat with temperature.
      - medium
      - The binding rows run a second time on a netlist copy whose res_xhigh_po bodies carry the coefficient (DR-15).
-     - Run P1 showed the flat body: 73.52, 73.52 and 73.49 kohm at -40, 27 and 125 C. The ``bias_tc`` bench of ``prims_sky130`` (``benches/sky130/xhigh_tc.py``) reruns the bias bench with the coefficient applied to every body, and with it the tracking cell's current spans 0.813 to 1.326 of typical over the transistor corners and temperature at 1.8 V, against 0.946 to 1.061 without (run T4, ``doc/bias-study.md``). The ``ac_tc`` bench of ``ota_sky130`` (``benches/sky130/xhigh_tc.py --twostep``) reruns the ``ac`` bench on a netlist copy whose res_xhigh_po bodies are scaled to the coefficient at the run's temperature and resistor corner, and every ``_tc`` row is met at all 63 points (run O1). The output-range rows with the coefficient are ``review:swing_tempco``.
+     - Run P1 showed the flat body: 73.52, 73.52 and 73.49 kohm at -40, 27 and 125 C. The ``bias_tc`` bench of ``prims_sky130`` (``benches/sky130/xhigh_tc.py``) reruns the bias bench with the coefficient applied to every body, and with it the tracking cell's current spans 0.813 to 1.326 of typical over the transistor corners and temperature at 1.8 V, against 0.946 to 1.061 without (run T4, ``doc/bias-study.md``). The ``ac_tc`` bench of ``ota_sky130`` (``benches/sky130/xhigh_tc.py --twostep``) reruns the ``ac`` bench on a netlist copy whose res_xhigh_po bodies are scaled to the coefficient at the run's temperature and resistor corner, and every ``_tc`` row is met at all 63 points (run O4). The ``swing_tc`` bench does the same for the output-range rows (DR-23).
    * - DR-13
      - No row measures the common-mode loop. A CM loop crossing at 60 MHz with poles at 35 MHz and 120 MHz has about 4 deg of margin while the differential path shows 74 deg and every row passes.
      - medium
      - A ``cmloop`` bench breaks the CM loop for AC at one point on the extracted netlist, and the locked row ``cm_loop_pm`` holds 45 deg at every corner, temperature and supply. The error amplifier's pole is placed for that margin.
-     - ``ota_sky130:spec:cm_loop_pm*``, whose bench comes with the next issue.
+     - The ``cmloop`` bench (``benches/cmloop.py``) breaks the loop at the drains of the ``vcm``-side sense devices on a copy of the netlist and combines a voltage and a current injection. ``cm_loop_pm`` is met at all 63 points with at least 65.49 deg at ff_rlow, 125 C and 1.62 V (run O4), and ``studies/ota/cm_step.py`` reads 69.5 deg at tt from a ``vcm`` step against the bench's 68.2 deg. ``tests/test_cmloop.py`` holds the injection on a linear stand-in of known loop gain, and a flipped sense or an extra pole on ``rep`` in a test copy lowers or voids the margin. The extracted item waits for ``brief:block:ota_sky130``.
    * - DR-14
      - Every bench holds the differential output at zero, so a weak-inversion CMFB sense pair passes at balance but saturates at 200 mV a side, and the common mode must then move about 115 mV to give the same correction.
      - medium
      - The output range is stated per kit, the ``swing`` bench holds the outputs at both ends with the servo, and the locked rows ``gain_swing`` and ``cm_error_swing`` apply there. The sense circuit is degenerated or well into strong inversion.
-     - ``ota_sky130:spec:*_swing*``, whose bench comes with the next issue.
+     - The ``swing`` bench is the ``ac`` bench with vod from the rows. ``gain_swing`` is met with at least 64.19 dB and ``cm_error_swing`` with at most 9.23 mV at all 126 points (run O4), the sense pairs being degenerated by 8 um of res_xhigh_po. The extracted items wait for ``brief:block:ota_sky130``.
    * - DR-15
      - With the coefficient applied, the 1.4 times current at ff_rlow, 125 C and 1.98 V on sky130 becomes about 1.75 times. A block at 150 uA typical simulates at 210 uA and passes, yet draws about 260 uA, over the 250 uA row.
      - high
      - The ``ac_tc`` bench reruns the ``ac`` bench on a copy of the extracted netlist with the coefficient at the run's temperature and resistor corner, and the locked ``*_tc`` rows and spread goals hold it to the same limits. The block is sized near 130 uA typical.
-     - The ``ac_tc`` bench meets every ``_tc`` row at all 63 points, with a gain of at least 69.30 dB, a UGB of at least 28.17 MHz, a phase margin of at least 67.30 deg, a CM error of at most 2.53 mV and a current of at most 227.3 uA, on a schematic that draws 126.7 uA at tt (run O1). The extracted rows and the UGB spread goals wait for ``brief:block:ota_sky130``, and the output-range rows with the coefficient are ``review:swing_tempco``. The bias study measures the reference copy alone at 1.729 times its typical current at ff_rlow, 125 C and 1.98 V with the coefficient, and 1.407 times without (run T4, ``doc/bias-study.md``).
+     - The ``ac_tc`` bench meets every ``_tc`` row at all 63 points, with a gain of at least 70.61 dB, a UGB of at least 27.95 MHz, a phase margin of at least 67.49 deg, a CM error of at most 2.51 mV and a current of at most 227.3 uA, on a schematic that draws 126.6 uA at tt (run O4). The extracted rows and the UGB spread goals wait for ``brief:block:ota_sky130``, and the output-range rows with the coefficient are DR-23. The bias study measures the reference copy alone at 1.729 times its typical current at ff_rlow, 125 C and 1.98 V with the coefficient, and 1.407 times without (run T4, ``doc/bias-study.md``).
    * - DR-16
      - A CMFB of two sense pairs degenerated to about 11 uS each gives a CM error sigma near 22 mV over 20 mismatch samples at tt, and several samples pass 25 mV. About 0.1 uA of random error in a small CMFB tail or replica sink moves the common mode by 4 to 5 mV.
      - high
      - The CMFB is designed for a sigma of 10 mV or less over the 20 samples at tt, and the samples are run on the schematic before layout. The matching area goes into the units (DR-20), so the sinks are W = 8, L = 4 um, and the replica is a quarter-scale copy of one half of the main branch in the same units.
-     - The 20 samples at tt give a CM error of at most 11.52 mV and an rms of 6.30 mV (run O1).
+     - The 20 samples at tt give a CM error of at most 11.43 mV and an rms of 6.65 mV (run O4). W = 8, L = 4 um sinks gave 6.30 mV (run O1) but put a pole on ``rep`` under the CM loop's crossover, so the sinks went back to the input pair's unit (run D3 in ``doc/ota-sky130.md``).
    * - DR-17
      - A sub-hertz servo keeps through a transient the value it was solved at for t = 0, where the supply is zero. The differential loop is then open for the whole ramp, a sample with 1 mV of offset ends far from balance with tens of millivolts of CM error, and the ``swing`` bench judges the wrong output level.
      - high
@@ -108,7 +108,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - The sky130 UGB target took the worst point at 0.77 of typical, the gm ratio of the copy with the coefficient. The binding ``ac`` rows run without it, where the worst point falls to about 0.66, so 31 MHz typical leaves about 20.5 MHz before any wiring.
      - high
      - The sky130 block is sized for at least 35 MHz typical on the schematic (37 MHz after DR-26), with its worst current checked with the coefficient.
-     - The schematic reaches 38.80 MHz at tt, 27 C and 1.8 V and at least 25.18 MHz at ss_rhigh, 125 C and 1.62 V, and draws at most 227.3 uA with the coefficient (run O1). The extracted figures wait for ``brief:block:ota_sky130``.
+     - The schematic reaches 38.57 MHz at tt, 27 C and 1.8 V and at least 25.01 MHz at ss_rhigh, 125 C and 1.62 V, and draws at most 227.3 uA with the coefficient (run O4). The extracted figures wait for ``brief:block:ota_sky130``.
    * - DR-20
      - Series strings of units take the sky130 OTA to about 1000 transistor instances. ngspice gives every sky130 instance its own copy of the binned model cards, so the set-up of a deck grows with the square of the count and the runs of one kit and stage take over three CPU hours.
      - high
@@ -118,22 +118,22 @@ Severity is high where a binding row of the specification or the sign-off itself
      - With one unit shape for every PMOS device, the PMOS cascodes at the folding node take the long W = 4, L = 2 um unit too. The cascode pole falls from about 160 to about 42 MHz, the phase margin at ff_rlow, -40 C and 1.98 V is 0.3 deg over the row before any wiring, and the gain at vod = 0.4 V drops under 50 dB with the coefficient.
      - high
      - The bias diode shares its length and finger width with the input pair and every device that copies its current, and each mirror family shares one unit. The cascodes take a shorter unit of their own, and their bias stacks are built of it so that the cascode gates follow it.
-     - In the sky130 OTA the cascodes ``ota_pcas`` and ``ota_ncas`` and the stacks ``ota_pstack`` and ``ota_nstack`` use W = 4, L = 1 um, while the pair, the bias copies and the PMOS tops use W = 4, L = 2 um. Every ``ac`` and ``ac_tc`` row is met at all 63 points, with a phase margin of at least 67.30 deg with the coefficient (run O1). The ``mirror`` primitive takes a cascode unit of its own, shown by ``mirror_m`` in runs M1 and M2 (DR-25). The tracking check is ``brief:check:tracking``.
+     - In the sky130 OTA the cascodes ``ota_pcas`` and ``ota_ncas`` and the stacks ``ota_pstack`` and ``ota_nstack`` use W = 4, L = 1 um, while the pair, the bias copies and the PMOS tops use W = 4, L = 2 um. Every ``ac`` and ``ac_tc`` row is met at all 63 points, with a phase margin of at least 67.49 deg with the coefficient, and the CM loop keeps at least 65.49 deg (run O4). The ``mirror`` primitive takes a cascode unit of its own, shown by ``mirror_m`` in runs M1 and M2 (DR-25). The tracking check is ``brief:check:tracking``.
    * - DR-22
      - The sky130 res_xhigh_po model turns negative tens of volts outside its range, so a DC solve from scratch can settle with a degeneration node near 143 V and a CM error near 0.65 V. A bench that reads that point reports a false value, and the shunts that helped some points converge would be ideal elements in the block.
      - high
-     - Every bench starts from the ramped point, a run with any node of the block more than 0.3 V outside the rails prints no figure, and no shunt enters the block. Both ramps keep their time steps under 50 ns (20 ns for the first), because with steps up to 100 ns the measurement ramp could still fall into the false state at ff, -40 C and 1.62 V under the ngspice settings of ``signoff``.
-     - ``benches/twostep.py`` judges every node of the block in ``op.ic`` and ``end.ic``, and ``tests/test_twostep.py`` holds the 0.3 V margin with a node just past it and one just inside it. ``blocks/ota/sky130/ota.spice`` has no shunt, and every point of run O1 printed its figures.
+     - Every bench starts from the ramped point, a run with any node of the block more than 0.3 V outside the rails prints no figure, and no shunt enters the block. Both ramps keep their time steps under 50 ns (20 ns for the first), because with steps up to 100 ns the measurement ramp could still fall into the false state at ff, -40 C and 1.62 V under the ngspice settings of ``signoff``. A run that still ends there is made again with the ramps' steps at 0.4 and then 0.16 of the deck's, and one that lands there every time prints nothing.
+     - ``benches/twostep.py`` judges every node of the block in ``op.ic`` and ``end.ic``, and ``tests/test_twostep.py`` holds the 0.3 V margin with a node just past it and one just inside it. ``tests/test_twostep.py`` also holds the retries. ``blocks/ota/sky130/ota.spice`` has no shunt. In run O4 four runs at ss_rhigh, -40 C and 1.8 V took the second try and every run printed its figures.
    * - DR-23
      - ``ac_tc`` reruns only the ``ac`` bench, so no row runs the output range with the coefficient, although the coefficient took a probe's gain at vod = 0.4 V from 52.0 to 48.4 dB at ff_rlow, 125 C and 1.62 V.
      - medium
      - A ``swing_tc`` bench reruns the ``swing`` bench on the coefficient's netlist copy at -40 and 125 C, and the locked rows ``gain_swing_tc`` and ``cm_error_swing_tc`` hold 50 dB and 25 mV there.
-     - ``review:swing_tempco``, whose bench comes with the next issue.
+     - ``gain_swing_tc`` is met with at least 59.13 dB at ff_rlow, 125 C, 1.62 V and ``cm_error_swing_tc`` with at most 7.98 mV at all 84 points (run O4). At 0.6 of ``vdd`` the same gain was 51.54 dB, which set the level at 0.57 (run D2).
    * - DR-24
      - Every ``op`` in ngspice starts afresh, so an operating point solved after a good ramp can land on the false state of DR-22 again. Under the 0.3 V guard such a run prints nothing and the ``ac`` rows fail on a design that meets them. Solver options do not help, because the DC equations have more than one solution.
      - high
      - Each bench solves in two steps. The ramp's end is written out for every node, the kit's internal resistor nodes included, as a ``.nodeset``, and the operating point is solved from it without ``noopiter``. The 0.3 V guard stays as the backstop.
-     - ``benches/twostep.py`` writes the ramp's end with ``wrnodev`` and solves the operating point from it, and ``tests/test_twostep.py`` reads such a file and refuses a broken one. All 63 points of the ``ac`` and ``ac_tc`` benches and all 20 mismatch samples printed their figures and met their rows (run O1).
+     - ``benches/twostep.py`` writes the ramp's end with ``wrnodev`` and solves the operating point from it, and ``tests/test_twostep.py`` reads such a file and refuses a broken one. Every point of the five benches and all 20 mismatch samples printed their figures and met their rows (run O4).
    * - DR-25
      - The plan still put the cascodes on the mirror unit in three places: the ``mirror`` primitive's cascodes, the rule that every unit matches its neighbours of the same type, and a bias stack of units of the same shape. That brings back the thin phase margin of DR-21.
      - high
@@ -143,11 +143,11 @@ Severity is high where a binding row of the specification or the sign-off itself
      - With the larger units the worst UGB point is about 0.64 of typical rather than 0.66, so 35 MHz typical leaves about 20.4 MHz after extraction, 2 % over the row.
      - high
      - The schematic aims at 37 MHz typical or more, and the worst current is checked with the coefficient at ff_rlow, 125 C and 1.98 V.
-     - The schematic reaches 38.80 MHz at tt, 27 C and 1.8 V and at least 25.18 MHz at its worst point, and draws at most 227.3 uA with the coefficient at ff_rlow, 125 C and 1.98 V (run O1). The extracted figures wait for ``brief:block:ota_sky130``.
+     - The schematic reaches 38.57 MHz at tt, 27 C and 1.8 V and at least 25.01 MHz at its worst point, and draws at most 227.3 uA with the coefficient at ff_rlow, 125 C and 1.98 V (run O4). The extracted figures wait for ``brief:block:ota_sky130``.
 
 Runs S3, S4 and C4 are named in the CI time budget (``doc/ci-budget.md``), and runs T4 and T5 in the datasheets and the bias study. Run P1 was a probe deck outside the repository: one ``sky130_fd_pr__res_xhigh_po_0p35`` of l = 10 um at 1 V, the tt section of the kit's combined ngspice library, ngspice 45, an operating point at each temperature.
 
-Runs M1 and M2 are full sign-off runs of ``prims_sky130`` and ``prims_sg13g2`` at commit 3338d71, with the cascodes of ``mirror_m`` on their own unit, and both ended in SIGNOFF PASS. Run O1 is ``signoff run -j 7 signoff/ota_sky130.toml`` on the work tree at commit 7c696cb. It ran the ``ac`` and ``ac_tc`` benches at all 63 points and 20 mismatch samples at tt on the schematic, and ended in SIGNOFF OPEN with every schematic item passing. The items still open are the extracted ones and the benches that come with the next issue.
+Runs M1 and M2 are full sign-off runs of ``prims_sky130`` and ``prims_sg13g2`` at commit 3338d71, with the cascodes of ``mirror_m`` on their own unit, and both ended in SIGNOFF PASS. Run O1 is ``signoff run -j 7 signoff/ota_sky130.toml`` on the work tree at commit 7c696cb, with W = 8, L = 4 um sinks and the levels at 0.6 of ``vdd``. It ran the ``ac`` and ``ac_tc`` benches at all 63 points and 20 mismatch samples at tt on the schematic, and ended in SIGNOFF OPEN with every schematic item passing. Run O4 is the same command at commit d899485 with all five benches (``ac``, ``ac_tc``, ``cmloop``, ``swing`` and ``swing_tc``), and it also ended in SIGNOFF OPEN with every schematic item passing. The items still open there are the extracted ones and the UGB spread goals. Runs D2 and D3 are design runs outside ``signoff``, listed in ``doc/ota-sky130.md``.
 
 Own measurement of two sg13g2 rules
 -----------------------------------
