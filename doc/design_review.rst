@@ -58,7 +58,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - Cascode gates from a stack of two diodes do not fit. Two pfet_01v8 gate voltages need about 2.1 V at tt, and an NMOS cascode at half the supply is in triode at ss, -40 C and 1.62 V.
      - high
      - Each cascode gate sits about one saturation voltage above the device under it, from a low-voltage cascode built of the cascode's own unit (DR-21, DR-25). The mirror has its cascode gate as a pin of its own.
-     - The cascode gate ``vc`` is a pin of every mirror (``test_cascode_gate_is_its_own_pin``), and the ``prims`` bench sets it 0.4 V past the mirror gate on sky130 and 0.25 V on sg13g2, which meets ``mirror_error`` at every corner in runs S3 and S4. In the sky130 OTA the cascode gates come from the bias stacks ``ota_pstack`` and ``ota_nstack``, six series elements of two cascode units each (W = 4, L = 1 um), and every ``ac`` row is met at all 63 points (run O1). The sg13g2 bias is ``brief:block:ota_sg13g2``.
+     - The cascode gate ``vc`` is a pin of every mirror (``test_cascode_gate_is_its_own_pin``), and the ``prims`` bench sets it 0.4 V past the mirror gate on sky130 and 0.25 V on sg13g2, which meets ``mirror_error`` at every corner in runs S3 and S4. In the sky130 OTA the cascode gates come from the bias stacks ``ota_pstack`` and ``ota_nstack``, six series elements of two cascode units each (W = 4, L = 1 um), and every ``ac`` and ``swing`` row is met at its points (run O4). The sg13g2 bias is ``brief:block:ota_sg13g2``.
    * - DR-10
      - Magic's resistance extraction can fail on cells with no transistor, which would leave ``pex`` open for good.
      - high
