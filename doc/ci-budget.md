@@ -14,6 +14,7 @@ CI must end within 60 minutes on a 2-core machine. With both kits and the resist
 | `.ci/run` on a fresh clone with the bias cells and their 63-point rows on both kits, held to 2 cores with `taskset -c 0,1` | 212 s wall | T6 |
 | `.ci/run` on a fresh clone with all twenty cells of each kit, 8 cores | 134.1 s wall | C8 |
 | `.ci/run` on a fresh clone with the sky130 OTA's `ac` and `ac_tc` benches beside both prims configurations, 8 cores | 11 min 16 s wall, 36 min 27 s user | C12 |
+| the same, at the end of the `ac` benches' work | 12 min 26 s wall, 34 min 24 s user | C13 |
 | `signoff run signoff/prims_sky130.toml`, drc, lvs, pex and spec of six cells | about 5 s | S1 |
 | `make bench`, all six sky130 cells drawn and written | 51.1 ms (sum of the medians of five builds) | B1 |
 
@@ -32,22 +33,17 @@ The six cells build in well under the 5 s asked for. Per cell, `make bench` in r
 
 ## The OTA's benches
 
-The sky130 OTA's `ac` bench runs in two ngspice set-ups, the supply ramp that starts the solve and then the operating point, the AC sweep and the held ramp. At tt, 27 C and 1.8 V on the schematic the first step took 4.2 s and the second 7.0 s, 11.2 s for the run (run O2). The time goes into the two transients, whose steps are held under 20 ns and 50 ns so that the res_xhigh_po model can't be stepped into its false state. One stage of this issue is 146 such runs (63 points of `ac`, 63 of `ac_tc` and 20 mismatch samples), about 27 minutes of CPU, which took 4 min 32 s on seven cores (run O1) and is the longest part of CI (run C12). On two cores that stage alone would take about 14 minutes, and no two-core run was made with it. The `swing`, `swing_tc` and `cmloop` benches of the next issue add about 273 runs at the same cost, which would bring the sky130 OTA to about 75 minutes of CPU, more than two cores give in the hour. The transients' step limit is the first thing to win back.
+Each of the sky130 OTA's benches runs in two ngspice set-ups, the supply ramp that starts the solve and then the operating point, the AC sweep and the held ramp. The time goes into the two transients, whose steps are held under 20 ns and 50 ns so that the res_xhigh_po model can't be stepped into its false state. A run that still lands there is made again with finer steps, which took 26 s for one point instead of 11 s, and four of the 419 runs of O4 did so.
 
-## Channel router
+| bench | runs a stage | one run at tt, 27 C, 1.8 V | run |
+|---|---|---|---|
+| `ac` | 63, and 20 mismatch samples | 11.2 s (4.2 s ramp, 7.0 s the rest) | O2 |
+| `ac_tc` | 63 | about the same as `ac` | O4 |
+| `swing` | 126 | 9.3 s | O5 |
+| `swing_tc` | 84 | about the same as `swing` | O4 |
+| `cmloop` | 63 | 9.2 s | O5 |
 
-`make bench` also routes fixed-seed random channels of 16, 64 and 256 nets on each kit (seed 12, two columns a net, two to four pins a net on random free columns and sides) and prints the median of five runs and the ratio of tracks to density. In run H4 it gave:
-
-| kit | nets | pins | tracks | density | tracks / density | doglegs | median (ms) |
-|---|---|---|---|---|---|---|---|
-| sky130 | 16 | 49 | 13 | 12 | 1.083 | 0 | 0.36 |
-| sky130 | 64 | 197 | 47 | 47 | 1.000 | 0 | 1.62 |
-| sky130 | 256 | 768 | 201 | 193 | 1.041 | 2 | 7.90 |
-| sg13g2 | 16 | 49 | 13 | 12 | 1.083 | 0 | 0.38 |
-| sg13g2 | 64 | 197 | 47 | 47 | 1.000 | 0 | 1.42 |
-| sg13g2 | 256 | 768 | 201 | 193 | 1.041 | 2 | 8.03 |
-
-The two kits give the same tracks because both need one free column between two trunks on a track. The whole `make bench` with both kits' cell builds took 2.0 s of wall time. The channel cells are the slowest builds, with medians of 11.7, 21.5 and 42.4 ms for `channel_s`, `channel_m` and `channel_l` on sky130 and 6.5, 12.1 and 24.3 ms on sg13g2 (run H4).
+One stage of the sky130 OTA is 419 runs, which took 9 min 47 s on seven cores with 65 min of CPU (run O4). That is the longest part of CI, ahead of the two prims configurations that run beside it. On two cores the OTA alone would take over half an hour, with the prims runs beside it about 40 minutes, and the hour that CI may take on two cores leaves little room for the extracted block, whose runs will be slower. No two-core run was made with it. The first thing to win back is the transients' step limit, which roughly halved the CPU time in a design run where the steps were allowed 50 and 150 ns, but there four of 356 runs landed in the false state.
 
 ## Runs
 
@@ -66,6 +62,9 @@ The two kits give the same tracks because both need one free column between two 
 | O1 | `signoff run -j 7 signoff/ota_sky130.toml` in the work tree | 7c696cb |
 | O2 | `signoff sim signoff/ota_sky130.toml ac --corner tt --schematic --samples 0 --at temp=27 --at vdd=1.8` alone, then each ngspice step of its run folder timed by itself | 7c696cb |
 | C12 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores | 7c696cb |
+| C13 | the same | 846ff7b |
+| O4 | `signoff run -j 7 signoff/ota_sky130.toml` in the work tree, all five benches | d899485 |
+| O5 | `signoff sim -j 1 signoff/ota_sky130.toml BENCH --corner tt --schematic --samples 0 --at temp=27 --at vdd=1.8` for `cmloop` and `swing` (at vod = 0.4 V), each timed alone | 5a5729f |
 | K4 | `env HOME=<empty folder> CI=true bash .ci/run` under `taskset -c 0,1` on a fresh clone with a copy of shared/ beside it | 0207bd3 |
 | H4 | `make bench` in the work tree | 891993b |
 | H5 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it | 3fb55cb |
