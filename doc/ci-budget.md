@@ -43,7 +43,7 @@ Each of the sky130 OTA's benches runs in two ngspice set-ups, the supply ramp th
 | `swing_tc` | 84 | about the same as `swing` | O4 |
 | `cmloop` | 63 | 9.2 s | O5 |
 
-One stage of the sky130 OTA is 419 runs, which took 9 min 47 s on seven cores with 65 min of CPU (run O4). That is the longest part of CI, ahead of the two prims configurations that run beside it. On two cores the OTA alone would take over half an hour, with the prims runs beside it about 40 minutes, and the hour that CI may take on two cores leaves little room for the extracted block, whose runs will be slower. No two-core run was made with it. The first thing to win back is the transients' step limit, which roughly halved the CPU time in a design run where the steps were allowed 50 and 150 ns, but there four of 356 runs landed in the false state.
+One stage of the sky130 OTA is 419 runs, which took 9 min 47 s on seven cores with 65 min of CPU (run O4). That is the longest part of CI, ahead of the two prims configurations that run beside it. On two cores the OTA alone would take over half an hour, with the prims runs beside it about 40 minutes, and the hour that CI may take on two cores leaves little room for the extracted block, whose runs will be slower. No two-core run was made with it. The first thing to win back is the transients' step limit, which roughly halved the CPU time (25 against 55 min) when the steps were allowed 50 and 150 ns, but then four of 356 runs landed in the false state (run D4).
 
 ## Runs
 
@@ -64,6 +64,7 @@ One stage of the sky130 OTA is 419 runs, which took 9 min 47 s on seven cores wi
 | C12 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores | 7c696cb |
 | C13 | the same | 846ff7b |
 | O4 | `signoff run -j 7 signoff/ota_sky130.toml` in the work tree, all five benches | d899485 |
+| D4 | the `ac`, `ac_tc`, `swing` and `swing_tc` points and 20 mismatch samples through `benches/twostep.py` with signoff's ngspice settings, outside signoff, once with the deck's step limits of 20 and 50 ns and once with 50 and 150 ns | 86cb2b4 |
 | O5 | `signoff sim -j 1 signoff/ota_sky130.toml BENCH --corner tt --schematic --samples 0 --at temp=27 --at vdd=1.8` for `cmloop` and `swing` (at vod = 0.4 V), each timed alone | 5a5729f |
 | K4 | `env HOME=<empty folder> CI=true bash .ci/run` under `taskset -c 0,1` on a fresh clone with a copy of shared/ beside it | 0207bd3 |
 | H4 | `make bench` in the work tree | 891993b |
