@@ -11,11 +11,11 @@ spec = importlib.util.spec_from_file_location("cm_step", ROOT / "studies" / "ota
 cm_step = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cm_step)
 
-ROWS, DEFAULTS = cm_step.ugb_hand.configuration()
+ROWS, DEFAULTS = cm_step.ugb_hand.configuration(figure=cm_step.FIGURE)
 
 
 def bench(name):
-    return cm_step.ugb_hand.bench_ugb(CASES / name, ROWS, DEFAULTS)
+    return cm_step.ugb_hand.bench_ugb(CASES / name, ROWS, DEFAULTS, cm_step.FIGURE)
 
 
 # second-order relation
@@ -117,7 +117,7 @@ def test_garbled_value_fails():
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(cm_step.StepError, match="can't read"):
-        cm_step.ugb_hand.bench_ugb(tmp_path / "values.csv", ROWS, DEFAULTS)
+        cm_step.ugb_hand.bench_ugb(tmp_path / "values.csv", ROWS, DEFAULTS, cm_step.FIGURE)
 
 
 def test_missing_file_exits_with_one_line(tmp_path, capsys):

@@ -16,12 +16,9 @@ FIGURE = "cmloop.pm_deg"
 
 
 def readers():
-    # ugb_hand's readers of the configuration and of values.csv take the figure from its module constant,
-    # so we load a copy of our own and give it ours
-    spec = importlib.util.spec_from_file_location("cm_step_readers", HERE / "ugb_hand.py")
+    spec = importlib.util.spec_from_file_location("ugb_hand", HERE / "ugb_hand.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    module.FIGURE = FIGURE
     return module
 
 
@@ -170,8 +167,8 @@ def main(argv):
         print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
         return 2
     try:
-        rows, defaults = ugb_hand.configuration()
-        bench_deg, found = ugb_hand.bench_ugb(argv[1], rows, defaults)
+        rows, defaults = ugb_hand.configuration(figure=FIGURE)
+        bench_deg, found = ugb_hand.bench_ugb(argv[1], rows, defaults, FIGURE)
         rise_mv, peak_mv, late_mv = simulate()
         overshoot = response(rise_mv, peak_mv, late_mv)
         step_deg = margin_deg(overshoot)

@@ -333,8 +333,8 @@ def operating_point():
 
 
 # bench figure
-def configuration(path=CONFIG):
-    """(names of the rows whose figure is FIGURE, {key: value} of the CORNER corner)."""
+def configuration(path=CONFIG, figure=FIGURE):
+    """(names of the rows whose figure is figure, {key: value} of the CORNER corner)."""
     try:
         config = tomllib.loads(Path(path).read_text())
         includes = config.get("include", [])
@@ -344,10 +344,10 @@ def configuration(path=CONFIG):
                 config[key] = config.get(key, []) + extra.get(key, [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise HandError(f"can't read the signoff configuration {path}: {error}") from None
-    rows = {row["name"] for row in config.get("spec", []) if row.get("figure") == FIGURE}
+    rows = {row["name"] for row in config.get("spec", []) if row.get("figure") == figure}
     corner = next((entry for entry in config.get("corner", []) if entry.get("name") == CORNER), {})
     if not rows:
-        raise HandError(f"no row of {Path(path).name} has the figure {FIGURE}")
+        raise HandError(f"no row of {Path(path).name} has the figure {figure}")
     if not {"temp", "vdd"} <= set(corner):
         raise HandError(f"{Path(path).name} has no corner {CORNER} with its temp and vdd")
     return rows, {"temp": float(corner["temp"]), "vdd": float(corner["vdd"])}
@@ -367,8 +367,8 @@ def at_point(where, defaults):
     return math.isclose(point["temp"], TEMP) and math.isclose(point["vdd"], VDD)
 
 
-def bench_ugb(path, rows, defaults):
-    """(MHz, row names) of the schematic's FIGURE at CORNER, TEMP and VDD in a values.csv."""
+def bench_ugb(path, rows, defaults, figure=FIGURE):
+    """(value, row names) of the schematic's figure at CORNER, TEMP and VDD in a values.csv."""
     try:
         with open(path, newline="") as handle:
             table = list(csv.DictReader(handle))
@@ -391,10 +391,10 @@ def bench_ugb(path, rows, defaults):
     if not found:
         raise HandError(f"{path} has no {' or '.join(sorted(rows))} row at {CORNER} {TEMP:g} C {VDD:g} V on the schematic")
     if len(set(found.values())) > 1:
-        raise HandError(f"{path} gives {FIGURE} at {CORNER} as " + ", ".join(f"{value:g} ({row})" for row, value in found.items()))
+        raise HandError(f"{path} gives {figure} at {CORNER} as " + ", ".join(f"{value:g} ({row})" for row, value in found.items()))
     value = next(iter(found.values()))
     if value <= 0:
-        raise HandError(f"{path} gives a UGB of {value:g} MHz")
+        raise HandError(f"{path} gives {figure} = {value:g}")
     return value, sorted(found)
 
 
