@@ -31,7 +31,7 @@ The common-mode feedback compares each output with `vcm` in a pair whose sources
 | Xsensep, Xsensen | `ota_sense` | output side 2, `vcm` side 2 | 4 / 2 | 1.75 |
 | Xrdeg | `ota_rdeg` | one 0.35 x 8 um segment for each sense pair | | |
 
-The schematic holds 209 transistor instances, and the layout will add two dummies at each end of every row, 20 in all, for 229, near the 250 that keeps a sky130 deck's set-up short. One `ac` run, both of its steps with two ngspice set-ups, took 11.2 s by itself (4.2 s for the ramp and 7.0 s for the rest, run O2), and the 419 runs of all five benches 9 min 47 s on seven cores (run O4).
+The schematic holds 209 transistor instances, and the layout will add a dummy at each end of every row, 20 in all, for 229, near the 250 that keeps a sky130 deck's set-up short. One `ac` run, both of its steps with two ngspice set-ups, took 11.2 s by itself (4.2 s for the ramp and 7.0 s for the rest, run O2), and the 419 runs of all five benches 9 min 47 s on seven cores (run O4).
 
 ## Levels
 
