@@ -1,6 +1,8 @@
 """Loop gain of the OTA's common-mode feedback, on a copy of the netlist with the loop broken at the sense drains.
 
-    python3 benches/cmloop.py [--param NAME=VALUE]... DECK     (as the command of a [[bench]], in the signoff environment)
+    python3 benches/cmloop.py --circuit BENCH [--param NAME=VALUE]... DECK     (as the command of a [[bench]], in the signoff environment)
+
+DECK holds the measurement block alone and runs on the circuit and ramp of the two-step deck BENCH.
 """
 
 import math
@@ -143,17 +145,22 @@ def judge(rows):
 
 
 def main(argv):
-    parsed = twostep.arguments(argv)
+    words = list(argv[1:])
+    base = None
+    if len(words) > 1 and words[0] == "--circuit":
+        base, words = words[1], words[2:]
+    parsed = twostep.arguments([argv[0], *words]) if base else None
     if parsed is None:
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
         return 2
     deck, given = parsed
     try:
+        text = twostep.borrowed(Path(base).read_text(), Path(deck).read_text())
         folder = Path(os.environ["SIGNOFF_DIR"])
         netlist = folder / "cells_cmloop.spice"
         netlist.write_text(broken(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
         (folder / LOOP_FILE).unlink(missing_ok=True)
-        found = twostep.run(Path(deck).read_text(), os.environ["SIGNOFF_HEADER"], str(netlist), folder,
+        found = twostep.run(text, os.environ["SIGNOFF_HEADER"], str(netlist), folder,
                             float(os.environ["SIGNOFF_VDD"]), given)
         judge(curve((folder / LOOP_FILE).read_text()))
         if missing := [name for name in FIGURES if name not in found]:

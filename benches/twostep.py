@@ -28,8 +28,8 @@ class OutsideRails(BenchError):
     pass
 
 
-def split(deck):
-    """Title, circuit lines, and the two control blocks (ramp, measurement) of a deck."""
+def split(deck, count=2):
+    """Title, circuit lines, and the count control blocks (ramp, measurement) of a deck."""
     lines = deck.split("\n")
     title, circuit, blocks, block = lines[0], [], [], None
     for line in lines[1:]:
@@ -49,9 +49,20 @@ def split(deck):
             circuit.append(line)
     if block is not None:
         raise BenchError("a .control block is not closed")
-    if len(blocks) != 2:
-        raise BenchError(f"the deck has {len(blocks)} control blocks, not the ramp and the measurement")
+    if len(blocks) != count:
+        wanted = "the ramp and the measurement" if count == 2 else "its measurement alone"
+        raise BenchError(f"the deck has {len(blocks)} control blocks, not {wanted}")
     return title, circuit, blocks
+
+
+def borrowed(base, deck):
+    """A deck of its own title and measurement block on the circuit and ramp of the deck base. The
+    measurement deck holds nothing else but comments."""
+    _, circuit, (ramp, _) = split(base)
+    title, own, (measure,) = split(deck, 1)
+    if extra := [line for line in own if line.strip() and not line.lstrip().startswith("*")]:
+        raise BenchError(f"a measurement deck holds only its control block, not '{extra[0].strip()}'")
+    return "\n".join([title, *circuit, ".control", *ramp, ".endc", ".control", *measure, ".endc", ".end", ""])
 
 
 def number(text, line):

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 DECK = ROOT / "benches" / "sky130" / "ota_cmloop.sp"
+CIRCUIT = ROOT / "benches" / "sky130" / "ota_ac.sp"
 SCHEMATIC = ROOT / "blocks" / "ota" / "sky130" / "ota.spice"
 
 spec = importlib.util.spec_from_file_location("cmloop", ROOT / "benches" / "cmloop.py")
@@ -190,7 +191,7 @@ def kit_header():
 
 def bench(*given):
     words = [word for name in ("vod=0",) + given for word in ("--param", name)]
-    return cmloop.main(["cmloop.py", *words, str(DECK)])
+    return cmloop.main(["cmloop.py", "--circuit", str(CIRCUIT), *words, str(DECK)])
 
 
 def printed(output):
@@ -200,7 +201,7 @@ def printed(output):
 def test_usage(capsys):
     assert cmloop.main(["cmloop.py"]) == 2
     assert cmloop.main(["cmloop.py", "--param", "vod=0"]) == 2
-    assert capsys.readouterr().err.startswith("python3 benches/cmloop.py [--param NAME=VALUE]... DECK")
+    assert capsys.readouterr().err.startswith("python3 benches/cmloop.py --circuit BENCH [--param NAME=VALUE]... DECK")
 
 
 def test_missing_variable_fails(environment, monkeypatch, capsys):

@@ -302,3 +302,24 @@ def test_false_state_every_time_fails_after_the_retries(tmp_path, capsys):
     with pytest.raises(twostep.OutsideRails):
         twostep.run((CASES / "twostep_rail_op.sp").read_text(), str(header), str(CASES / "twostep_halves.spice"), tmp_path, 1.0)
     assert capsys.readouterr().err.count("again with the ramps' time steps") == len(twostep.STEP_SCALES) - 1
+
+
+# a measurement deck on the circuit and ramp of another bench
+def test_borrowed_takes_circuit_and_ramp_from_the_base():
+    base = (CASES / "twostep_halves.sp").read_text()
+    text = twostep.borrowed(base, "other: a second measurement\n* a comment\n.control\nop\n.endc\n.end\n")
+    title, circuit, (ramp, measure) = twostep.split(text)
+    _, base_circuit, (base_ramp, _) = twostep.split(base)
+    assert title == "other: a second measurement"
+    assert [line for line in circuit if line.strip()] == [line for line in base_circuit if line.strip()]
+    assert ramp == base_ramp and measure == ["op"]
+
+
+@pytest.mark.parametrize("deck", [
+    "other\nr1 a 0 1k\n.control\nop\n.endc\n",
+    "other\n.control\nop\n.endc\n.control\nop\n.endc\n",
+    "other\nop\n",
+])
+def test_borrowed_refuses_a_deck_with_more(deck):
+    with pytest.raises(twostep.BenchError):
+        twostep.borrowed((CASES / "twostep_halves.sp").read_text(), deck)

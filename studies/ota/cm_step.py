@@ -11,7 +11,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-BENCH = ROOT / "benches" / "sky130" / "ota_cmloop.sp"
+BENCH = ROOT / "benches" / "sky130" / "ota_ac.sp"
 FIGURE = "cmloop.pm_deg"
 
 

@@ -118,7 +118,7 @@ A second reading of the UGB at tt takes gm of one side of the input pair (537.1 
 
 The `ac` bench is `benches/sky130/ota_ac.sp`, run by `benches/twostep.py`. Its first step ramps the supply, `vcm` and the input level from zero in 20 us with the servo in unity feedback, and writes every node at the end, the models' internal resistor nodes included, as a `.nodeset`. The second step solves the operating point from that start with the servo (an integrator with a DC gain of 1e6) holding vod at its target, then holds the servo at that value, reads gain, UGB and phase margin from an AC sweep, and ramps the supply again from zero to read the CM error and the supply current 200 us later. A run in which any node of the block lies more than 0.3 V outside the rails, or whose vod ends more than 3 mV from its target, prints no figure, so its rows fail.
 
-The `swing` bench is the same deck with vod from the rows, and the `ac` bench passes vod = 0 on its command line. The `ac_tc` and `swing_tc` benches run the deck through `benches/sky130/xhigh_tc.py --twostep` on a copy of the netlist whose res_xhigh_po bodies are scaled to the coefficient at the run's temperature and resistor corner. The `cmloop` bench (`benches/cmloop.py`, deck `benches/sky130/ota_cmloop.sp`) breaks the CM loop on its own copy of the netlist and goes through the same two steps.
+The `swing` bench is the same deck with vod from the rows, and the `ac` bench passes vod = 0 on its command line. The `ac_tc` and `swing_tc` benches run the deck through `benches/sky130/xhigh_tc.py --twostep` on a copy of the netlist whose res_xhigh_po bodies are scaled to the coefficient at the run's temperature and resistor corner. The `cmloop` bench (`benches/cmloop.py`) breaks the CM loop on its own copy of the netlist and runs the measurement block of `benches/sky130/ota_cmloop.sp` on the circuit and ramp of the `ac` deck, through the same two steps.
 
 The res_xhigh_po model has a second solution with a body more than 100 V across, and a ramp can step into it. Both ramps therefore hold their time steps under 50 ns (20 ns in the first), and a run that still ends there, with a degeneration node near 140 V, is made again with the ramps' steps at 0.4 and then 0.16 of that. Four runs of O4 took the second try, all at ss_rhigh, -40 C and 1.8 V (`ac`, `cmloop` and both `swing` runs), and none needed the third. A run that lands there every time prints no figure.
 
