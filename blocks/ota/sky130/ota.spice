@@ -2,6 +2,7 @@
 .include "../../../cells/sky130/ota_rref.spice"
 .include "../../../cells/sky130/ota_rdeg.spice"
 .include "../../../cells/sky130/ota_pair.spice"
+.include "../../../cells/sky130/ota_ndiode.spice"
 .include "../../../cells/sky130/ota_nbias.spice"
 .include "../../../cells/sky130/ota_ptop.spice"
 .include "../../../cells/sky130/ota_sink.spice"
@@ -15,7 +16,8 @@
 
 * tracking reference: resistor array into the bias diode, and every NMOS copy of it
 Xrref vdd rmid rmid ref vss ota_rref
-Xnbias ref tail st1 st2 st3 st4 vbp vcp vss ota_nbias
+Xndiode ref ref vss ota_ndiode
+Xnbias tail ref st1 st2 st3 st4 vbp vcp vss ota_nbias
 
 * input pair into the folding nodes
 Xpair fa fb inp inn tail vss ota_pair
