@@ -48,7 +48,7 @@ built:
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-# own checks on every built cell of their kind
+# own checks on every built cell of their kind, and the bias diode of every OTA schematic against its devices
 checks: built
 	@for kit in $(KITS); do \
 	  matched=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive pair mirror caparray array) || exit 1; \
@@ -60,11 +60,18 @@ checks: built
 	  $(PYTHON) -m tandemcells.checks.rings $$kit $$(for cell in $$ringed; do echo $(BUILD)/gds/$$kit/$$cell.gds; done) || exit 1; \
 	done
 	@$(PYTHON) -m tandemcells.checks.sg13g2_rules $(BUILD)/gds/sg13g2/*.gds
+	@schematics=$$(ls blocks/ota/*/ota.spice 2>/dev/null); \
+	[ -n "$$schematics" ] || { echo "checks: no OTA schematic under blocks/ota"; exit 1; }; \
+	for schematic in $$schematics; do \
+	  kit=$$(basename $$(dirname $$schematic)); \
+	  $(PYTHON) -m tandemcells.checks.tracking $$kit $$schematic || exit 1; \
+	done
 
 # every configuration side by side; each run's output goes to build/signoff-NAME.out
 # the OTA's bench runs outnumber the cells' checks, so it takes half the cores and each prims run a quarter
 # LVS does not compare resistor bodies, so each array's A resistance at tt is held to its hand value after the runs;
 # each MIM array's A capacitance, plate wiring included, is held to its hand value too, the OTA's UGB at tt to gm over C, and its CM loop margin to the overshoot of a vcm step
+# the OTA's input noise and offset sigma are held to the units' own noise and mismatch, each unit alone at the OTA's operating point
 signoff: built
 	@mkdir -p $(BUILD)
 	@status=0; for config in $(CONFIGS); do \
@@ -79,6 +86,8 @@ signoff: built
 	done; \
 	$(PYTHON) studies/ota/ugb_hand.py $(BUILD)/signoff/ota_sky130/spec/values.csv || status=1; \
 	$(PYTHON) studies/ota/cm_step.py $(BUILD)/signoff/ota_sky130/spec/values.csv || status=1; \
+	$(PYTHON) studies/ota/noise_hand.py $(BUILD)/signoff/ota_sky130/spec/values.csv || status=1; \
+	$(PYTHON) studies/ota/offset_hand.py $(BUILD)/signoff/ota_sky130/spec/values.csv || status=1; \
 	exit $$status
 
 pending:
