@@ -1,4 +1,7 @@
-"""Runs an OTA bench deck in two steps, so that its operating point starts from the end of a supply ramp."""
+"""Runs an OTA bench deck in two steps, so that its operating point starts from the end of a supply ramp.
+
+With --circuit, DECK holds its measurement block alone and runs on the circuit and ramp of BENCH.
+"""
 
 import math
 import os
@@ -220,13 +223,19 @@ def arguments(argv):
 
 
 def main(argv):
-    parsed = arguments(argv)
+    words, base = list(argv), None
+    if len(words) > 2 and words[1] == "--circuit":
+        base, words = words[2], [words[0], *words[3:]]
+    parsed = arguments(words)
     if parsed is None:
-        print("usage: python3 benches/twostep.py [--param NAME=VALUE]... DECK", file=sys.stderr)
+        print("usage: python3 benches/twostep.py [--circuit BENCH] [--param NAME=VALUE]... DECK", file=sys.stderr)
         return 2
     deck, given = parsed
     try:
-        found = run(Path(deck).read_text(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+        text = Path(deck).read_text()
+        if base is not None:
+            text = borrowed(Path(base).read_text(), text)
+        found = run(text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                     Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), given)
     except (BenchError, OSError, KeyError, ValueError) as error:
         print(f"twostep: {error}", file=sys.stderr)

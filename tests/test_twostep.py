@@ -323,3 +323,34 @@ def test_borrowed_takes_circuit_and_ramp_from_the_base():
 def test_borrowed_refuses_a_deck_with_more(deck):
     with pytest.raises(twostep.BenchError):
         twostep.borrowed((CASES / "twostep_halves.sp").read_text(), deck)
+
+
+# --circuit: a measurement deck alone, on the circuit and ramp of another deck
+@pytest.fixture
+def measurement(tmp_path):
+    _, _, (_, measure) = twostep.split(DECK.read_text())
+    path = tmp_path / "measure_only.sp"
+    path.write_text("\n".join(["measure only", ".control", *measure, ".endc", ".end", ""]))
+    return path
+
+
+def test_main_with_a_circuit_prints_the_figures(environment, capsys, measurement):
+    assert twostep.main(["twostep.py", "--circuit", str(DECK), str(measurement)]) == 0
+    assert capsys.readouterr().out.split("\n") == ["outp_v = 0.5", "idd_ua = 1000", ""]
+
+
+def test_main_with_a_missing_circuit(environment, capsys, measurement, tmp_path):
+    assert twostep.main(["twostep.py", "--circuit", str(tmp_path / "none.sp"), str(measurement)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "none.sp" in captured.err
+
+
+def test_main_with_a_circuit_refuses_a_whole_deck(environment, capsys):
+    assert twostep.main(["twostep.py", "--circuit", str(DECK), str(DECK)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("argv", [["twostep.py", "--circuit"], ["twostep.py", "--circuit", "base.sp"]])
+def test_main_with_a_circuit_and_no_deck(capsys, argv):
+    assert twostep.main(argv) == 2
+    assert capsys.readouterr().out == ""
