@@ -68,14 +68,15 @@ checks: built
 	done
 
 # every configuration side by side; each run's output goes to build/signoff-NAME.out
-# the OTA's bench runs outnumber the cells' checks, so it takes half the cores and each prims run a quarter
+# the OTA's bench runs outnumber the cells' checks many times, so it takes every core and each prims run a quarter
+# beside it for their few minutes
 # LVS does not compare resistor bodies, so each array's A resistance at tt is held to its hand value after the runs;
 # each MIM array's A capacitance, plate wiring included, is held to its hand value too, the OTA's UGB at tt to gm over C, and its CM loop margin to the overshoot of a vcm step
 # the OTA's input noise and offset sigma are held to the units' own noise and mismatch, each unit alone at the OTA's operating point
 signoff: built
 	@mkdir -p $(BUILD)
 	@status=0; for config in $(CONFIGS); do \
-	  case $$config in ota_*) jobs=$$(( $(CORES) / 2 ));; *) jobs=$$(( $(CORES) / 4 ));; esac; [ $$jobs -ge 1 ] || jobs=1; \
+	  case $$config in ota_*) jobs=$(CORES);; *) jobs=$$(( $(CORES) / 4 ));; esac; [ $$jobs -ge 1 ] || jobs=1; \
 	  ( signoff run -j $$jobs signoff/$$config.toml > $(BUILD)/signoff-$$config.out 2>&1; echo $$? > $(BUILD)/signoff-$$config.rc ) & \
 	done; wait; \
 	for config in $(CONFIGS); do cat $(BUILD)/signoff-$$config.out; \

@@ -33,22 +33,22 @@ Severity is high where a binding row of the specification or the sign-off itself
      - Under mismatch the open-loop ``ac`` bench turns a 2 mV offset into volts, both outputs rail and the mismatch rows of ``cm_error`` fail.
      - high
      - The ``ac`` bench holds the differential balance with an ideal servo whose corner lies far below 1 Hz and reads its figures above it. The servo's input difference is the offset of ``mc.offset_mv``.
-     - The ``ac`` bench of ``ota_sky130`` balances the outputs at the operating point with an ideal servo, an integrator of DC gain 1e6 on a 1 F capacitor, and holds its value for the AC sweep and the ramp. All 20 mismatch samples at tt meet ``cm_error`` with at most 11.43 mV, and the offset is printed as ``offset_mv`` (run O4). The sg13g2 bench is ``ota_sg13g2:spec``.
+     - The ``ac`` bench of ``ota_sky130`` balances the outputs at the operating point with an ideal servo, an integrator of DC gain 1e6 on a 1 F capacitor, and holds its value for the AC sweep and the ramp. All 20 mismatch samples at tt meet ``cm_error`` with at most 11.43 mV (runs O4 and O6). The ``mc`` bench prints the servo's input difference as ``mc.offset_mv``, whose standard deviation over the 20 samples is 0.775 mV, 0.4 % above the figure that ``studies/ota/offset_hand.py`` combines from the pair, top and sink units held alone at the operating point (run O6). The sg13g2 bench is ``ota_sg13g2:spec``.
    * - DR-5
      - A polarity fault that swaps ``outp`` and ``outn`` at the sense inputs leaves the sensed common mode unchanged, and a true sign flip can still pass because ``.op`` finds the balanced point of the unstable loop. The planted fault is then not caught.
      - high
      - The patch exchanges the sensed common mode and ``vcm`` at the error amplifier, and the CM error and supply current are read at the end of a supply-ramp transient, where a loop of the wrong sign runs to a rail.
-     - ``brief:fault:cmfb_polarity``.
+     - The fault ``cmfb_polarity`` of ``ota_sky130`` exchanges the output and ``vcm`` at the gates of both sense pairs (``tests/faults/cmfb_polarity.patch``). It fails ``cm_error`` on the schematic at all 63 points, 861 to 1088 mV against the 25 mV limit, where the clean design reads at most 2.39 mV (run O6). Until the layout exists the fault names the schematic item ``spec:cm_error/schematic``.
    * - DR-6
      - A bias diode that is a unit of the mirror array always has its neighbours' length, so the ``tracking`` check compares equal things and the diode-length fault can't even be planted.
      - high
      - The diode is an uncascoded instance of its own in the unit shape. The check compares it with the OTA's devices of its type, and the fault patch changes that instance alone.
-     - The unit option ``diode`` of ``mirror``: ``mirror_l`` has the diode as its own instance in the mirror row, and ``test_diode_is_one_unit_of_the_array_shape`` holds its length and width to the array's. LVS matches it on both kits in runs S3 and S4. The check and the fault are ``brief:check:tracking`` and ``brief:fault:bias_diode_length``.
+     - The unit option ``diode`` of ``mirror``: ``mirror_l`` has the diode as its own instance in the mirror row, and ``test_diode_is_one_unit_of_the_array_shape`` holds its length and width to the array's. LVS matches it on both kits in runs S3 and S4. In the sky130 OTA the diode is ``ota_ndiode``, two units of the pair's shape in a ring cell of its own, apart from the copies in ``ota_nbias``. The ``tracking`` check (``tandemcells/checks/tracking.py``) holds it to the pair and to all 46 copy fingers, and refuses a diode that is cascoded or shares its instance; ``tests/test_tracking.py`` moves the length and width one grid step either way. The fault ``bias_diode_length`` sets the diode alone to L = 2.5 um, and the check fails with its message (run O6).
    * - DR-7
      - Without ``faults`` rows in the pending list, a fault whose aimed row still fails without it fails CI on every landing.
      - high
      - The locked pending list has a ``faults`` row for every configuration, narrowed to the fault that waits.
-     - ``signoff/pending`` keeps the ``faults`` rows of ``ota_sky130`` and ``ota_sg13g2``. The ``prims`` configurations plant two faults each, an open and a short in the channel of ``channel_l``, which LVS must catch (runs H2 and H3).
+     - ``signoff/pending`` keeps the ``faults`` row of ``ota_sg13g2``. Both faults of ``ota_sky130`` are caught on the schematic, so it has none (run O6). The ``prims`` configurations plant two faults each, an open and a short in the channel of ``channel_l``, which LVS must catch (runs H2 and H3).
    * - DR-8
      - Sized at typical, 173 uA at tt becomes about 244 uA at ff_rlow, 125 C and 1.98 V on sky130, one CMFB branch short of the 250 uA row, while the UGB falls to 0.63 of typical at ss_rhigh, 125 C and the low supply.
      - high
@@ -113,12 +113,12 @@ Severity is high where a binding row of the specification or the sign-off itself
      - Series strings of units take the sky130 OTA to about 1000 transistor instances. ngspice gives every sky130 instance its own copy of the binned model cards, so the set-up of a deck grows with the square of the count and the runs of one kit and stage take over three CPU hours.
      - high
      - The matching area goes into each unit rather than into more units, so the sky130 OTA stays near 250 transistor instances with its layout dummies. The datasheet gives the count and the time of one ``ac`` run.
-     - The schematic holds 209 transistor instances, and the 20 row-end dummies of the layout make 229, near 250. One ``ac`` run took 11.2 s with both steps, which are two ngspice set-ups, a 30 us ramp with steps under 20 ns, the operating point, the AC sweep and a 200 us ramp with steps under 50 ns (run O2, in ``doc/ci-budget.md``). The time on the extracted block waits for ``brief:block:ota_sky130``.
+     - The schematic holds 209 transistor instances, and the 22 dummies at the row ends and beside the bias diode make 231 in the layout, near 250. One ``ac`` run took 11.2 s with both steps, which are two ngspice set-ups, a 30 us ramp with steps under 20 ns, the operating point, the AC sweep and a 200 us ramp with steps under 50 ns (run O2, in ``doc/ci-budget.md``). The time on the extracted block waits for ``brief:block:ota_sky130``.
    * - DR-21
      - With one unit shape for every PMOS device, the PMOS cascodes at the folding node take the long W = 4, L = 2 um unit too. The cascode pole falls from about 160 to about 42 MHz, the phase margin at ff_rlow, -40 C and 1.98 V is 0.3 deg over the row before any wiring, and the gain at vod = 0.4 V drops under 50 dB with the coefficient.
      - high
      - The bias diode shares its length and finger width with the input pair and every device that copies its current, and each mirror family shares one unit. The cascodes take a shorter unit of their own, and their bias stacks are built of it so that the cascode gates follow it.
-     - In the sky130 OTA the cascodes ``ota_pcas`` and ``ota_ncas`` and the stacks ``ota_pstack`` and ``ota_nstack`` use W = 4, L = 1 um, while the pair, the bias copies and the PMOS tops use W = 4, L = 2 um. Every ``ac`` and ``ac_tc`` row is met at all 63 points, with a phase margin of at least 67.49 deg with the coefficient, and the CM loop keeps at least 65.49 deg (run O4). The ``mirror`` primitive takes a cascode unit of its own, shown by ``mirror_m`` in runs M1 and M2 (DR-25). The tracking check is ``brief:check:tracking``.
+     - In the sky130 OTA the cascodes ``ota_pcas`` and ``ota_ncas`` and the stacks ``ota_pstack`` and ``ota_nstack`` use W = 4, L = 1 um, while the pair, the bias copies and the PMOS tops use W = 4, L = 2 um. Every ``ac`` and ``ac_tc`` row is met at all 63 points, with a phase margin of at least 67.49 deg with the coefficient, and the CM loop keeps at least 65.49 deg (run O4). The ``mirror`` primitive takes a cascode unit of its own, shown by ``mirror_m`` in runs M1 and M2 (DR-25). The ``tracking`` check holds the bias diode to the W = 4, L = 2 um unit of the pair and its copies and refuses a cascoded diode (run O6, DR-6).
    * - DR-22
      - The sky130 res_xhigh_po model turns negative tens of volts outside its range, so a DC solve from scratch can settle with a degeneration node near 143 V and a CM error near 0.65 V. A bench that reads that point reports a false value, and the shunts that helped some points converge would be ideal elements in the block.
      - high

@@ -23,7 +23,10 @@ python3 -m tandemcells build --kit sky130 pair_l      # one cell
 python3 -m tandemcells.checks.centroid build/gds/sky130/pair_l.gds build/gds/sky130/pair_l.units.json
 python3 -m tandemcells.checks.rings sky130 build/gds/sky130/mirror_l.gds
 python3 -m tandemcells.checks.sg13g2_rules build/gds/sg13g2/*.gds
+python3 -m tandemcells.checks.tracking sky130 blocks/ota/sky130/ota.spice
 ```
+
+The `tracking` check reads an OTA schematic and the cell table, and holds the bias diode to the length and finger width of the input pair and of every device that copies its current. It refuses a diode that is cascoded or that shares its instance with other devices.
 
 A generator refuses a parameter that it can't draw (a finger under the kit's minimum width, a MIM unit under the kit's minimum size, an odd unit count for a common centroid, an unknown kit) with one line on standard error, and writes no file.
 
@@ -37,7 +40,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `signoff/prims_sg13g2.toml` | sg13g2 | ring_s, ring_m, ring_l, pair_s, pair_m, pair_l, mirror_s, mirror_m, mirror_l, res_s, res_m, res_l, cap_s, cap_m, cap_l, channel_s, channel_m, channel_l, bias_track, bias_divider |
 | `signoff/ota_sky130.toml` | sky130 | ota, on its schematic (benches `ac`, `ac_tc`, `swing`, `swing_tc` and `cmloop` over the locked points, and `ac` in 20 mismatch samples) |
 
-`make check` runs the three configurations side by side, the OTA with half the cores and each prims configuration with a quarter (`signoff run -j`), and fails when any fails. The OTA benches are command benches: `benches/twostep.py` runs a deck's supply ramp first and solves the operating point from the ramp's end, because a plain operating point of the res_xhigh_po model can land on a false state, and `benches/sky130/xhigh_tc.py --twostep` does the same on a copy of the netlist whose res_xhigh_po bodies carry their temperature coefficient. The `cmloop` bench (`benches/cmloop.py`) breaks the common-mode loop at the drains of the CMFB sense devices on a copy of the netlist and combines a voltage and a current injection into the loop gain. After the runs, `studies/ota/ugb_hand.py` holds the bench's UGB at tt to gm over the output capacitance, and `studies/ota/cm_step.py` holds the CM loop's margin to the overshoot of a step in `vcm`. `studies/ota/bode.py` draws the datasheet's Bode plots from a run's folders.
+`make check` runs the three configurations side by side, the OTA with every core and each prims configuration with a quarter beside it (`signoff run -j`), and fails when any fails. The OTA benches are command benches: `benches/twostep.py` runs a deck's supply ramp first and solves the operating point from the ramp's end, because a plain operating point of the res_xhigh_po model can land on a false state, and `benches/sky130/xhigh_tc.py --twostep` does the same on a copy of the netlist whose res_xhigh_po bodies carry their temperature coefficient. The `cmloop` bench (`benches/cmloop.py`) breaks the common-mode loop at the drains of the CMFB sense devices on a copy of the netlist and combines a voltage and a current injection into the loop gain. The `mc` and `noise` benches run a measurement block of their own on the `ac` deck's circuit and ramp (`benches/twostep.py --circuit`): the servo's input difference in each mismatch sample is the offset, and the input-referred noise is read at 100 kHz. After the runs, `studies/ota/ugb_hand.py` holds the bench's UGB at tt to gm over the output capacitance, `studies/ota/cm_step.py` holds the CM loop's margin to the overshoot of a step in `vcm`, and `studies/ota/noise_hand.py` and `studies/ota/offset_hand.py` hold the noise and the offset sigma to figures combined from the input pair, top and sink units, each held alone at the OTA's operating point. `studies/ota/bode.py` draws the datasheet's Bode plots from a run's folders.
 
 ## Layout of the repository
 

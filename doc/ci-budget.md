@@ -42,14 +42,18 @@ Each of the sky130 OTA's benches runs in two ngspice set-ups, the supply ramp th
 | `swing` | 126 | 9.3 s | O5 |
 | `swing_tc` | 84 | about the same as `swing` | O4 |
 | `cmloop` | 63 | 9.2 s | O5 |
+| `mc` | 20 mismatch samples | 3.3 s | O6 |
+| `noise` | 1 | 3.4 s | O6 |
+| fault `cmfb_polarity` | 63 `ac` runs on the patched copy | 273 s for all 63 at `-j 2` | O6 |
 
-One stage of the sky130 OTA is 419 runs, which took 9 min 47 s on seven cores with 65 min of CPU (run O4). That is the longest part of CI, ahead of the two prims configurations that run beside it. On two cores the OTA alone would take over half an hour, with the prims runs beside it about 40 minutes, and the hour that CI may take on two cores leaves little room for the extracted block, whose runs will be slower. No two-core run was made with it. The first thing to win back is the transients' step limit, which roughly halved the CPU time (25 against 55 min) when the steps were allowed 50 and 150 ns, but then four of 356 runs landed in the false state (run D4).
+One stage of the sky130 OTA is 419 runs, which took 9 min 47 s on seven cores with 65 min of CPU (run O4). That is the longest part of CI, ahead of the two prims configurations that run beside it. On two cores the OTA alone would take over half an hour, with the prims runs beside it about 40 minutes, and the hour that CI may take on two cores leaves little room for the extracted block, whose runs will be slower. No two-core run was made with it. The `mc` and `noise` benches solve the operating point only, with no AC sweep and no second ramp, so a run takes about a third of an `ac` run. The `cmfb_polarity` fault reruns the `cm_error` row at its 63 points on the patched copy, and signoff gives it half the configuration's cores. With them a stage is 440 runs and the fault 63 more. In run O6 (`make check` in the work tree, 8 cores) the OTA's spec check took 1024 s at `-j 4` and the faults check 273 s after it, and the whole of `make check` took 24 min 48 s. That is about 77 min of CPU for the OTA alone, so on two cores, where half the cores is one job, it would run well past the hour. The OTA therefore takes every core from now on, while each prims configuration still takes a quarter for the few minutes that it runs beside it. The first thing to win back is the transients' step limit, which roughly halved the CPU time (25 against 55 min) when the steps were allowed 50 and 150 ns, but then four of 356 runs landed in the false state (run D4).
 
 ## Runs
 
 | run | what was run | commit |
 |---|---|---|
 | C1 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores | b16e9d1 |
+| O6 | `make check` in the work tree, 8 cores (the run of `doc/ota-sky130.md`) | f95ca01 |
 | C2 | the same under `taskset -c 0,1` | b16e9d1 |
 | S1 | the `signoff run` inside C1 | b16e9d1 |
 | B1 | `make bench` in the work tree | b16e9d1 |
