@@ -38,8 +38,13 @@ $(INSTALLED): pyproject.toml
 netlists: $(INSTALLED)
 	@for kit in $(KITS); do $(PYTHON) cells/netlists.py $$kit $(BUILD)/cells/$$kit || exit 1; done
 
+# the cells of each table, then every block that has a floorplan on that kit
 layouts: $(INSTALLED)
 	@for kit in $(KITS); do $(PYTHON) -m tandemcells build --kit $$kit --out $(BUILD) || exit 1; done
+	@for floorplan in blocks/*/*/floorplan.toml; do [ -e "$$floorplan" ] || continue; \
+	  kit=$$(basename $$(dirname $$floorplan)); block=$$(basename $$(dirname $$(dirname $$floorplan))); \
+	  $(PYTHON) -m tandemcells block --kit $$kit --out $(BUILD) $$block || exit 1; \
+	done
 
 # the same build without the table, for the targets below
 built:
@@ -109,7 +114,7 @@ bench: $(INSTALLED)
 	@$(PYTHON) -m tandemcells.route.bench
 
 # the datasheets' pictures, KIT:CELL each
-PICTURES := sky130:pair_l sg13g2:pair_l sky130:res_l sky130:cap_m sky130:channel_l sg13g2:channel_l sky130:bias_track sg13g2:bias_track
+PICTURES := sky130:pair_l sg13g2:pair_l sky130:res_l sky130:cap_m sky130:channel_l sg13g2:channel_l sky130:bias_track sg13g2:bias_track sky130:stage sg13g2:stage
 
 picture: layouts
 	@for picture in $(PICTURES); do kit=$${picture%%:*}; cell=$${picture#*:}; \

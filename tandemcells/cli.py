@@ -24,8 +24,8 @@ PARAMETERS = {"pair": ("w", "l", "units", "rings", "ties", "straps"),
 MOS = ("pair", "ring", "mirror", "bias", "array")
 
 
-def generate(kit, name, entry):
-    """Draw one cell from its table entry. Returns stack.Built."""
+def generate(kit, name, entry, layout=None):
+    """Draw one cell from its table entry, into layout where one is given. Returns stack.Built."""
     primitive = entry.get("primitive")
     if primitive not in PRIMITIVES:
         raise ParameterError(f"{name}: unknown primitive '{primitive}'")
@@ -38,8 +38,8 @@ def generate(kit, name, entry):
         raise ParameterError(f"{name}: the table gives no {', '.join(missing)}")
     values = {key: entry[key] for key in PARAMETERS[primitive] if key in entry}
     if primitive in MOS:
-        return PRIMITIVES[primitive](kit, name, entry.get("mos", "nmos"), **values)
-    return PRIMITIVES[primitive](kit, name, **values)
+        return PRIMITIVES[primitive](kit, name, entry.get("mos", "nmos"), **values, layout=layout)
+    return PRIMITIVES[primitive](kit, name, **values, layout=layout)
 
 
 def placement(kit, name, built):
@@ -93,6 +93,20 @@ def print_routes(kit, plans):
               f"longest {longest} {plan.wire_length[longest]:.2f} um")
 
 
+def assemble_block(kit, args):
+    """Lays out a block and writes OUT/gds/KIT/BLOCK.gds."""
+    from .block import assemble
+
+    folder = Path("blocks") / args.block / kit.name
+    made = assemble(kit, args.schematic or folder / f"{args.block}.spice", args.floorplan or folder / "floorplan.toml", args.table)
+    if made.name != args.block:
+        raise ParameterError(f"the floorplan is of block {made.name}, not {args.block}")
+    out = Path(args.out) / "gds" / kit.name
+    out.mkdir(parents=True, exist_ok=True)
+    write_gds(made.cell, out / f"{made.name}.gds")
+    return made
+
+
 def bench(kit, runs):
     """Median time to draw each cell and write its GDS and placement, over runs builds."""
     cells = table.read(kit)
@@ -121,6 +135,13 @@ def main(argv=None):
     listing = commands.add_parser("list", help="names of the cells in a kit's table")
     listing.add_argument("--kit", required=True)
     listing.add_argument("--primitive", nargs="+", help="only cells of these primitives")
+    assembled = commands.add_parser("block", help="lay out a block from its schematic and floorplan into OUT/gds/KIT")
+    assembled.add_argument("--kit", required=True)
+    assembled.add_argument("--out", default="build")
+    assembled.add_argument("--table", help="cell table (default cells/KIT.toml)")
+    assembled.add_argument("--schematic", help="default blocks/BLOCK/KIT/BLOCK.spice")
+    assembled.add_argument("--floorplan", help="default blocks/BLOCK/KIT/floorplan.toml")
+    assembled.add_argument("block")
     timing = commands.add_parser("bench", help="median build time of every cell")
     timing.add_argument("--kit", required=True)
     timing.add_argument("--runs", type=int, default=5)
@@ -131,6 +152,11 @@ def main(argv=None):
             rows, plans = build(kit, args.cells, args.out, args.table)
             print_table(kit, rows)
             print_routes(kit, plans)
+        elif args.command == "block":
+            made = assemble_block(kit, args)
+            box = made.cell.dbbox()
+            print(f"{made.name} on {kit.name}: {box.width():.3f} x {box.height():.3f} um, pins {' '.join(made.ports)}")
+            print_routes(kit, {f"{made.name} rows {low}-{high}": plan for (low, high), plan in made.plans})
         elif args.command == "list":
             # a primitive without a cell in this table lists nothing, and only a misspelt one fails
             if unknown := [primitive for primitive in args.primitive or [] if primitive not in PRIMITIVES]:

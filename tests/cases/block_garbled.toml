@@ -1,0 +1,4 @@
+block = "stage"
+
+[[row]
+instances = ["Xn"]

@@ -1,0 +1,9 @@
+block = "stage"
+
+[[row]]
+instances = ["Xn"]
+orientation = "MX"
+
+[[row]]
+instances = ["Xp"]
+orientation = "MX"

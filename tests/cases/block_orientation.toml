@@ -1,0 +1,8 @@
+block = "stage"
+
+[[row]]
+instances = ["Xn"]
+orientation = "R90"
+
+[[row]]
+instances = ["Xp"]

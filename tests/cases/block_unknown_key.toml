@@ -1,0 +1,8 @@
+block = "stage"
+spacing = 2
+
+[[row]]
+instances = ["Xn"]
+
+[[row]]
+instances = ["Xp"]
