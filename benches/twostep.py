@@ -123,13 +123,22 @@ def figures(output):
     return found["figure"], found["check"]
 
 
+# a transient that gives up prints no Error line, only these
+FAILED = re.compile(r"^\s*(Error|error:|Fatal)|simulation\(s\) aborted|Timestep too small")
+
+
+def failures(log):
+    """The lines of an ngspice log that say a run failed."""
+    return [line for line in log.split("\n") if FAILED.search(line)]
+
+
 def ngspice(folder, name, text):
     (folder / name).write_text(text)
     done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                           env={**os.environ, "OMP_NUM_THREADS": "1"})
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.split("\n") if re.match(r"\s*(Error|error:|Fatal)", line)]
+    failed = failures(log)
     if done.returncode or failed:
         raise BenchError(f"ngspice failed on {name}: {failed[0].strip() if failed else done.returncode}")
     return log

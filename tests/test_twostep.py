@@ -354,3 +354,19 @@ def test_main_with_a_circuit_refuses_a_whole_deck(environment, capsys):
 def test_main_with_a_circuit_and_no_deck(capsys, argv):
     assert twostep.main(argv) == 2
     assert capsys.readouterr().out == ""
+
+
+# a log that says the run failed
+@pytest.mark.parametrize("line", [
+    "Error: no such vector v(out)",
+    "error: unknown subckt",
+    "Fatal error in op",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-06, timestep = 1.25e-19: trouble with node \"x\"",
+    "ngspice.c: simulation(s) aborted",
+])
+def test_failures_finds_each_kind(line):
+    assert twostep.failures(f"Circuit: test\n{line}\nfigure: a = 1\n") == [line]
+
+
+def test_failures_passes_a_clean_log():
+    assert twostep.failures("Circuit: test\nNote: No compatibility mode selected!\nfigure: a = 1\n") == []
