@@ -18,7 +18,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - The OTA ties a mirror source to ``vss``, but every pin is a met2 stub facing a channel and no supply enters a channel, so the source floats and LVS fails.
      - high
      - The cell table marks the pins that may tie to a rail. The generator draws such a pin as a strap onto the row rail, and the assembler stops with a message on a supply tie to a pin without a strap.
-     - ``straps`` and ``ties`` in the cell table. ``ring_s``, ``mirror_s`` and ``mirror_l`` tie their source to ``vss`` and pass LVS on both kits in runs S3 and S4. ``tests/test_mirror.py`` refuses a tie on a pin without a strap and onto the other rail, and ``tests/test_generators.py`` refuses it from the command line. The assembler's own message comes with the block (``brief:block:ota_sky130``).
+     - ``straps`` and ``ties`` in the cell table. ``ring_s``, ``mirror_s`` and ``mirror_l`` tie their source to ``vss`` and pass LVS on both kits in runs S3 and S4. ``tests/test_mirror.py`` refuses a tie on a pin without a strap and onto the other rail, and ``tests/test_generators.py`` refuses it from the command line. The block assembler (``tandemcells/block.py``) draws a cell again with the ties that its instances ask for, and stops with one line on a supply tie to a pin without a strap or onto the other rail (``tests/test_block.py``). The ``stage`` block ties both sources through straps and passes LVS on both kits (runs A1 and A2 in ``doc/blocks.md``).
    * - DR-2
      - With the bias diode inside a cascoded mirror and the cascode gates fed through those cascodes, a ``.op`` or a supply ramp at ss, -40 C and 1.08 V can settle with every current at zero.
      - high
@@ -103,7 +103,7 @@ Severity is high where a binding row of the specification or the sign-off itself
      - On sg13g2 the CM error moves 5 to 7 mV for each mV of ground difference between the main tail, the CMFB tails and the replica sink, because the NMOS units at L = 2 um copy their drain voltage. At about 200 uA one millivolt is 5 ohm, less than a rail between two taps.
      - high
      - The bias diode, the tails, the replica sink and the main sinks sit on one ``vss`` rail segment near one tap of the ring, wide or strapped, and the replica's top gets the same on ``vdd``. The block is extracted with wiring resistance, so the effect is simulated.
-     - This is a layout item and stays with the block assembler (``brief:block:ota_sky130``), and the sg13g2 block with ``brief:block:ota_sg13g2``.
+     - The floorplan's ``[[rail]]`` groups name the instances that share a rail segment, and the assembler refuses a group that does not stand side by side in one row, where the rings make one band (``tests/test_block.py``). The wide segment near one tap and its extracted effect stay with the OTA's layout (``brief:block:ota_sky130``), and the sg13g2 block with ``brief:block:ota_sg13g2``.
    * - DR-19
      - The sky130 UGB target took the worst point at 0.77 of typical, the gm ratio of the copy with the coefficient. The binding ``ac`` rows run without it, where the worst point falls to about 0.66, so 31 MHz typical leaves about 20.5 MHz before any wiring.
      - high

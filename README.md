@@ -26,6 +26,8 @@ python3 -m tandemcells.checks.sg13g2_rules build/gds/sg13g2/*.gds
 python3 -m tandemcells.checks.tracking sky130 blocks/ota/sky130/ota.spice
 ```
 
+A block is laid out whole from its hand-written schematic and a floorplan of rows (`blocks/<block>/<kit>/`) by `python3 -m tandemcells block --kit KIT BLOCK`, which writes `build/gds/<kit>/<block>.gds` (`doc/blocks.md`).
+
 The `tracking` check reads an OTA schematic and the cell table, and holds the bias diode to the length and finger width of the input pair and of every device that copies its current. It refuses a diode that is cascoded or that shares its instance with other devices.
 
 A generator refuses a parameter that it can't draw (a finger under the kit's minimum width, a MIM unit under the kit's minimum size, an odd unit count for a common centroid, an unknown kit) with one line on standard error, and writes no file.
@@ -46,9 +48,9 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 | path | contents |
 |---|---|
-| `tandemcells/` | the package: `kits/`, `draw.py`, `devices/`, `primitives/`, `route/`, `checks/`, `cli.py` |
+| `tandemcells/` | the package: `kits/`, `draw.py`, `devices/`, `primitives/`, `route/`, `checks/`, `block.py`, `cli.py` |
 | `cells/` | cell tables per kit, `netlists.py` and the generated schematics |
-| `blocks/ota/<kit>/` | the OTA schematic |
+| `blocks/<block>/<kit>/` | block schematics and floorplans: the OTA, and the `stage` that proves the assembler |
 | `benches/<kit>/` | ngspice decks that signoff runs, and `benches/twostep.py`, the two-step driver of the OTA benches |
 | `signoff/` | configurations, locked limits and the pending list |
 | `studies/bias/` | the bias study: `study.py` writes `doc/bias-study.md` from the values of the two `prims` runs |

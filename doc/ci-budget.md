@@ -15,6 +15,7 @@ CI must end within 60 minutes on a 2-core machine. With both kits and the resist
 | `.ci/run` on a fresh clone with all twenty cells of each kit, 8 cores | 134.1 s wall | C8 |
 | `.ci/run` on a fresh clone with the sky130 OTA's `ac` and `ac_tc` benches beside both prims configurations, 8 cores | 11 min 16 s wall, 36 min 27 s user | C12 |
 | the same, at the end of the `ac` benches' work | 12 min 26 s wall, 34 min 24 s user | C13 |
+| `.ci/run` on a fresh clone with the OTA's `mc` and `noise` benches and its two faults, the OTA with every core, 8 cores | 934 s wall | C18 |
 | `signoff run signoff/prims_sky130.toml`, drc, lvs, pex and spec of six cells | about 5 s | S1 |
 | `make bench`, all six sky130 cells drawn and written | 51.1 ms (sum of the medians of five builds) | B1 |
 
@@ -54,6 +55,7 @@ One stage of the sky130 OTA is 419 runs, which took 9 min 47 s on seven cores wi
 |---|---|---|
 | C1 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores | b16e9d1 |
 | O6 | `make check` in the work tree, 8 cores (the run of `doc/ota-sky130.md`) | f95ca01 |
+| C18 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores: OTA spec 578 s and faults 152 s, both prims SIGNOFF PASS, ota_sky130 SIGNOFF OPEN with every schematic item met | 051dce4 |
 | C2 | the same under `taskset -c 0,1` | b16e9d1 |
 | S1 | the `signoff run` inside C1 | b16e9d1 |
 | B1 | `make bench` in the work tree | b16e9d1 |
