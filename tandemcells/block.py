@@ -173,6 +173,9 @@ def variant(kit, layout, block, cell, entry, ties):
         built = generate(kit, name, drawn, layout)
     except (ParameterError, KitError) as error:
         raise ParameterError(f"{cell}: {first_line(error)}") from None
+    if built.ring is None:
+        raise ParameterError(f"{cell}: a {entry.get('primitive')} cell reports no guard ring, and the assembler "
+                             f"places ringed cells only")
     cell_ = built.cell
     bbox = cell_.bbox()
     middle = (bbox.bottom + bbox.top) // 2

@@ -78,6 +78,7 @@ REFUSED = [
     (None, "block_orientation.toml", "orientation 'R90'"),
     (None, "block_none.toml", "no floorplan"),
     (None, "block_rail_apart.toml", "Xn, Xp share a rail segment, so they must stand side by side in one row"),
+    ("block_resistor.spice", "block_resistor.toml", "res_s: a resarray cell reports no guard ring"),
 ]
 
 
@@ -104,3 +105,13 @@ def test_a_missing_schematic_fails(tmp_path):
     _, floorplan = stage("sky130")
     with pytest.raises(ParameterError, match="no schematic"):
         assemble("sky130", tmp_path / "none.spice", floorplan)
+
+
+def test_two_cells_in_a_row_share_their_ring_band():
+    made = assemble("sky130", CASES / "block_two_in_a_row.spice", CASES / "block_two_in_a_row.toml")
+    ((_, plan),) = made.plans
+    assert set(plan.wire_length) == {"in", "out"}
+    # one variant for both instances, placed twice
+    instances = [item for item in made.cell.each_inst()]
+    assert sorted(made.layout.cell(item.cell_index).name for item in instances) == \
+        ["stage_stage_n_s", "stage_stage_n_s", "stage_stage_p_s"]

@@ -1,0 +1,7 @@
+block = "stage"
+
+[[row]]
+instances = ["Xn", "Xr"]
+
+[[row]]
+instances = ["Xp"]

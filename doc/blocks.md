@@ -54,7 +54,7 @@ Each cell brings its drain and gate up as met2 trunks with a stub at either end 
 | `row.orientation` | `R0` as drawn, or `MX` mirrored about the horizontal axis |
 | `[[rail]]` | `instances` that share one rail segment, which must stand side by side in one row |
 
-Every instance of the schematic stands in exactly one row. The cells of a row are placed on the router's column grid with each ring at or past its neighbour's, and the gap between neighbouring rings is filled with a band of ties, so neighbours share one rail. This is why a `[[rail]]` group must be one run of neighbours. The row's height is that of its tallest cell, and the stubs of a lower cell are carried out to the row's edge where they face a channel.
+Every instance of the schematic stands in exactly one row. The cells of a row are placed on the router's column grid with each ring at or past its neighbour's, and the gap between neighbouring rings is filled with a band of ties, so neighbours share one rail. This is why a `[[rail]]` group must be one run of neighbours. A stage with two input devices side by side in the lower row (`tests/cases/block_two_in_a_row.spice` and its floorplan) passed DRC and LVS on both kits in run A3, its lower ring band shared and `in` joined through the channel. The row's height is that of its tallest cell, and the stubs of a lower cell are carried out to the row's edge where they face a channel.
 
 ## Nets
 
@@ -75,13 +75,14 @@ The assembler stops with one line and writes no GDS on each of the following, an
 | a net that the router can't route | `the channel between rows 1 and 2: nets a, b constrain each other in a cycle that no dogleg column breaks` |
 | an unknown cell, or a wrong count of nets | `Xp: unknown cell stage_q`, `Xn gives 3 nets, cell stage_n has 4 ports` |
 | a net of one terminal that is no pin | `net loose meets pin g of Xn alone and is no block pin` |
+| a cell without a guard ring (the resistor and MIM arrays, `channel`, `bias`) | `res_s: a resarray cell reports no guard ring, and the assembler places ringed cells only` |
 | a missing or garbled floorplan | `no floorplan`, `is not valid TOML`, `unknown key spacing`, `orientation 'R90'` |
 
 The cycle case crosses two nets between the rows: `a` is the NMOS drain and the PMOS gate, `b` the NMOS gate and the PMOS drain. Their trunks must each lie above the other, and the two columns are neighbours, so no dogleg fits.
 
 ## Not drawn yet
 
-The first blocks need one row for each rail. Two rows on the same rail would need a strap between their rings outside the channels, and the assembler refuses such a floorplan for now. Rows that share one guard ring, side channels at the block's edges for a net that skips a row, and the wide `vss` segment that DR-18 asks for in the OTA are left for the OTA's layout.
+The first blocks need one row for each rail, and ringed cells only. Two rows on the same rail would need a strap between their rings outside the channels, and the assembler refuses such a floorplan for now. Rows that share one guard ring, side channels at the block's edges for a net that skips a row, and the wide `vss` segment that DR-18 asks for in the OTA are left for the OTA's layout.
 
 ## Sign-off
 
@@ -107,3 +108,4 @@ The figures are from the extracted blocks at 1.8 V (sky130) and 1.2 V (sg13g2), 
 |---|---|---|
 | A1 | `signoff run -j 3 signoff/prims_sky130.toml` in the work tree, SIGNOFF PASS with the stage block | 22b5dd0 |
 | A2 | `signoff run -j 3 signoff/prims_sg13g2.toml` in the work tree, SIGNOFF PASS with the stage block | 22b5dd0 |
+| A3 | `signoff run --only drc,lvs` of a scratch configuration on each kit, holding the block built from `tests/cases/block_two_in_a_row.spice` and `block_two_in_a_row.toml`, both items passed | 80339d8 |
