@@ -116,7 +116,8 @@ def read_floorplan(path):
 
 
 def cell_ports(kit, writer, cells, instance):
-    """The port names of an instance's cell, as the table's netlist writer types them out."""
+    """The port names of an instance's cell, as the table's netlist writer types them out, and those
+    that the cell itself joins to two or more devices (a node of a series stack)."""
     if instance.cell not in cells:
         raise ParameterError(f"{instance.name}: unknown cell {instance.cell}, the {kit.name} table has none of that name")
     try:
@@ -130,7 +131,16 @@ def cell_ports(kit, writer, cells, instance):
     if len(ports) != len(instance.nets):
         raise ParameterError(f"{instance.name} gives {len(instance.nets)} nets, cell {instance.cell} has "
                              f"{len(ports)} ports ({' '.join(ports)})")
-    return ports
+
+    # fingers of one device have the same terminals, so distinct terminal lists are distinct devices
+    devices = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][:1].lower() == "x":
+            nets = tuple(word.lower() for word in words[1:] if "=" not in word)[:-1]
+            for net in set(nets):
+                devices.setdefault(net, set()).add(nets)
+    return ports, {port for port in ports if len(devices.get(port, ())) > 1}
 
 
 def rail_of(kit, entry):
@@ -165,24 +175,24 @@ def ties_of(kit, instance, ports, entry, supplies):
 def variant(kit, layout, block, cell, entry, ties):
     """A cell drawn with its ties, its labels taken out and its pins read off."""
     name = f"{block}_{cell}" + "".join(f"_{pin}" for pin in sorted(ties))
-    drawn = dict(entry)
-    drawn.pop("block", None)
+    wanted = dict(entry)
+    wanted.pop("block", None)
     if ties:
-        drawn["ties"] = {**entry.get("ties", {}), **ties}
+        wanted["ties"] = {**entry.get("ties", {}), **ties}
     try:
-        built = generate(kit, name, drawn, layout)
+        built = generate(kit, name, wanted, layout)
     except (ParameterError, KitError) as error:
         raise ParameterError(f"{cell}: {first_line(error)}") from None
     if built.ring is None:
         raise ParameterError(f"{cell}: a {entry.get('primitive')} cell reports no guard ring, and the assembler "
                              f"places ringed cells only")
-    cell_ = built.cell
-    bbox = cell_.bbox()
+    drawn = built.cell
+    bbox = drawn.bbox()
     middle = (bbox.bottom + bbox.top) // 2
     found = {}
     for role in ("pin", kit.ring["metals"][-1]):
-        boxes = [shape.box for shape in cell_.shapes(layout.layer(*kit.layer(f"{role}.pin"))).each()]
-        for shape in cell_.shapes(layout.layer(*kit.layer(f"{role}.label"))).each(db.Shapes.STexts):
+        boxes = [shape.box for shape in drawn.shapes(layout.layer(*kit.layer(f"{role}.pin"))).each()]
+        for shape in drawn.shapes(layout.layer(*kit.layer(f"{role}.label"))).each(db.Shapes.STexts):
             point = shape.text.trans.disp
             holding = [box for box in boxes if box.contains(db.Point(point.x, point.y))]
             if len(holding) != 1:
@@ -190,7 +200,7 @@ def variant(kit, layout, block, cell, entry, ties):
             box = holding[0]
             found.setdefault(role, []).append((shape.text.string.lower(), point.x, point.y,
                                                (box.left, box.bottom, box.right, box.top)))
-    strip_labels(kit, layout, cell_)
+    strip_labels(kit, layout, drawn)
     pins = [Pin(net, x, y, box, y > middle) for net, x, y, box in found.get("pin", [])]
     return Variant(name, built, pins, found.get(kit.ring["metals"][-1], []), (bbox.left, bbox.bottom, bbox.right, bbox.top),
                    built.ring)
@@ -257,18 +267,19 @@ def assemble(kit, schematic, floorplan, table_path=None):
 
     # each cell and its ties drawn once
     layout = new_layout(kit)
-    variants, members = {}, []
+    variants, members, joined = {}, [], set()
     for names, mirrored in rows:
         row = []
         for name in names:
             instance = by_name[name.lower()]
-            cell_ports_ = cell_ports(kit, writer, cells, instance)
+            ports_of_cell, inner = cell_ports(kit, writer, cells, instance)
             entry = cells[instance.cell]
-            ties = ties_of(kit, instance, cell_ports_, entry, supplies)
+            ties = ties_of(kit, instance, ports_of_cell, entry, supplies)
             key = (instance.cell, tuple(sorted(ties.items())))
             if key not in variants:
                 variants[key] = variant(kit, layout, block, instance.cell, entry, ties)
-            nets = {port: net for port, net in zip(cell_ports_, instance.nets)}
+            nets = {port: net for port, net in zip(ports_of_cell, instance.nets)}
+            joined.update(net for port, net in nets.items() if port in inner)
             row.append((instance, variants[key], nets))
         members.append((row, mirrored))
 
@@ -287,9 +298,9 @@ def assemble(kit, schematic, floorplan, table_path=None):
                 net = item.nets[pin.net]
                 terminals.setdefault(net, set()).add((item.instance.name, pin.net))
                 at_rows.setdefault(net, set()).add(index)
-    for net, joined in terminals.items():
-        if len(joined) == 1 and net not in ports:
-            instance, pin = next(iter(joined))
+    for net, pins in terminals.items():
+        if len(pins) == 1 and net not in ports and net not in joined:
+            instance, pin = next(iter(pins))
             raise ParameterError(f"net {net} meets pin {pin} of {instance} alone and is no block pin")
     channel_nets = [set() for _ in placed_rows[1:]]
     for net, rows_of_net in at_rows.items():

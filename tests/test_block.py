@@ -115,3 +115,9 @@ def test_two_cells_in_a_row_share_their_ring_band():
     instances = [item for item in made.cell.each_inst()]
     assert sorted(made.layout.cell(item.cell_index).name for item in instances) == \
         ["stage_stage_n_s", "stage_stage_n_s", "stage_stage_p_s"]
+
+
+def test_nodes_that_a_cell_joins_itself_need_no_route():
+    made = assemble("sky130", CASES / "block_stack.spice", CASES / "block_stack.toml")
+    ((_, plan),) = made.plans
+    assert set(plan.wire_length) == {"out"}

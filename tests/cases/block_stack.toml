@@ -1,0 +1,7 @@
+block = "stage"
+
+[[row]]
+instances = ["Xn", "Xs"]
+
+[[row]]
+instances = ["Xp"]

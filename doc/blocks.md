@@ -58,7 +58,7 @@ Every instance of the schematic stands in exactly one row. The cells of a row ar
 
 ## Nets
 
-A net with terminals in two rows is routed through every channel between them, and each row in between must hold a pin of it to pass through. A net with two or more terminals in one row goes through the channel above the row, or below it for the top row. A net with one terminal must be a block pin. Supplies never enter a channel. A cell pin that the schematic ties to `vdd` or `vss` must carry a strap in the cell table, and the assembler draws the cell again with that tie, as a variant of its own. Each drawn variant takes the block's name as a prefix (`stage_stage_n_s` is `stage_n` with its `s` strapped), so LVS does not match it against the schematic's subcircuit of the same cell and compares the devices themselves.
+A net with terminals in two rows is routed through every channel between them, and each row in between must hold a pin of it to pass through. A net with two or more terminals in one row goes through the channel above the row, or below it for the top row. A net with one terminal must be a block pin, unless the cell itself joins two of its devices there, as at a node of a series stack (`ota_nstack` beside the input device in `tests/cases/block_stack.spice` passed DRC and LVS on sky130 in run A4). Supplies never enter a channel. A cell pin that the schematic ties to `vdd` or `vss` must carry a strap in the cell table, and the assembler draws the cell again with that tie, as a variant of its own. Each drawn variant takes the block's name as a prefix (`stage_stage_n_s` is `stage_n` with its `s` strapped), so LVS does not match it against the schematic's subcircuit of the same cell and compares the devices themselves.
 
 A signal pin is labelled on an outer stub (the bottom of the lowest row or the top of the highest) where it has one, and a supply on the ring metal of a cell on that rail.
 
@@ -108,4 +108,5 @@ The figures are from the extracted blocks at 1.8 V (sky130) and 1.2 V (sg13g2), 
 |---|---|---|
 | A1 | `signoff run -j 3 signoff/prims_sky130.toml` in the work tree, SIGNOFF PASS with the stage block | 22b5dd0 |
 | A2 | `signoff run -j 3 signoff/prims_sg13g2.toml` in the work tree, SIGNOFF PASS with the stage block | 22b5dd0 |
+| A4 | `signoff run --only drc,lvs` of a scratch configuration on sky130, holding the block built from `tests/cases/block_stack.spice` and `block_stack.toml`, both items passed | 82d13b9 |
 | A3 | `signoff run --only drc,lvs` of a scratch configuration on each kit, holding the block built from `tests/cases/block_two_in_a_row.spice` and `block_two_in_a_row.toml`, both items passed | 80339d8 |
