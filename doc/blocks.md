@@ -108,5 +108,5 @@ The figures are from the extracted blocks at 1.8 V (sky130) and 1.2 V (sg13g2), 
 |---|---|---|
 | A1 | `signoff run -j 3 signoff/prims_sky130.toml` in the work tree, SIGNOFF PASS with the stage block | 22b5dd0 |
 | A2 | `signoff run -j 3 signoff/prims_sg13g2.toml` in the work tree, SIGNOFF PASS with the stage block | 22b5dd0 |
-| A4 | `signoff run --only drc,lvs` of a scratch configuration on sky130, holding the block built from `tests/cases/block_stack.spice` and `block_stack.toml`, both items passed | 82d13b9 |
 | A3 | `signoff run --only drc,lvs` of a scratch configuration on each kit, holding the block built from `tests/cases/block_two_in_a_row.spice` and `block_two_in_a_row.toml`, both items passed | 80339d8 |
+| A4 | `signoff run --only drc,lvs` of a scratch configuration on sky130, holding the block built from `tests/cases/block_stack.spice` and `block_stack.toml`, both items passed | 82d13b9 |
