@@ -30,7 +30,7 @@ HIGH_HZ = 10e6
 
 # The devices left out add under 1 % of the noise power, and the counted units' noise currents reach the
 # outputs through the cascodes as the pair's signal current does, so the hand figure lies close to the bench
-# (1.6 % below it at tt). 20 % leaves room for the small terms left out, while a noise power off by a factor
+# (1.6 % below it at tt in run O6). 20 % leaves room for the small terms left out, while a noise power off by a factor
 # of 2 (41 % in nV/rtHz) fails.
 TOLERANCE = 0.20
 
