@@ -18,7 +18,8 @@ from .cli import generate
 from .draw import Canvas, ParameterError, new_layout, strip_labels
 from .kits import KitError, get_kit
 from .primitives.channel_cell import bridge
-from .route.channel import RouteError, draw, route
+from .primitives.guard import band_width
+from .route.channel import Geometry, RouteError, draw, route
 
 ROOT = Path(__file__).resolve().parent.parent
 ORIENTATIONS = ("R0", "MX")
@@ -303,7 +304,8 @@ def assemble(kit, schematic, floorplan, table_path=None):
             instance, pin = next(iter(pins))
             raise ParameterError(f"net {net} meets pin {pin} of {instance} alone and is no block pin")
     channel_nets = [set() for _ in placed_rows[1:]]
-    for net, rows_of_net in at_rows.items():
+    passing = {}
+    for net, rows_of_net in sorted(at_rows.items()):
         low, high = min(rows_of_net), max(rows_of_net)
         if low == high:
             if len(terminals[net]) > 1:
@@ -312,13 +314,18 @@ def assemble(kit, schematic, floorplan, table_path=None):
                 channel_nets[min(low, len(channel_nets) - 1)].add(net)
             continue
         for index in range(low, high):
-            if index > low and index not in rows_of_net:
-                raise ParameterError(f"net {net} runs from row {low + 1} to row {high + 1}, and row {index + 1} has no "
-                                     f"pin of it to pass through")
             channel_nets[index].add(net)
+        if skipped := [index for index in range(low + 1, high) if index not in rows_of_net]:
+            passing[net] = skipped
+
+    # A net passes a row that holds no pin of it in a side column right of every row, on the branch layer,
+    # and enters the channels on either side of that row there.
+    right = max(item.x + item.variant.box[2] for placed in placed_rows for item in placed)
+    first = -(-(right + 2 * pitch) // pitch) * pitch
+    side = {net: first + number * pitch for number, net in enumerate(sorted(passing))}
 
     # rows and channels from the bottom up
-    y, plans = 0, []
+    y, plans, spans = 0, [], []
     for index, placed in enumerate(placed_rows):
         height = max(item.variant.box[3] - item.variant.box[1] for item in placed)
         for item in placed:
@@ -327,6 +334,7 @@ def assemble(kit, schematic, floorplan, table_path=None):
             trans = db.Trans(db.Trans.M0, item.x, item.y + cell_box[1] + cell_box[3]) if item.mirrored else db.Trans(item.x, item.y)
             canvas.cell.insert(db.CellInstArray(item.variant.built.cell.cell_index(), trans))
         top = y + height
+        spans.append((y, top))
         extend(kit, canvas, placed, y, top)
         for left, right in zip(placed, placed[1:]):
             if rail_net(left) != rail_net(right):
@@ -340,6 +348,8 @@ def assemble(kit, schematic, floorplan, table_path=None):
             break
         below = facing(kit, placed, channel_nets[index], upper=True)
         above = facing(kit, placed_rows[index + 1], channel_nets[index], upper=False)
+        below += [(net, round(side[net] * kit.dbu, 4)) for net, skipped in passing.items() if index in skipped]
+        above += [(net, round(side[net] * kit.dbu, 4)) for net, skipped in passing.items() if index + 1 in skipped]
         if not channel_nets[index]:
             raise ParameterError(f"no net crosses between rows {index + 1} and {index + 2}")
         try:
@@ -350,18 +360,59 @@ def assemble(kit, schematic, floorplan, table_path=None):
         plans.append(((index + 1, index + 2), plan))
         y = top + kit.nm(plan.height)
 
-    # supplies: one row each, on the rings
+    # side columns across the rows that they pass
+    half = branch_width(kit) // 2
+    for net, skipped in passing.items():
+        for index in skipped:
+            bottom, top = spans[index]
+            canvas.box("pin", side[net] - half, bottom, side[net] + half, top)
+
+    # supplies on the rings, and a spine beside the rows for a rail of several rows
     rails = {}
     for index, placed in enumerate(placed_rows):
         for item in placed:
-            rails.setdefault(rail_net(item), set()).add(index)
-    if several := sorted(net for net, at in rails.items() if len(at) > 1):
-        raise ParameterError(f"the rail {several[0]} runs in rows {', '.join(str(index + 1) for index in sorted(rails[several[0]]))}; "
-                             f"joining the rails of several rows is not drawn yet")
+            rails.setdefault(rail_net(item), {}).setdefault(index, []).append(item)
+    outer_right = max([right] + [x + half for x in side.values()])
+    for net, rows_of_rail in sorted(rails.items()):
+        if len(rows_of_rail) > 1:
+            spine(kit, canvas, net, rows_of_rail, placed_rows, outer_right)
 
     # block pins
     labelled = label_ports(kit, canvas, ports, placed_rows, supplies)
     return Block(block, layout, canvas.cell, plans, labelled)
+
+
+def branch_width(kit):
+    """The width of the router's branches, which the side columns take too."""
+    return Geometry(kit).branch_width
+
+
+def spine(kit, canvas, net, rows_of_rail, placed_rows, outer_right):
+    """A vertical bar of the rings' top metal beside every row, vss on the left and vdd on the right, with
+    a stub from the outermost ring of each row of that rail onto it. Rows of the other rail stand clear of
+    it, because the bar lies outside every cell."""
+    metal = kit.ring["metals"][-1]
+    band = band_width(kit)
+    gap = 4 * kit.nm(kit.rule(f"{metal}.space"))
+    width = kit.up(2 * band, 2)
+    on_left = net == kit.device("nmos")["bulk"]
+    if on_left:
+        edge = min(item.x + item.variant.box[0] for placed in placed_rows for item in placed)
+        left = kit.down(edge - gap - width)
+    else:
+        left = kit.up(outer_right + gap)
+    stubs = []
+    for index, items in sorted(rows_of_rail.items()):
+        item = min(items, key=lambda item: item.x) if on_left else max(items, key=lambda item: item.x)
+        ring = item.boxed(item.variant.ring)
+        middle = kit.down((ring[1] + ring[3]) // 2)
+        low, high = middle - band // 2, middle - band // 2 + band
+        if on_left:
+            canvas.box(metal, left, low, ring[0] + band, high)
+        else:
+            canvas.box(metal, ring[2] - band, low, left + width, high)
+        stubs.append((low, high))
+    canvas.box(metal, left, min(low for low, _ in stubs), left + width, max(high for _, high in stubs))
 
 
 def kit_kind(kit, item):

@@ -121,3 +121,34 @@ def test_nodes_that_a_cell_joins_itself_need_no_route():
     made = assemble("sky130", CASES / "block_stack.spice", CASES / "block_stack.toml")
     ((_, plan),) = made.plans
     assert set(plan.wire_length) == {"out"}
+
+
+def metal_boxes(made, kit, role):
+    layer = made.layout.find_layer(*get_kit(kit).layer(f"{role}.pin" if role.endswith(".pin") else role))
+    return [shape.box for shape in made.cell.shapes(layer).each()]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_a_net_past_a_row_takes_a_side_column(kit):
+    made = assemble(kit, CASES / "block_three_rows.spice", CASES / "block_three_rows.toml")
+    (low, lower), (high, upper) = made.plans
+    assert (low, high) == ((1, 2), (2, 3))
+    assert "out" in lower.wire_length and set(upper.wire_length) == {"out"}
+
+    # out enters both channels in the same column, right of every cell
+    right = max(inst.bbox().right for inst in made.cell.each_inst()) * made.layout.dbu
+    column = {x for net, side, x in lower.pins if net == "out" and side == "top"}
+    assert column == {x for net, side, x in upper.pins if net == "out" and side == "bottom"}
+    assert min(column) > right
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_a_rail_of_two_rows_gets_a_spine_on_its_side(kit):
+    made = assemble(kit, CASES / "block_three_rows.spice", CASES / "block_three_rows.toml")
+    cells = min(inst.bbox().left for inst in made.cell.each_inst())
+    metal = get_kit(kit).ring["metals"][-1]
+    assert any(box.left < cells for box in metal_boxes(made, kit, metal))
+
+    loads = assemble(kit, CASES / "block_two_loads.spice", CASES / "block_two_loads.toml")
+    cells = max(inst.bbox().right for inst in loads.cell.each_inst())
+    assert any(box.right > cells for box in metal_boxes(loads, kit, metal))

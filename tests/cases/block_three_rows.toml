@@ -1,0 +1,10 @@
+block = "stage"
+
+[[row]]
+instances = ["Xa"]
+
+[[row]]
+instances = ["Xb"]
+
+[[row]]
+instances = ["Xp"]
