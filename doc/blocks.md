@@ -58,7 +58,13 @@ Every instance of the schematic stands in exactly one row. The cells of a row ar
 
 ## Nets
 
-A net with terminals in two rows is routed through every channel between them, and each row in between must hold a pin of it to pass through. A net with two or more terminals in one row goes through the channel above the row, or below it for the top row. A net with one terminal must be a block pin, unless the cell itself joins two of its devices there, as at a node of a series stack (`ota_nstack` beside the input device in `tests/cases/block_stack.spice` passed DRC and LVS on sky130 in run A4). Supplies never enter a channel. A cell pin that the schematic ties to `vdd` or `vss` must carry a strap in the cell table, and the assembler draws the cell again with that tie, as a variant of its own. Each drawn variant takes the block's name as a prefix (`stage_stage_n_s` is `stage_n` with its `s` strapped), so LVS does not match it against the schematic's subcircuit of the same cell and compares the devices themselves.
+A net with terminals in two rows is routed through every channel between them. Where a row in between holds no pin of it, the net leaves the channel below that row at its right end, climbs past the row in a side column on the branch layer right of every cell, and enters the channel above in the same column. Each such net has a column of its own, one router pitch apart. A net with two or more terminals in one row goes through the channel above the row, or below it for the top row. A net with one terminal must be a block pin, unless the cell itself joins two of its devices there, as at a node of a series stack (`ota_nstack` beside the input device in `tests/cases/block_stack.spice` passed DRC and LVS on sky130 in run A4). Supplies never enter a channel. A cell pin that the schematic ties to `vdd` or `vss` must carry a strap in the cell table, and the assembler draws the cell again with that tie, as a variant of its own. Each drawn variant takes the block's name as a prefix (`stage_stage_n_s` is `stage_n` with its `s` strapped), so LVS does not match it against the schematic's subcircuit of the same cell and compares the devices themselves.
+
+Each row's rail is the band of its rings. Where one rail runs in several rows, a spine of the rings' top metal joins them beside the block, `vss` on the left and `vdd` on the right beyond the side columns, with a stub onto the outermost ring of each of its rows. The spines lie outside every cell, so the rows of the other rail keep clear of them, and no supply enters a channel.
+
+![a test block of three rows on sky130](block-three-rows-sky130.png)
+
+The picture is the test block `tests/cases/block_three_rows.spice`: `out` runs from the lower NMOS drain past the middle row in a side column to the PMOS load, and the `vss` rings of the two lower rows meet on a spine at the left. It passed DRC and LVS on both kits, and so did `block_two_loads`, whose two PMOS rows meet on a `vdd` spine at the right (run A5).
 
 A signal pin is labelled on an outer stub (the bottom of the lowest row or the top of the highest) where it has one, and a supply on the ring metal of a cell on that rail.
 
@@ -82,7 +88,7 @@ The cycle case crosses two nets between the rows: `a` is the NMOS drain and the 
 
 ## Not drawn yet
 
-The first blocks need one row for each rail, and ringed cells only. Two rows on the same rail would need a strap between their rings outside the channels, and the assembler refuses such a floorplan for now. Rows that share one guard ring, side channels at the block's edges for a net that skips a row, and the wide `vss` segment that DR-18 asks for in the OTA are left for the OTA's layout.
+The assembler places ringed cells only, so the resistor and MIM arrays, `channel` and `bias` cells are refused. A supply reaches a cell only through its ring or a strap onto it, so a pin tied to the other supply (the OTA's sense devices have their NMOS drains on `vdd`, and its reference array its top on `vdd`) has no way in yet. Rows that share one guard ring and the wide `vss` segment that DR-18 asks for in the OTA are left for the OTA's layout too.
 
 ## Sign-off
 
@@ -110,3 +116,4 @@ The figures are from the extracted blocks at 1.8 V (sky130) and 1.2 V (sg13g2), 
 | A2 | `signoff run -j 3 signoff/prims_sg13g2.toml` in the work tree, SIGNOFF PASS with the stage block | 22b5dd0 |
 | A3 | `signoff run --only drc,lvs` of a scratch configuration on each kit, holding the block built from `tests/cases/block_two_in_a_row.spice` and `block_two_in_a_row.toml`, both items passed | 80339d8 |
 | A4 | `signoff run --only drc,lvs` of a scratch configuration on sky130, holding the block built from `tests/cases/block_stack.spice` and `block_stack.toml`, both items passed | 82d13b9 |
+| A5 | `signoff run --only drc,lvs` of a scratch configuration on each kit, holding the blocks built from `tests/cases/block_three_rows.*` and from `block_two_loads.*`, all items passed | cc5223e |
