@@ -111,7 +111,8 @@ def read_floorplan(path):
         read.append((names, orientation == "MX"))
     rails = plan.get("rail", [])
     if not isinstance(rails, list) or not all(isinstance(rail, dict) and set(rail) == {"instances"}
-                                              and isinstance(rail["instances"], list) for rail in rails):
+                                              and isinstance(rail["instances"], list) and rail["instances"]
+                                              for rail in rails):
         raise ParameterError(f"{path}: each [[rail]] gives instances = [names] alone")
     return plan["block"], read, [rail["instances"] for rail in rails]
 
@@ -280,6 +281,8 @@ def assemble(kit, schematic, floorplan, table_path=None):
             if key not in variants:
                 variants[key] = variant(kit, layout, block, instance.cell, entry, ties)
             nets = {port: net for port, net in zip(ports_of_cell, instance.nets)}
+            if strays := sorted({pin.net for pin in variants[key].pins} - set(nets)):
+                raise ParameterError(f"{instance.cell}: the drawn cell has pins {', '.join(strays)}, which its netlist lacks")
             joined.update(net for port, net in nets.items() if port in inner)
             row.append((instance, variants[key], nets))
         members.append((row, mirrored))
@@ -320,8 +323,8 @@ def assemble(kit, schematic, floorplan, table_path=None):
 
     # A net passes a row that holds no pin of it in a side column right of every row, on the branch layer,
     # and enters the channels on either side of that row there.
-    right = max(item.x + item.variant.box[2] for placed in placed_rows for item in placed)
-    first = -(-(right + 2 * pitch) // pitch) * pitch
+    rows_right = max(item.x + item.variant.box[2] for placed in placed_rows for item in placed)
+    first = -(-(rows_right + 2 * pitch) // pitch) * pitch
     side = {net: first + number * pitch for number, net in enumerate(sorted(passing))}
 
     # rows and channels from the bottom up
@@ -336,14 +339,14 @@ def assemble(kit, schematic, floorplan, table_path=None):
         top = y + height
         spans.append((y, top))
         extend(kit, canvas, placed, y, top)
-        for left, right in zip(placed, placed[1:]):
-            if rail_net(left) != rail_net(right):
-                raise ParameterError(f"{left.instance.name} and {right.instance.name} stand side by side in row {index + 1} "
-                                     f"on the rails {rail_net(left)} and {rail_net(right)}")
-            outer = grown_overlap(left.boxed(left.variant.ring), right.boxed(right.variant.ring))
+        for west, east in zip(placed, placed[1:]):
+            if rail_net(west) != rail_net(east):
+                raise ParameterError(f"{west.instance.name} and {east.instance.name} stand side by side in row {index + 1} "
+                                     f"on the rails {rail_net(west)} and {rail_net(east)}")
+            outer = grown_overlap(west.boxed(west.variant.ring), east.boxed(east.variant.ring))
             if outer is None:
-                raise ParameterError(f"the rings of {left.instance.name} and {right.instance.name} do not face each other")
-            bridge(canvas, kit_kind(kit, left), *outer)
+                raise ParameterError(f"the rings of {west.instance.name} and {east.instance.name} do not face each other")
+            bridge(canvas, kit_kind(kit, west), *outer)
         if index + 1 == len(placed_rows):
             break
         below = facing(kit, placed, channel_nets[index], upper=True)
@@ -372,7 +375,7 @@ def assemble(kit, schematic, floorplan, table_path=None):
     for index, placed in enumerate(placed_rows):
         for item in placed:
             rails.setdefault(rail_net(item), {}).setdefault(index, []).append(item)
-    outer_right = max([right] + [x + half for x in side.values()])
+    outer_right = max([rows_right] + [x + half for x in side.values()])
     for net, rows_of_rail in sorted(rails.items()):
         if len(rows_of_rail) > 1:
             spine(kit, canvas, net, rows_of_rail, placed_rows, outer_right)

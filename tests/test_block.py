@@ -77,6 +77,7 @@ REFUSED = [
     (None, "block_unknown_key.toml", "unknown key spacing"),
     (None, "block_orientation.toml", "orientation 'R90'"),
     (None, "block_none.toml", "no floorplan"),
+    (None, "block_empty_rail.toml", "each [[rail]] gives instances = [names] alone"),
     (None, "block_rail_apart.toml", "Xn, Xp share a rail segment, so they must stand side by side in one row"),
     ("block_resistor.spice", "block_resistor.toml", "res_s: a resarray cell reports no guard ring"),
 ]
@@ -152,3 +153,10 @@ def test_a_rail_of_two_rows_gets_a_spine_on_its_side(kit):
     loads = assemble(kit, CASES / "block_two_loads.spice", CASES / "block_two_loads.toml")
     cells = max(inst.bbox().right for inst in loads.cell.each_inst())
     assert any(box.right > cells for box in metal_boxes(loads, kit, metal))
+
+
+def test_a_spine_beside_a_row_of_two_cells():
+    made = assemble("sky130", CASES / "block_wide_loads.spice", CASES / "block_wide_loads.toml")
+    cells = max(inst.bbox().right for inst in made.cell.each_inst())
+    metal = get_kit("sky130").ring["metals"][-1]
+    assert any(box.right > cells for box in metal_boxes(made, "sky130", metal))

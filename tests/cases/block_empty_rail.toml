@@ -1,0 +1,10 @@
+block = "stage"
+
+[[row]]
+instances = ["Xn"]
+
+[[row]]
+instances = ["Xp"]
+
+[[rail]]
+instances = []

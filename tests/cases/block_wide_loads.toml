@@ -1,0 +1,10 @@
+block = "stage"
+
+[[row]]
+instances = ["Xa", "Xb"]
+
+[[row]]
+instances = ["Xp"]
+
+[[row]]
+instances = ["Xq"]
