@@ -64,7 +64,7 @@ Each row's rail is the band of its rings. Where one rail runs in several rows, a
 
 ![a test block of three rows on sky130](block-three-rows-sky130.png)
 
-The picture is the test block `tests/cases/block_three_rows.spice`: `out` runs from the lower NMOS drain past the middle row in a side column to the PMOS load, and the `vss` rings of the two lower rows meet on a spine at the left. It passed DRC and LVS on both kits, and so did `block_two_loads`, whose two PMOS rows meet on a `vdd` spine at the right (run A5).
+The picture is the test block `tests/cases/block_three_rows.spice`: `out` runs from the lower NMOS drain past the middle row in a side column to the PMOS load, and the `vss` rings of the two lower rows meet on a spine at the left. It passed DRC and LVS on both kits, and so did `block_two_loads`, whose two PMOS rows meet on a `vdd` spine at the right (run A5), and `block_wide_loads`, which adds a second input device to the lower row (run A6).
 
 A signal pin is labelled on an outer stub (the bottom of the lowest row or the top of the highest) where it has one, and a supply on the ring metal of a cell on that rail.
 
@@ -117,3 +117,4 @@ The figures are from the extracted blocks at 1.8 V (sky130) and 1.2 V (sg13g2), 
 | A3 | `signoff run --only drc,lvs` of a scratch configuration on each kit, holding the block built from `tests/cases/block_two_in_a_row.spice` and `block_two_in_a_row.toml`, both items passed | 80339d8 |
 | A4 | `signoff run --only drc,lvs` of a scratch configuration on sky130, holding the block built from `tests/cases/block_stack.spice` and `block_stack.toml`, both items passed | 82d13b9 |
 | A5 | `signoff run --only drc,lvs` of a scratch configuration on each kit, holding the blocks built from `tests/cases/block_three_rows.*` and from `block_two_loads.*`, all items passed | cc5223e |
+| A6 | the same for `tests/cases/block_wide_loads.*`, two input devices in the lower row and a `vdd` spine, both items passed on each kit | 24f03ec |
