@@ -53,7 +53,7 @@ built:
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-# own checks on every built cell of their kind, and the bias diode of every OTA schematic against its devices
+# own checks on every built cell of their kind and the rings check on every block, and the bias diode of every OTA schematic against its devices
 checks: built
 	@for kit in $(KITS); do \
 	  matched=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive pair mirror caparray array) || exit 1; \
@@ -62,7 +62,8 @@ checks: built
 	    $(PYTHON) -m tandemcells.checks.centroid $(BUILD)/gds/$$kit/$$cell.gds $(BUILD)/gds/$$kit/$$cell.units.json || exit 1; \
 	  done; \
 	  ringed=$$($(PYTHON) -m tandemcells list --kit $$kit --primitive ring pair mirror resarray channel bias array) || exit 1; \
-	  $(PYTHON) -m tandemcells.checks.rings $$kit $$(for cell in $$ringed; do echo $(BUILD)/gds/$$kit/$$cell.gds; done) || exit 1; \
+	  blocks=$$(for floorplan in blocks/*/$$kit/floorplan.toml; do [ -e "$$floorplan" ] && echo $(BUILD)/gds/$$kit/$$(basename $$(dirname $$(dirname $$floorplan))).gds; done); \
+	  $(PYTHON) -m tandemcells.checks.rings $$kit $$(for cell in $$ringed; do echo $(BUILD)/gds/$$kit/$$cell.gds; done) $$blocks || exit 1; \
 	done
 	@$(PYTHON) -m tandemcells.checks.sg13g2_rules $(BUILD)/gds/sg13g2/*.gds
 	@schematics=$$(ls blocks/ota/*/ota.spice 2>/dev/null); \
