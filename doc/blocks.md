@@ -37,7 +37,9 @@ orientation = "R0"
 
 ![stage on sg13g2](stage-sg13g2.png)
 
-Each cell brings its drain and gate up as met2 trunks with a stub at either end (Metal2 on sg13g2). The channel between the rows carries `out` on one track, from the NMOS drain below to the PMOS drain and gate above, and the PMOS gate and drain are joined by that trunk. `in` meets one terminal, so it stays out of the channel and is labelled on the lower stub of the NMOS gate. The sources have no trunk, because the table marks a strap on `s` and the schematic ties it to the rail, so the generator draws it onto the ring.
+Each cell brings its drain and gate up as met2 trunks with a stub at either end (on sg13g2 the trunks are Metal3 and the stubs Metal2). The channel between the rows carries `out` on one track, from the NMOS drain below to the PMOS drain and gate above, and the PMOS gate and drain are joined by that trunk. `in` meets one terminal, so it stays out of the channel and is labelled on the lower stub of the NMOS gate. The sources have no trunk, because the table marks a strap on `s` and the schematic ties it to the rail, so the generator draws it onto the ring.
+
+The layouts of runs A1 and A2 measure as follows, as the `block` command printed them.
 
 | kit | block (um) | channel | wire |
 |---|---|---|---|
