@@ -96,7 +96,7 @@ The assembler places ringed cells only, so the resistor and MIM arrays, `channel
 
 `stage` is a cell of `prims_sky130` and `prims_sg13g2`, with DRC, LVS with its pins and device sizes, and extraction with wiring resistance, and both configurations end SIGNOFF PASS with it (runs A1 and A2). LVS compares the devices of the drawn variants against the schematic's cells, since the variants carry names of their own. `make check` runs the `rings` check on every block as on the cells, so each MOS body of the block must sit in a closed ring of its own ties and within the kit's latch-up distance of one. Its bench (`benches/stage.py`) finds the input level at which the supply current is 10 uA from two sweeps of the input (5 mV steps, then 0.05 mV steps around the crossing), and prints the gain at 1 kHz with `out` unloaded and, from the same operating point, gm of the NMOS fingers over gm of the PMOS fingers. After extraction the transistors carry Magic's names, so the bench finds them by reading the extracted netlist.
 
-The gain of a diode-loaded stage is gm_n / (gm_p + gds_p + gds_n), so it lies a little under the gm ratio, by the load's and the input device's output conductance over gm_p. At tt the extracted gain is 0.990 of the gm ratio on sky130 and 0.961 on sg13g2, where the units at L = 2 um reach a gm/gds of only about 30. A goal in each configuration holds that quotient between 0.9 and 1.0 at tt, which a factor of 2 or a ratio turned upside down would leave.
+The gain of a diode-loaded stage is gm_n / (gm_p + gds_p + gds_n), so it lies a little under the gm ratio, by the load's and the input device's output conductance over gm_p. At tt the extracted gain is 0.990 of the gm ratio on sky130 and 0.961 on sg13g2 (runs A1 and A2), where the output conductance of the units at L = 2 um is larger against their gm. A goal in each configuration holds that quotient between 0.9 and 1.0 at tt, which a factor of 2 or a ratio turned upside down would leave.
 
 | corner | sky130 gain | sky130 gm ratio | sg13g2 gain | sg13g2 gm ratio |
 |---|---|---|---|---|
@@ -108,7 +108,7 @@ The gain of a diode-loaded stage is gm_n / (gm_p + gds_p + gds_n), so it lies a 
 | ss_hot | 1.652 | 1.670 | 1.401 | 1.468 |
 | ff_cold | 1.707 | 1.724 | 1.741 | 1.802 |
 
-The figures are from the extracted blocks at 1.8 V (sky130) and 1.2 V (sg13g2), with the input near 0.65 V and 0.27 V at tt, where the input device runs in weak inversion. Both devices carry the same current, so the gm ratio is the ratio of their gm/Id. It moves little over the corners on sky130 and spans 1.47 (ss_hot) to 1.80 (ff_cold) on sg13g2.
+The figures are from the extracted blocks of runs A1 and A2 at 1.8 V (sky130) and 1.2 V (sg13g2), with the input near 0.65 V and 0.27 V at tt, where the input device runs in weak inversion. Both devices carry the same current, so the gm ratio is the ratio of their gm/Id. It moves little over the corners on sky130 and spans 1.47 (ss_hot) to 1.80 (ff_cold) on sg13g2.
 
 ## Runs
 
