@@ -127,7 +127,7 @@ Both offset and noise are stretch rows, printed without a limit. The offset is t
 
 The input-referred noise falls from 133 nV/rtHz at 1 kHz to 51.9 at 10 kHz, 23.85 at 100 kHz, 16.3 at 1 MHz and 14.9 at 10 MHz (the spectrum that the `noise` bench writes, run O6). At 100 kHz about 60 % of the noise power is still flicker noise, most of it from the input pair and the sinks, so this row is set more by the units' gate area than by their current.
 
-We check both figures against a second reading built from the units (`studies/ota/noise_hand.py` and `studies/ota/offset_hand.py`, run by `make check` after the signoff runs). One unit each of the input pair, the PMOS tops and the main sinks is held alone at the terminal voltages of the `ac` bench's operating point, so it draws the OTA's own unit current. Its drain noise density at 100 kHz and, over 200 instances with mismatch, the standard deviation of its current are then combined by hand over the unit counts of each side (20, 24 and 4) and referred to the input through gm of one side of the pair (537.1 uS). The cascodes, the bias and the CMFB add under 1 % of the differential noise and only common-mode errors, so they are left out.
+We check both figures against a second reading built from the units (`studies/ota/noise_hand.py` and `studies/ota/offset_hand.py`, run by `make check` after the signoff runs). One unit each of the input pair, the PMOS tops and the main sinks is held alone at the terminal voltages of the `ac` bench's operating point, so it draws the OTA's own unit current. Its drain noise density at 100 kHz and, over 200 instances with mismatch, the standard deviation of its current are then combined by hand over the unit counts of each side (20, 24 and 4) and referred to the input through gm of one side of the pair (537.1 uS). The cascodes, the bias and the CMFB add under 1 % of the differential noise and only common-mode errors, so they are left out. The table gives the units as the two scripts printed them in run O6.
 
 | unit | count a side | current (uA) | gm (uS) | drain noise at 100 kHz (A2/Hz) | gamma at 10 MHz | current sigma (nA) |
 |---|---|---|---|---|---|---|
