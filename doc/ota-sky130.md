@@ -127,7 +127,7 @@ Both offset and noise are stretch rows, printed without a limit. The offset is t
 
 The input-referred noise falls from 133 nV/rtHz at 1 kHz to 51.9 at 10 kHz, 23.85 at 100 kHz, 16.3 at 1 MHz and 14.9 at 10 MHz (the spectrum that the `noise` bench writes, run O6). At 100 kHz about 60 % of the noise power is still flicker noise, most of it from the input pair and the sinks, so this row is set more by the units' gate area than by their current.
 
-We check both figures against a second reading built from the units (`studies/ota/noise_hand.py` and `studies/ota/offset_hand.py`, run by `make check` after the signoff runs). One unit each of the input pair, the PMOS tops and the main sinks is held alone at the terminal voltages of the `ac` bench's operating point, so it draws the OTA's own unit current. Its drain noise density at 100 kHz and, over 200 instances with mismatch, the standard deviation of its current are then combined by hand over the unit counts of each side (20, 24 and 4) and referred to the input through gm of one side of the pair (537.1 uS). The cascodes, the bias and the CMFB add under 1 % of the differential noise and only common-mode errors, so they are left out. The table gives the units as the two scripts printed them in run O6.
+We check both figures against a second reading built from the units (`studies/ota/noise_hand.py` and `studies/ota/offset_hand.py`, run by `make check` after the signoff runs). One unit each of the input pair, the PMOS tops and the main sinks is held alone at the terminal voltages of the `ac` bench's operating point, so it draws the OTA's own unit current. Its drain noise density at 100 kHz and, over 200 instances with mismatch, the standard deviation of its current are then combined by hand over the unit counts of each side (20, 24 and 4) and referred to the input through gm of one side of the pair (537.1 uS). The cascodes, the bias and the CMFB add under 1 % of the differential noise at 3 MHz, where the pair gives 49 %, the sinks 22 % and the tops 20 % of the power (run N2), and only common-mode errors, so they are left out. The table gives the units as the two scripts printed them in run O6.
 
 | unit | count a side | current (uA) | gm (uS) | drain noise at 100 kHz (A2/Hz) | gamma at 10 MHz | current sigma (nA) |
 |---|---|---|---|---|---|---|
@@ -154,4 +154,5 @@ The res_xhigh_po model has a second solution with a body more than 100 V across,
 | D2 | the `ac` deck with vod = 0.4 V on the coefficient's netlist copy at ff_rlow, 125 C and 1.62 V, and with vod = -0.4 V at ss, -40 C and 1.62 V, with both levels at 0.55, 0.57 and 0.60 vdd, through `benches/twostep.py` with signoff's ngspice settings, outside signoff | d899485 |
 | D3 | the `cmloop` bench at tt, ss, ss_rhigh and ff_rlow on the design of 86cb2b4 with W = 8, L = 4 um sinks and again with W = 4, L = 2 um, and the `ac` bench in 20 mismatch samples at tt with W = 4, L = 2 um sinks, through the benches' drivers with signoff's ngspice settings, outside signoff | 86cb2b4 |
 | O2 | `signoff sim signoff/ota_sky130.toml ac --corner tt --schematic --samples 0 --at temp=27 --at vdd=1.8` alone, then each ngspice step of its run folder timed by itself | 7c696cb |
+| N2 | the measure deck of a `noise` run at tt, its analysis moved to 3 MHz alone, and the noise of every device printed and summed by device, outside signoff | 5d296eb |
 | O6 | `make check` in the work tree: `ac`, `ac_tc`, `cmloop`, `swing` and `swing_tc` at their points, `ac` and `mc` in 20 mismatch samples at tt and `noise` at tt, on the schematic with the bias diode as its own instance, SIGNOFF OPEN with every schematic item met and both faults caught; then `studies/ota/ugb_hand.py`, `cm_step.py`, `noise_hand.py` and `offset_hand.py` on its values | f95ca01 |
