@@ -16,6 +16,7 @@ CI must end within 60 minutes on a 2-core machine. With both kits and the resist
 | `.ci/run` on a fresh clone with the sky130 OTA's `ac` and `ac_tc` benches beside both prims configurations, 8 cores | 11 min 16 s wall, 36 min 27 s user | C12 |
 | the same, at the end of the `ac` benches' work | 12 min 26 s wall, 34 min 24 s user | C13 |
 | `.ci/run` on a fresh clone with the OTA's `mc` and `noise` benches and its two faults, the OTA with every core, 8 cores | 934 s wall | C18 |
+| `.ci/run` on a fresh clone with the stage block and the block assembler, held to 2 cores with `taskset -c 0,1` | 2952 s wall | C23 |
 | `signoff run signoff/prims_sky130.toml`, drc, lvs, pex and spec of six cells | about 5 s | S1 |
 | `make bench`, all six sky130 cells drawn and written | 51.1 ms (sum of the medians of five builds) | B1 |
 
@@ -47,7 +48,7 @@ Each of the sky130 OTA's benches runs in two ngspice set-ups, the supply ramp th
 | `noise` | 1 | 3.4 s | O6 |
 | fault `cmfb_polarity` | 63 `ac` runs on the patched copy | 273 s for all 63 at `-j 2` | O6 |
 
-One stage of the sky130 OTA is 419 runs, which took 9 min 47 s on seven cores with 65 min of CPU (run O4). That is the longest part of CI, ahead of the two prims configurations that run beside it. On two cores the OTA alone would take over half an hour, with the prims runs beside it about 40 minutes, and the hour that CI may take on two cores leaves little room for the extracted block, whose runs will be slower. No two-core run was made with it. The `mc` and `noise` benches solve the operating point only, with no AC sweep and no second ramp, so a run takes about a third of an `ac` run. The `cmfb_polarity` fault reruns the `cm_error` row at its 63 points on the patched copy, and signoff gives it half the configuration's cores. With them a stage is 440 runs and the fault 63 more. In run O6 (`make check` in the work tree, 8 cores) the OTA's spec check took 1024 s at `-j 4` and the faults check 273 s after it, and the whole of `make check` took 24 min 48 s. That is about 77 min of CPU for the OTA alone, so on two cores, where half the cores is one job, it would run well past the hour. The OTA therefore takes every core from now on, while each prims configuration still takes a quarter for the few minutes that it runs beside it. The first thing to win back is the transients' step limit, which roughly halved the CPU time (25 against 55 min) when the steps were allowed 50 and 150 ns, but then four of 356 runs landed in the false state (run D4).
+One stage of the sky130 OTA is 419 runs, which took 9 min 47 s on seven cores with 65 min of CPU (run O4). That is the longest part of CI, ahead of the two prims configurations that run beside it. The `mc` and `noise` benches solve the operating point only, with no AC sweep and no second ramp, so a run takes about a third of an `ac` run. The `cmfb_polarity` fault reruns the `cm_error` row at its 63 points on the patched copy, and signoff gives it half the configuration's cores. With them a stage is 440 runs and the fault 63 more. In run O6 (`make check` in the work tree, 8 cores) the OTA's spec check took 1024 s at `-j 4` and the faults check 273 s after it, and the whole of `make check` took 24 min 48 s. That is about 77 min of CPU for the OTA alone, so on two cores, where half the cores is one job, it would run well past the hour. The OTA therefore takes every core from now on, while each prims configuration still takes a quarter for the few minutes that it runs beside it. Held to two cores with `taskset -c 0,1`, a fresh clone passed `.ci/run` in 49 min 12 s (run C23), of which the OTA's spec check took 2184 s and its faults check 554 s at `-j 2`. That leaves under 11 minutes of the hour for the extracted block, whose runs will be slower. The first thing to win back is the transients' step limit, which roughly halved the CPU time (25 against 55 min) when the steps were allowed 50 and 150 ns, but then four of 356 runs landed in the false state (run D4).
 
 ## Runs
 
@@ -55,6 +56,7 @@ One stage of the sky130 OTA is 419 runs, which took 9 min 47 s on seven cores wi
 |---|---|---|
 | C1 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores | b16e9d1 |
 | O6 | `make check` in the work tree, 8 cores (the run of `doc/ota-sky130.md`) | f95ca01 |
+| C23 | `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a copy of shared/ beside it: both prims SIGNOFF PASS with the stage block, ota_sky130 SIGNOFF OPEN with every schematic item met and both faults caught | 447125d |
 | C18 | `env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone with a copy of shared/ beside it, 8 cores: OTA spec 578 s and faults 152 s, both prims SIGNOFF PASS, ota_sky130 SIGNOFF OPEN with every schematic item met | 051dce4 |
 | C2 | the same under `taskset -c 0,1` | b16e9d1 |
 | S1 | the `signoff run` inside C1 | b16e9d1 |
