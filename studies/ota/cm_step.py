@@ -3,7 +3,6 @@
     python3 studies/ota/cm_step.py VALUES_CSV
 """
 
-import importlib.util
 import math
 import sys
 import tempfile
@@ -15,14 +14,9 @@ BENCH = ROOT / "benches" / "sky130" / "ota_ac.sp"
 FIGURE = "cmloop.pm_deg"
 
 
-def readers():
-    spec = importlib.util.spec_from_file_location("ugb_hand", HERE / "ugb_hand.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+sys.path.insert(0, str(HERE))
+import ugb_hand  # noqa: E402
 
-
-ugb_hand = readers()
 twostep = ugb_hand.bench_steps()
 StepError = ugb_hand.HandError
 

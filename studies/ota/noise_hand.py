@@ -3,22 +3,13 @@
     python3 studies/ota/noise_hand.py VALUES_CSV
 """
 
-import importlib.util
 import re
 import sys
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import units  # noqa: E402
 
-
-def shared():
-    spec = importlib.util.spec_from_file_location("units", HERE / "units.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-units = shared()
 ugb_hand = units.ugb_hand
 HandError = units.HandError
 

@@ -1,23 +1,15 @@
 """Units of the sky130 OTA's input pair, PMOS tops and main sinks, held alone at the ac bench's operating point."""
 
-import importlib.util
 import math
 import re
+import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ugb_hand  # noqa: E402
 
-
-def readers():
-    spec = importlib.util.spec_from_file_location("ugb_hand", HERE / "ugb_hand.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-ugb_hand = readers()
 twostep = ugb_hand.bench_steps()
 HandError = ugb_hand.HandError
 
