@@ -145,15 +145,11 @@ def judge(rows):
 
 
 def main(argv):
-    words = list(argv[1:])
-    base = None
-    if len(words) > 1 and words[0] == "--circuit":
-        base, words = words[1], words[2:]
-    parsed = twostep.arguments([argv[0], *words]) if base else None
-    if parsed is None:
+    parsed = twostep.circuit_arguments(argv)
+    if parsed is None or parsed[0] is None:
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
         return 2
-    deck, given = parsed
+    base, deck, given = parsed
     try:
         text = twostep.borrowed(Path(base).read_text(), Path(deck).read_text())
         folder = Path(os.environ["SIGNOFF_DIR"])

@@ -231,15 +231,21 @@ def arguments(argv):
     return words[0], given
 
 
-def main(argv):
+def circuit_arguments(argv):
+    """The --circuit BENCH (or None), the deck and the --param words of a command line, or None."""
     words, base = list(argv), None
     if len(words) > 2 and words[1] == "--circuit":
         base, words = words[2], [words[0], *words[3:]]
     parsed = arguments(words)
+    return None if parsed is None else (base, *parsed)
+
+
+def main(argv):
+    parsed = circuit_arguments(argv)
     if parsed is None:
         print("usage: python3 benches/twostep.py [--circuit BENCH] [--param NAME=VALUE]... DECK", file=sys.stderr)
         return 2
-    deck, given = parsed
+    base, deck, given = parsed
     try:
         text = Path(deck).read_text()
         if base is not None:

@@ -370,3 +370,9 @@ def test_failures_finds_each_kind(line):
 
 def test_failures_passes_a_clean_log():
     assert twostep.failures("Circuit: test\nNote: No compatibility mode selected!\nfigure: a = 1\n") == []
+
+
+def test_circuit_arguments():
+    assert twostep.circuit_arguments(["t", "--circuit", "base.sp", "--param", "vod=0", "deck.sp"]) == ("base.sp", "deck.sp", ["vod=0"])
+    assert twostep.circuit_arguments(["t", "deck.sp"]) == (None, "deck.sp", [])
+    assert twostep.circuit_arguments(["t", "--circuit", "base.sp"]) is None
